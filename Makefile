@@ -1,0 +1,68 @@
+# ==============================================================================
+# Makefile  build and sign-off of the Tuvex library
+# ==============================================================================
+
+PYTHON_EXE ?= python3
+VENV       := .venv
+PYTHON     := $(VENV)/bin/python
+
+CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1
+CONFIGS := signoff/tuvex.toml
+
+LEF_CLASS_tuvex__tap_1 := CORE WELLTAP
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/tuvex_site.lef
+LAYOUT_SOURCES := rules/sky130_hv.toml tuvex/rules.py tuvex/layers.py $(wildcard tuvex/layout/*.py)
+
+.PHONY: all cells test unit signoff clean
+
+all: cells
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON_EXE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+cells: $(GDS) $(LEF)
+
+build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/installed
+	$(PYTHON) -m tuvex.layout --out build/gds $*
+
+build/lef/tuvex_site.lef: rules/sky130_hv.toml tuvex/rules.py tuvex/techlef.py | $(VENV)/installed
+	$(PYTHON) -m tuvex.techlef --out $@
+
+build/lef/%.lef: build/gds/%.gds netlists/%.cdl tuvex/abstract.py tuvex/layers.py | $(VENV)/installed
+	$(PYTHON) -m tuvex.abstract --gds $< --cell $* --cdl netlists/$*.cdl \
+	    --class "$(or $(LEF_CLASS_$*),CORE)" --out $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff
+
+# pytest exits 5 when it collects nothing, which must fail here
+unit: | $(VENV)/installed
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; \
+	exit $$status
+
+signoff: cells
+	@echo "==> signoff/pending"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "==> signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

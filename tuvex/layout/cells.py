@@ -1,0 +1,174 @@
+# ==============================================================================
+# cells.py  drawing scripts of the library cells
+# ==============================================================================
+
+from tuvex import layers
+from tuvex.layout.devices import diffusion_contacts, poly_contact, transistor
+from tuvex.layout.template import Drawing
+
+
+# ------------------------------------------------------------------------------
+# Shared placement
+# ------------------------------------------------------------------------------
+
+def _columns(d):
+    """Left edges of the source and drain licon columns of a one-gate cell."""
+    rules = d.rules
+    source = d.t.diff_inset + rules.nm("licon.5c")
+    drain = d.width - d.t.diff_inset - rules.nm("licon.5c") - rules.nm("licon.1")
+    return source, drain
+
+
+def _gate_x(d, centre):
+    return centre - d.rules.nm("poly.13") // 2
+
+
+def _to_rail(d, box, rail_y):
+    """Stretch an li1 box to the rail at rail_y."""
+    x1, y1, x2, y2 = box
+    half = d.t.li_rail_half
+    if rail_y < y1:
+        d.box(layers.LI1, x1, rail_y - half, x2, y2)
+    else:
+        d.box(layers.LI1, x1, y1, x2, rail_y + half)
+
+
+def _npc_band(d, bottom=None):
+    t = d.t
+    d.box(layers.NPC, 0, t.npc_bottom if bottom is None else bottom, d.width, t.npc_top)
+
+
+# ------------------------------------------------------------------------------
+# tuvex__inv_1
+# ------------------------------------------------------------------------------
+
+INV_NMOS_W = 750
+INV_PMOS_W = 1260
+
+
+def inv_1(layout, rules):
+    d = Drawing(layout, "tuvex__inv_1", 3, rules)
+    t = d.t
+    source, drain = _columns(d)
+    centre = d.site_centres()[1]
+    gate = _gate_x(d, centre)
+    length = rules.nm("poly.13")
+    cap = rules.nm("poly.8")
+
+    # devices
+    n_bottom, n_top = t.nmos_bottom, t.nmos_bottom + INV_NMOS_W
+    p_bottom, p_top = t.pmos_top - INV_PMOS_W, t.pmos_top
+    transistor(d, source, drain, gate, n_bottom, n_top)
+    transistor(d, source, drain, gate, p_bottom, p_top)
+    d.box(layers.POLY, gate, n_bottom - cap, gate + length, p_top + cap)
+
+    # sources to the rails
+    _to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
+    _to_rail(d, diffusion_contacts(d, source, p_bottom, p_top), t.height)
+
+    # output
+    n_drain = diffusion_contacts(d, drain, n_bottom, n_top)
+    p_drain = diffusion_contacts(d, drain, p_bottom, p_top)
+    right = d.width - t.li_inset
+    d.pin("Y", [(drain, n_drain[1], right, p_drain[3])], (d.site_centres()[2], t.tracks[4]))
+
+    # input
+    poly_contact(d, centre, t.poly_contact_bottom)
+    _npc_band(d)
+    half = rules.nm("licon.1") // 2
+    low, high = d.track_span(5, 6)
+    low = min(low, t.poly_contact_bottom - rules.nm("li.5"))
+    high = max(high, t.poly_contact_top + rules.nm("li.5"))
+    d.pin("A", [(centre - half, low, centre + half, high)], (centre, t.tracks[5]))
+    return d.cell
+
+
+# ------------------------------------------------------------------------------
+# tuvex__tap_1
+# ------------------------------------------------------------------------------
+
+def tap_1(layout, rules):
+    d = Drawing(layout, "tuvex__tap_1", 3, rules, tap=True)
+    t = d.t
+    size = rules.nm("licon.1")
+    left, right = t.stub_side, d.width - t.stub_side
+    area = (right - left) * t.tap_stub_height * 1e-6
+    for rule in ("nsd.10b", "psd.10b"):
+        if area < rules.um(rule):
+            raise ValueError(f"{d.name}: tap stub area {area:.4f} um2 breaks {rule}")
+
+    # stubs off both rails, each tied up by a licon and an li1 strap
+    centre = d.width // 2
+    x = centre - size // 2
+    for bottom, top, kind, rail in (
+        (t.stub_bottom, t.stub_top, "p", 0),
+        (t.mirror(t.stub_top), t.mirror(t.stub_bottom), "n", t.height),
+    ):
+        d.box(layers.TAP, left, bottom, right, top)
+        y = bottom + (t.tap_stub_height - size) // 2
+        d.box(layers.LICON, x, y, x + size, y + size)
+        extension = rules.nm("li.5")
+        _to_rail(d, (x, y - extension, x + size, y + size + extension), rail)
+    return d.cell
+
+
+# ------------------------------------------------------------------------------
+# tuvex__tie_1
+# ------------------------------------------------------------------------------
+
+TIE_W = 420
+
+
+def tie_1(layout, rules):
+    d = Drawing(layout, "tuvex__tie_1", 3, rules)
+    t = d.t
+    source, drain = _columns(d)
+    centres = d.site_centres()
+    gate = _gate_x(d, centres[1])
+    length = rules.nm("poly.13")
+    cap = rules.nm("poly.8")
+    size = rules.nm("licon.1")
+    half = size // 2
+    extension = rules.nm("li.5")
+    enclosure = rules.nm("licon.8")
+
+    # NMOS drives LO from VGND, its gate on HI
+    n_bottom, n_top = t.nmos_bottom, t.nmos_bottom + TIE_W
+    transistor(d, source, drain, gate, n_bottom, n_top)
+    _to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
+    n_drain = diffusion_contacts(d, drain, n_bottom, n_top)
+    hi_contact = n_top + rules.nm("licon.14")
+    poly_contact(d, centres[1], hi_contact)
+    d.box(layers.POLY, gate, n_bottom - cap, gate + length, hi_contact + size + enclosure)
+
+    # PMOS drives HI from VPWR, its gate on LO; source on the right
+    p_bottom, p_top = t.pmos_top - TIE_W, t.pmos_top
+    transistor(d, drain, source, gate, p_bottom, p_top)
+    _to_rail(d, diffusion_contacts(d, drain, p_bottom, p_top), t.height)
+    p_drain = diffusion_contacts(d, source, p_bottom, p_top)
+    poly_contact(d, centres[1], t.poly_contact_bottom)
+    d.box(layers.POLY, gate, t.poly_contact_bottom - enclosure, gate + length, p_top + cap)
+
+    _npc_band(d, hi_contact - rules.nm("licon.15"))
+
+    # HI: PMOS drain down the left side to the NMOS gate contact
+    left = min(source, centres[0] - half)
+    d.pin("HI", [
+        (left, hi_contact, source + size, p_drain[3]),
+        (left, hi_contact, centres[1] + half + extension, hi_contact + size),
+    ], (centres[0], t.tracks[7]))
+
+    # LO: NMOS drain up the right side to the PMOS gate contact
+    right = d.width - t.li_inset
+    d.pin("LO", [
+        (drain, n_drain[1], right, t.poly_contact_top),
+        (centres[1] - half - extension, t.poly_contact_bottom, right, t.poly_contact_top),
+    ], (centres[2], t.tracks[4]))
+    return d.cell
+
+
+CELLS = {
+    "tuvex__inv_1": inv_1,
+    "tuvex__tap_1": tap_1,
+    "tuvex__tie_1": tie_1,
+}

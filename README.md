@@ -1,0 +1,65 @@
+# Tuvex
+
+Tuvex is a SKY130 standard-cell library built only from thick-oxide devices
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, 0.5 um
+minimum L) for 3.3 V logic, and a study of which flip-flop costs the least
+clock. Every layout is drawn by Python scripts on klayout.db that read one
+rule table, `rules/sky130_hv.toml`, with no PCells. Cells stand on a 4.07 um
+row of 0.48 um sites (`tuvex_site`) with a 0.37 um met1 pitch.
+
+## 1. Cells
+
+The cells built so far are listed in the following table. Each has a
+drawing script in `tuvex/layout/cells.py`, a CDL schematic in `netlists/`
+kept as source, a functional Verilog model in `verilog/` and a LEF abstract
+in `lef/` written from the drawn GDS.
+
+| cell | function | sites | transistors |
+|---|---|---|---|
+| tuvex__inv_1 | Y = !A | 3 | 2 |
+| tuvex__tap_1 | ties the N-well to VPWR and the substrate to VGND | 3 | 0 |
+| tuvex__tie_1 | HI = 1, LO = 0, each through a device channel | 3 | 2 |
+
+The rest of the first release (the flip-flops, buffer, fill and clock
+buffer) is listed in `signoff/pending`. The datasheet is in
+`doc/datasheet.rst`.
+
+## 2. Tools
+
+The library needs the tools in the following table. All of them are
+installed with the machine, except the Python packages, which `make`
+installs into `.venv` from `requirements.txt`.
+
+| tool | use |
+|---|---|
+| Python 3.11 (`$PYTHON_EXE`) with klayout.db | drawing, LEF writers, unit tests |
+| `signoff` | sign-off of every view: DRC, LVS, LEF, abutment, extraction, models and specification rows |
+| Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and the kit's DRC |
+| ngspice | characterisation and benches |
+| OpenROAD, OpenSTA, Yosys | the routed block and Liberty checks |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which CI prints on every run. Every package named in the
+request is served here, so none stands in for another. The KLayout Python
+module is taken from PyPI (`klayout`) at the version that `requirements.txt`
+pins.
+
+## 3. Set-up and use
+
+Two commands set up a fresh machine and do all the work:
+
+    make          # every view of every listed cell into build/
+    make test     # unit tests, then signoff run of every configuration
+
+`PYTHON_EXE` names the Python that the virtual environment is made from
+(default `python3`). CI runs `.ci/run`, which installs what is missing and
+calls `make test`.
+
+## 4. Sign-off
+
+`signoff/tuvex.toml` configures the cell library and includes the locked
+limits `signoff/tuvex.limits.toml`. The locked files are copies of the shared
+lock folder, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and
+`signoff run` compares them on every run. `signoff/pending` is the one list
+of what is not met yet, each row with its reason.
