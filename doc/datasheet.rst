@@ -1,6 +1,6 @@
-==============
+===============
 Tuvex datasheet
-==============
+===============
 
 1. Row template
 ===============

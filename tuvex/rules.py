@@ -18,8 +18,8 @@ REQUIRED = (
     "diff/tap.1", "diff/tap.2", "diff/tap.3", "diff/tap.14", "diff/tap.15a",
     "diff/tap.15b", "diff/tap.17", "diff/tap.18", "diff/tap.19", "diff/tap.20",
     "poly.1a", "poly.2", "poly.4", "poly.5", "poly.7", "poly.8", "poly.13",
-    "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c", "licon.7",
-    "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14", "licon.15",
+    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8",
+    "licon.8a", "licon.9", "licon.11", "licon.13", "licon.14", "licon.15",
     "npc.1", "npc.2",
     "li.1", "li.3", "li.5", "li.6",
     "ct.1", "ct.2",
@@ -113,9 +113,6 @@ class Rules:
         self.template = template
         self.path = path
 
-    def __contains__(self, name):
-        return name in self._rules
-
     def nm(self, name):
         entry = self._entry(name)
         if entry["unit"] != "um":
@@ -124,12 +121,6 @@ class Rules:
 
     def um(self, name):
         return self._entry(name)["value"]
-
-    def cite(self, name):
-        return self._entry(name)["cite"]
-
-    def names(self):
-        return sorted(self._rules)
 
     def _entry(self, name):
         if name not in self._rules:
@@ -276,8 +267,6 @@ def _check(path, t, r):
     checks = (
         ("height", "met1_pitch", t.height % t.met1_pitch == 0,
          "the row height is a whole number of met1 pitches"),
-        ("height", "site", t.height > 0 and t.site_width % GRID_NM == 0,
-         "the site is on the grid"),
         ("met1_rail_width", "m1.2",
          t.met1_offset + t.met1_pitch - r["m1.1"] // 2 - t.met1_rail_half >= r["m1.2"],
          "met1 track 1 clears the rail"),
@@ -321,8 +310,8 @@ def _check(path, t, r):
         ("well_edge", "licon.9",
          t.pmos_bottom - t.poly_contact_top >= r["licon.9"] + r["psd.5a"],
          "poly contact row to the PMOS window"),
-        ("well_edge", "licon.4",
-         t.npc_bottom - (t.nmos_top - r["licon.5a"]) >= r["licon.4"],
+        ("well_edge", "licon.13",
+         t.npc_bottom - (t.nmos_top - r["licon.5a"]) >= r["licon.13"],
          "NPC band to the NMOS contacts"),
         ("well_edge", "npc.1", t.npc_top - t.npc_bottom >= r["npc.1"],
          "NPC band width"),

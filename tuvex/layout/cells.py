@@ -92,10 +92,13 @@ def tap_1(layout, rules):
     t = d.t
     size = rules.nm("licon.1")
     left, right = t.stub_side, d.width - t.stub_side
-    area = (right - left) * t.tap_stub_height * 1e-6
-    for rule in ("nsd.10b", "psd.10b"):
+    stub_area = (right - left) * t.tap_stub_height * 1e-6
+    island_area = (d.width - 2 * t.island_side) * (t.island_top - t.island_bottom) * 1e-6
+    for area, rule, what in ((stub_area, "nsd.10b", "tap stub"), (stub_area, "psd.10b", "tap stub"),
+                             (island_area, "n/ psd.10a", "NSDM island"),
+                             (island_area, "n/ psd.10b", "PSDM island")):
         if area < rules.um(rule):
-            raise ValueError(f"{d.name}: tap stub area {area:.4f} um2 breaks {rule}")
+            raise ValueError(f"{d.name}: {what} area {area:.4f} um2 breaks {rule}")
 
     # stubs off both rails, each tied up by a licon and an li1 strap
     centre = d.width // 2

@@ -1,0 +1,213 @@
+=============
+Design review
+=============
+
+1. Review of the plan
+=====================
+
+Before any design work, reviewers who had only the requirements and the plan
+worked concrete cases through it. Each row below is a failing case that they
+showed with a layout through the kit's KLayout deck or Magic's full rules,
+with ngspice at schematic level, or with OpenROAD on a toy netlist. Severity
+S is serious and M is minor. The plan was fixed, and no requirement was
+eased. The last column names the test or run that covers the row, or the
+later work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 4 27 30
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - DR1
+     - Two cells that meet only at a corner across a shared rail touch at a
+       point in NSDM, PSDM, HVI and N-well when the bands stop at the rail
+       line, and the deck reports nsdm.1, nsdm.2, psdm.1, psdm.2, hvi.1,
+       hvi.2a, nwell.1 and nwell.2a.
+     - S
+     - Implants 0.19 um past the rail line, HVI 0.42 um past the box,
+       N-well 0.42 um past VPWR and 0.19 um past the sides.
+     - ``test_implants_tile_the_cell`` and ``test_bands_reach_both_side_edges``
+       on every cell; ``signoff`` abutment. Catecorner arrays are not built
+       yet and come with the implant continuity proof.
+   * - DR2
+     - A PMOS at the top of the window with the N-well ending at the rail
+       line keeps 0.29 um of N-well against 0.33 um (diff/tap.17), and one
+       at a row end fails the same way.
+     - S
+     - PMOS window 2.48 to 3.74 um, N-well past VPWR and the sides, taps as
+       row end caps.
+     - ``test_corner_pmos_keeps_nwell_enclosure`` (and the probe with a
+       0.175 um side that must fail); ``signoff`` drc and abutment of every
+       cell.
+   * - DR3
+     - Tap islands that reach the rail edge, in rows that share a rail at
+       offsets of 0.48 or 0.96 um, meet in a 0.20 um neck or sit 0.28 um
+       apart.
+     - S
+     - Islands 0.19 um from the rail edge and 0.38 um from the sides.
+     - ``test_tap_islands``. Tap over tap at 0 to 4 site offsets and the
+       planted catecorner gap are not built yet and come with the implant
+       continuity proof.
+   * - DR4
+     - An ideal clock source returns the pin's charge, so the clock energy
+       of a TSPC with D high reads 1.1 fJ for a clock that costs about
+       23 fJ to drive.
+     - S
+     - clk_energy_fj adds VDD times the charge drawn into CLK on its rising
+       edge.
+     - Not covered yet. Comes with the flip-flop benches and the study.
+   * - DR5
+     - Leakage over four states of D and CLK misses the stored bit opposite
+       to D (TG, ss, 100 C: 1.30 nW against 0.74 nW).
+     - S
+     - leakage_nw is the largest of eight states. The limit stands.
+     - Not covered yet. Comes with the sequential characterisation.
+   * - DR6
+     - OpenROAD-flow-scripts removed a structural buffer before placement
+       (RSZ-0026), so the block no longer used every row cell.
+     - S
+     - Structural instances are dont_touch.
+     - Not covered yet. Comes with the routed block (``signoff`` routed).
+   * - DR7
+     - 5 by 5 setup and hold tables by bisection take 13 to 75 min on two
+       cores, and ``.lib`` on the combined models costs 8 to 10 s for each
+       ngspice start.
+     - S
+     - Written-out corner includes, one process per cell and corner,
+       3 by 3 constraint tables, warm-started bisection.
+     - Not covered yet. Comes with the characteriser.
+   * - DR8
+     - Clock energy checked against C V^2 of the extracted capacitors alone
+       gives 35 fJ against 151 fJ, because Magic's netlist holds wiring only.
+     - S
+     - Hand figure from pin, gate, junction and wiring capacitance, within
+       30 %.
+     - Not covered yet. Comes with the study.
+   * - DR9
+     - A bare ``.op`` lands on a latch's metastable point (154 uW at ss,
+       100 C), and a transient read after 200 ns reads 1.03 nW against
+       0.59 nW.
+     - M
+     - States written by a transient, then an operating point seeded with
+       ``.nodeset``.
+     - Not covered yet. Comes with the characteriser.
+   * - DR10
+     - A 24-transistor TG flip-flop at L = 0.5 um needs about 11.6 um, not
+       10.56 um.
+     - M
+     - 25 to 26 sites.
+     - Not covered yet. Comes with the TG flip-flop.
+   * - DR11
+     - The baseline kit cell would run at 3.3 V and 3.0 V inside the
+       library's configuration.
+     - M
+     - The baseline runs outside it, at tt, 25 C, 1.8 V.
+     - Not covered yet. Comes with the study.
+
+2. Findings while building
+==========================
+
+The rows below were found after the review and are fixed in the rule table
+and the template. They change numbers of the plan's template, not its
+structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 4 27 30
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - DR12
+     - The plan spaced the NMOS window 0.34 um from the N-well, the
+       low-voltage value of diff/tap.9. The periphery rules ask 0.43 um
+       for N+ diffusion inside HVI to an HV N-well (hvdifftap.18), and
+       neither the kit's KLayout deck nor Magic checks it, so a cell with
+       a 0.94 um NMOS would pass ``signoff`` and break the rule.
+     - S
+     - The loader derives the NMOS window top from hvdifftap.18 (1.72 um).
+       It also holds hvdifftap.20, hvntm.5 and hvntm.6a, which neither
+       deck checks.
+     - ``test_table_loads``; the ``edits.toml`` cases at and just past each
+       limit.
+
+3. Second review of the plan
+============================
+
+Three further cases were raised by reading the plan and the specification.
+Each was run at schematic level with the decks in ``benches/review/`` (tt at
+25 C and 3.3 V, ss at 100 C and 3.0 V, 1 fF on every internal node, 10 fF on
+Q, no layout). The two that held are listed in the following table. Both
+concern parts that are not built yet, so each rule is recorded here and the
+case is a row of ``signoff/pending`` until the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 4 27 30
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - DR13
+     - A TSPC flip-flop without keepers (``tspc11.spice``) captures D = 1,
+       the clock stops high and D falls. The precharged node discharges
+       through leakage and Q falls after 205 us at ss
+       (``c1_hold_tspc11_ss_2ms.sp``) and 2.84 ms at tt. With the clock
+       stopped low a stored 0 is lost after 198 us at ss. An operating
+       point seeded from a 20 ns write transient lands on Q = 0, the
+       opposite of the written bit, at 36 pA (0.11 nW) at ss
+       (``run_c1_op.sh ss tspc11``), so a leakage bench that reads only
+       the supply current passes a cell that has lost its bit.
+     - S
+     - Every leakage state of every flip-flop, at every corner, must
+       compare Q and the storage nodes with the state that its transient
+       wrote, and fail on a mismatch. The TSPC cell carries weak pull-up
+       keepers on both precharged nodes. Two pfets of W 0.42 and L 2 held
+       the bit in both clock phases (``c1_hold_tspc13k_ss.sp``,
+       ``c1_holdlow_tspc13k_ss.sp``) and cost 0.16 ns of CLK-to-Q at tt.
+     - Not built yet. Rows ``project:review:leakage_state_check`` and
+       ``project:review:tspc_hold`` in ``signoff/pending``.
+   * - DR14
+     - The 11-transistor TSPC puts four gates on the CLK pin. Its pin
+       capacitance, integrated until the nodes settle, is 2.30 fF with D
+       low and 2.14 fF with D high (``c2_pin_tspc11_d0.sp``,
+       ``c2_pin_tspc11_d1.sp``), or 2.60 fF and 2.44 fF with 0.3 fF of
+       wiring, against 2.5 fF. A bench run with D high passes a cell that
+       fails with D low. Over the 0.1 ns ramp alone the same cell reads
+       2.20 fF, because charge still flows after the edge.
+     - S
+     - clk_cap_ff is the larger of the D low and D high figures, each the
+       charge integrated until the cell settles. The TSPC drives its
+       clocked devices from a local clock inverter, which brings the pin
+       to 1.45 fF (``c2_pin_tspcn13_d0.sp``). Note that both buffered
+       variants tried miss the 0.65 ns CLK-to-Q limit at tt at minimum size
+       (0.653 ns and 0.722 ns), so that cell must be sized with its
+       keepers in place.
+     - Not built yet. Row ``project:review:tspc_clk_cap`` in
+       ``signoff/pending``.
+
+The third case claimed that the transmission-gate flip-flop leaks 1.30 nW at
+ss, 100 C in the state D = 1, CLK = 0, Q = 0, above the 1.0 nW limit. It did
+not hold. The eight states of a 24-transistor cell at minimum size read
+0.484 nW to 0.723 nW at ss (``mk_c3.sh ss tgff24 c3_leak_tgff24_ss``), the
+largest with D = 0, CLK = 0 and Q = 1, and the claimed state reads
+0.484 nW. The power is set by the number of off nfets with the full supply
+across them, at 39 pA each. Two results of that run bear on later work:
+
+1. The default gmin of 1e-12 S adds about 3 pA to every junction, which
+   lifted the worst state to 0.87 nW. The characteriser's leakage runs must
+   lower gmin (the decks use 1e-18).
+2. The cell at minimum size misses CLK-to-Q, 0.696 ns at tt and 1.021 ns at
+   ss (``c3_ckq_tgff24_tt.sp``, ``c3_ckq_tgff24_ss.sp``). Widening the
+   pfets of the slave forward inverter, the output inverter and the second
+   clock inverter to 0.84 um gave 0.607 ns and 0.898 ns with no change in
+   leakage or pin capacitance (``c3_ckq_tgff24_s084o084c084_tt.sp`` and
+   ``_ss.sp``).
