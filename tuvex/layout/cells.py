@@ -103,9 +103,9 @@ def tap_1(layout, rules):
     # stubs off both rails, each tied up by a licon and an li1 strap
     centre = d.width // 2
     x = centre - size // 2
-    for bottom, top, kind, rail in (
-        (t.stub_bottom, t.stub_top, "p", 0),
-        (t.mirror(t.stub_top), t.mirror(t.stub_bottom), "n", t.height),
+    for bottom, top, rail in (
+        (t.stub_bottom, t.stub_top, 0),
+        (t.mirror(t.stub_top), t.mirror(t.stub_bottom), t.height),
     ):
         d.box(layers.TAP, left, bottom, right, top)
         y = bottom + (t.tap_stub_height - size) // 2
