@@ -5,6 +5,7 @@
 import klayout.db as db
 import pytest
 
+from tables import edited
 from tuvex import rules
 from tuvex.layout.__main__ import draw
 from tuvex.layout.devices import licon_column, transistor
@@ -20,13 +21,7 @@ def drawing():
 
 
 def table_with(tmp_path, rule, value):
-    text = rules.DEFAULT_TABLE.read_text()
-    header = f'[rule."{rule}"]\nvalue = '
-    start = text.index(header) + len(header)
-    end = text.index("\n", start)
-    path = tmp_path / "table.toml"
-    path.write_text(text[:start] + value + text[end:])
-    return rules.load(path)
+    return rules.load(edited(tmp_path, {"rule": rule, "key": "value", "value": value}))
 
 
 # ------------------------------------------------------------------------------

@@ -2,40 +2,16 @@
 # test_rules.py  rule table loader
 # ==============================================================================
 
-import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from tables import edited
 from tuvex import rules
 
 CASES = Path(__file__).parent / "cases" / "rules" / "edits.toml"
 TABLE = rules.DEFAULT_TABLE.read_text()
-
-
-def edit(text, case):
-    """Apply one case of edits.toml to the text of the rule table."""
-    if "template" in case:
-        key, value = case["template"], case["value"]
-        pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
-        if pattern.search(text):
-            return pattern.sub(f"{key} = {value}" if value else "", text)
-        return text.rstrip() + f"\n{key} = {value}\n"
-
-    header = f'[rule."{case["rule"]}"]'
-    start = text.index(header)
-    end = text.find("\n\n", start)
-    block = text[start:end]
-    key, value = case["key"], case["value"]
-    if not key:
-        return text[:start] + text[end + 2:]
-    pattern = re.compile(rf"^{re.escape(key)}\s*=.*$", re.M)
-    if pattern.search(block):
-        block = pattern.sub(f"{key} = {value}" if value else "", block)
-    else:
-        block += f"\n{key} = {value}"
-    return text[:start] + block + text[end:]
 
 
 def load_cases():
@@ -91,8 +67,7 @@ def test_unknown_section(tmp_path):
 
 @pytest.mark.parametrize("case", load_cases(), ids=lambda case: case["name"])
 def test_edited_table(tmp_path, case):
-    path = tmp_path / "edited.toml"
-    path.write_text(edit(TABLE, case))
+    path = edited(tmp_path, case)
     if "error" in case:
         with pytest.raises(rules.RuleError) as caught:
             rules.load(path)

@@ -5,6 +5,7 @@
 import klayout.db as db
 import pytest
 
+from tables import edited
 from tuvex import layers, rules
 from tuvex.layout.__main__ import draw
 from tuvex.layout.cells import CELLS
@@ -116,10 +117,7 @@ def test_corner_pmos_keeps_nwell_enclosure():
 
 
 def test_corner_pmos_probe_catches_a_short_well(tmp_path):
-    text = rules.DEFAULT_TABLE.read_text().replace("nwell_side       = 0.19", "nwell_side       = 0.18")
-    path = tmp_path / "short.toml"
-    path.write_text(text)
-    table = rules.load(path)
+    table = rules.load(edited(tmp_path, {"template": "nwell_side", "value": "0.18"}))
     assert table.template.nwell_side == 180
     assert corner_pmos_uncovered(table) == []
 
