@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 
-CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1
+CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1
 CONFIGS := signoff/tuvex.toml
 
 LEF_CLASS_tuvex__tap_1 := CORE WELLTAP

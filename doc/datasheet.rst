@@ -107,11 +107,102 @@ VPB     inout      N-well
 VNB     inout      substrate
 ======  =========  ===================================
 
+2.4 tuvex__dff_tg_1
+-------------------
+
+Q takes the value of D at the rising edge of CLK. The cell is 27 sites
+(12.96 um) wide and holds 26 transistors. Its ports are given in the
+following table.
+
+======  =========  ===================================
+port    direction  description
+======  =========  ===================================
+D       input      li1, left edge, met1 tracks 5 and 6
+CLK     input      li1, met1 tracks 5 to 7
+Q       output     li1, right edge, met1 tracks 3 to 9
+VPWR    inout      met1 rail
+VGND    inout      met1 rail
+VPB     inout      N-well
+VNB     inout      substrate
+======  =========  ===================================
+
+Two local inverters make CLKB and CLKI from CLK. An input inverter drives
+DB, the inverse of D. The master latch is open while CLK is low: a
+transmission gate (NMOS on CLKB, PMOS on CLKI) passes DB to M1, an
+inverter drives M2 from M1, and a feedback inverter with a second
+transmission gate closes the loop while CLK is high. The slave latch is the
+same with the clocks exchanged, from M2 through S1 to S2. The output
+inverter drives Q from S2 in two fingers. The device widths are given in the
+following table. Every device has L = 0.5 um.
+
+========================  ===========  ===========  =================
+stage                     NMOS (um)    PMOS (um)    gate
+========================  ===========  ===========  =================
+first clock inverter      0.42         0.42         CLK
+second clock inverter     0.42         0.84         CLKB
+input inverter            0.42         0.42         D
+four transmission gates   0.42         0.42         CLKB, CLKI
+master forward inverter   0.84         1.26         M1
+slave forward inverter    0.84         1.26         S1
+two feedback inverters    0.42         0.42         M2, S2
+output inverter, each     0.63         1.26         S2
+of two fingers
+========================  ===========  ===========  =================
+
+The devices sit on four diffusion strips, from left to right: the input
+inverter, the clock inverters, both latches, and the output inverter. The
+two transmission gates of each latch are a crossed pair. One clock passes
+from the NMOS of one gate to the PMOS of the other through a poly Z under
+the column between them, and the other clock has a contact under its NMOS
+and one above the Z. Gate poly between the diffusions is drawn at contact
+width (0.27 um). Internal met1 runs on tracks 2, 3, 4, 6, 7 and 9 and is an
+obstruction in the LEF.
+
+The sizes follow from four limits of the specification. The first clock
+inverter sets the CLK pin capacitance, and a wider NMOS in it took the pin
+over 2.5 fF in exploratory runs on a first draft of the layout, so it stays
+at the minimum. The second clock inverter's PMOS drives CLKI high, which
+opens the slave and closes the slave's feedback gate. It is 0.84 um wide,
+because each further 0.42 um cost about 11 fJ per cycle in those runs
+against the 220 fJ limit. The forward inverters and the output inverter
+switch only when D or Q changes, so they cost no clock energy with D
+static, and they are widened instead to the limits of the diffusion
+windows. The output drives
+10 fF and was the slowest stage, so it has two fingers. The NMOS widths of
+the data path are limited by leakage, which is set by the width of off
+NMOS with the full supply across them. With 0.63 um per output finger the
+largest state leaks 0.926 nW at ss against 1.0 nW.
+
+Wiring on CLKB and CLKI is about half of the clock energy, so the layout
+keeps the clock nets short. The crossed pairs save one met1 run of CLKB,
+the narrow gate poly keeps 0.17 um from the contact columns instead of
+0.055 um, and the input inverter sits ahead of the clock inverters so that
+the clock runs start next to the latches.
+
+The figures of the extracted cell from the sizing decks
+(``bash benches/sizing/run.sh``, described in ``benches/sizing/README.md``)
+are given in the following table. They are not signed off. The
+specification's rows for the flip-flop stay open until the bench
+``flop_tg`` runs under ``signoff``.
+
+====================================  ===========  ===========  ===========
+figure                                tt, 25 C     ss, 100 C    limit
+====================================  ===========  ===========  ===========
+CLK to Q, 10 fF (ns)                  0.606        0.868        0.65, 1.00
+clock energy per cycle (fJ)           202.7        166.5        220
+CLK pin capacitance (fF)              2.346                     2.5
+largest static power (nW)             0.082        0.926        1.0
+====================================  ===========  ===========  ===========
+
 3. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
-original, lock and rebuilt on the three cells. Its other checks wait for
-Liberty, the flip-flops and the routed block, each listed with its reason in
-``signoff/pending``. Each cell measures 5.8608 um2, as ``lvs`` reported in
-``build/signoff/tuvex/report.json`` of that run.
+original, lock and rebuilt on the four cells. Its other checks wait for
+Liberty, the remaining cells, the flip-flop benches and the routed block,
+each listed with its reason in ``signoff/pending``. The planted exchange of
+the D and CLK labels in the flip-flop's drawing script fails ``lvs``, and
+the exchange in both layout and CDL waits for Liberty to fail ``logic``. The
+inverter, tap and tie measure 5.8608 um2 each and the flip-flop
+52.747 um2, as ``signoff`` reported in ``build/signoff/tuvex/report.json``
+of that run.

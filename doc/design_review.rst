@@ -100,7 +100,11 @@ later work that will.
        10.56 um.
      - M
      - 25 to 26 sites.
-     - Not covered yet. Comes with the TG flip-flop.
+     - ``tuvex__dff_tg_1`` is 27 sites (12.96 um), one more than planned.
+       It carries 26 transistors, with the output inverter in two fingers,
+       and keeps its data inverter apart from the clock inverters to
+       shorten the clock wiring (datasheet section 2.4).
+       ``test_dff_tg_width_and_devices`` holds the width.
    * - DR11
      - The baseline kit cell would run at 3.3 V and 3.0 V inside the
        library's configuration.
@@ -111,9 +115,9 @@ later work that will.
 2. Findings while building
 ==========================
 
-The rows below were found after the review and are fixed in the rule table
-and the template. They change numbers of the plan's template, not its
-structure.
+The rows below were found after the review and are fixed in the rule table,
+the template or a drawing script. They change numbers of the plan's
+template and the drawing of one cell, not the plan's structure.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +140,22 @@ structure.
        deck checks.
      - ``test_table_loads``; the ``edits.toml`` cases at and just past each
        limit.
+   * - DR15
+     - The review's sizing was done at schematic level with 1 fF of wiring
+       on each node. On the extracted layout, wiring on CLKB and CLKI is
+       about half of the clock energy, and a first draft of the flip-flop
+       with full-length gate poly between the diffusions, two met1 runs
+       for each clock and the data inverter between the clock inverters
+       and the latches missed the clock energy and CLK pin limits at
+       minimum size and CLK-to-Q with the review's widths.
+     - S
+     - Pass gates in crossed pairs so that CLKB needs one met1 run, gate
+       poly narrowed to contact width between the diffusions, the data
+       inverter placed ahead of the clock inverters, and the data path
+       widened instead of the clock devices (datasheet section 2.4).
+     - ``benches/sizing/run.sh`` on the extracted netlist, not in CI.
+       The spec rows stay open until the bench ``flop_tg`` runs under
+       ``signoff``.
 
 3. Second review of the plan
 ============================

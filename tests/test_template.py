@@ -131,9 +131,17 @@ def test_corner_pmos_probe_catches_a_short_well(tmp_path):
 # ------------------------------------------------------------------------------
 
 def access_points(layout, cell, width):
-    """Per signal pin, the mcon sites that a pin shape holds whole."""
+    """Per signal pin, the mcon sites that a pin shape holds whole and that
+    no internal met1 blocks."""
     pins = region(layout, cell, layers.LI1_PIN)
     half = TABLE.nm("ct.1") // 2
+    landing = db.Box(-half - TABLE.nm("m1.5"), -half - TABLE.nm("m1.4"),
+                     half + TABLE.nm("m1.5"), half + TABLE.nm("m1.4"))
+    rails = db.Region()
+    for y in (0, T.height):
+        rails.insert(db.Box(0, y - T.met1_rail_half, width, y + T.met1_rail_half))
+    internal = region(layout, cell, layers.MET1) - rails
+    clearance = TABLE.nm("m1.2") - 1
     points = {}
     for text in cell.shapes(layout.layer(*layers.LI1_LABEL)).each():
         label = text.text
@@ -142,7 +150,8 @@ def access_points(layout, cell, width):
         for x in range(T.site_width // 2, width, T.site_width):
             for y in T.tracks:
                 mcon = db.Region(db.Box(x - half, y - half, x + half, y + half))
-                if (mcon - shape).is_empty():
+                pad = db.Region(landing.moved(x, y)).sized(clearance)
+                if (mcon - shape).is_empty() and (pad & internal).is_empty():
                     held.append((x, y))
         points[label.string] = held
     return points
@@ -164,3 +173,24 @@ def test_access_count_of_short_pins():
     drawing.pin("C", [(1120, low, 1285, high)], (1200, T.tracks[4]))
     held = access_points(layout, drawing.cell, drawing.width)
     assert held == {"A": [(240, 1665), (240, 2035)], "B": [(720, 1665)], "C": []}
+
+
+def test_internal_met1_blocks_access_on_its_own_track_only():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing = Drawing(layout, "probe", 3, TABLE)
+    low, high = drawing.track_span(3, 5)
+    drawing.pin("A", [(155, low, 325, high)], (240, T.tracks[4]))
+    assert access_points(layout, drawing.cell, drawing.width)["A"] == [
+        (240, 1295), (240, 1665), (240, 2035)]
+
+    # a run on track 4 ending 140 nm from the landing pad blocks nothing
+    y = T.tracks[4]
+    drawing.box(layers.MET1, 240 + 145 + 140, y - 115, 1440, y + 115)
+    assert len(access_points(layout, drawing.cell, drawing.width)["A"]) == 3
+
+    # 5 nm closer it blocks track 4, and runs on the tracks beside it block nothing
+    drawing.box(layers.MET1, 240 + 145 + 135, y - 115, 1440, y + 115)
+    for track in (2, 6):
+        drawing.box(layers.MET1, 0, T.tracks[track] - 115, 1440, T.tracks[track] + 115)
+    assert access_points(layout, drawing.cell, drawing.width)["A"] == [(240, 1295), (240, 2035)]

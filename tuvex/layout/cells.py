@@ -3,7 +3,8 @@
 # ==============================================================================
 
 from tuvex import layers
-from tuvex.layout.devices import diffusion_contacts, poly_contact, transistor
+from tuvex.layout.devices import diffusion_contacts, poly_contact, to_rail, transistor
+from tuvex.layout.flops import dff_tg_1
 from tuvex.layout.template import Drawing
 
 
@@ -21,16 +22,6 @@ def _columns(d):
 
 def _gate_x(d, centre):
     return centre - d.rules.nm("poly.13") // 2
-
-
-def _to_rail(d, box, rail_y):
-    """Stretch an li1 box to the rail at rail_y."""
-    x1, y1, x2, y2 = box
-    half = d.t.li_rail_half
-    if rail_y < y1:
-        d.box(layers.LI1, x1, rail_y - half, x2, y2)
-    else:
-        d.box(layers.LI1, x1, y1, x2, rail_y + half)
 
 
 def _npc_band(d, bottom=None):
@@ -63,8 +54,8 @@ def inv_1(layout, rules):
     d.box(layers.POLY, gate, n_bottom - cap, gate + length, p_top + cap)
 
     # sources to the rails
-    _to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
-    _to_rail(d, diffusion_contacts(d, source, p_bottom, p_top), t.height)
+    to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
+    to_rail(d, diffusion_contacts(d, source, p_bottom, p_top), t.height)
 
     # output
     n_drain = diffusion_contacts(d, drain, n_bottom, n_top)
@@ -111,7 +102,7 @@ def tap_1(layout, rules):
         y = bottom + (t.tap_stub_height - size) // 2
         d.box(layers.LICON, x, y, x + size, y + size)
         extension = rules.nm("li.5")
-        _to_rail(d, (x, y - extension, x + size, y + size + extension), rail)
+        to_rail(d, (x, y - extension, x + size, y + size + extension), rail)
     return d.cell
 
 
@@ -138,7 +129,7 @@ def tie_1(layout, rules):
     # NMOS drives LO from VGND, its gate on HI
     n_bottom, n_top = t.nmos_bottom, t.nmos_bottom + TIE_W
     transistor(d, source, drain, gate, n_bottom, n_top)
-    _to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
+    to_rail(d, diffusion_contacts(d, source, n_bottom, n_top), 0)
     n_drain = diffusion_contacts(d, drain, n_bottom, n_top)
     hi_contact = n_top + rules.nm("licon.14")
     poly_contact(d, centres[1], hi_contact)
@@ -147,7 +138,7 @@ def tie_1(layout, rules):
     # PMOS drives HI from VPWR, its gate on LO; source on the right
     p_bottom, p_top = t.pmos_top - TIE_W, t.pmos_top
     transistor(d, drain, source, gate, p_bottom, p_top)
-    _to_rail(d, diffusion_contacts(d, drain, p_bottom, p_top), t.height)
+    to_rail(d, diffusion_contacts(d, drain, p_bottom, p_top), t.height)
     p_drain = diffusion_contacts(d, source, p_bottom, p_top)
     poly_contact(d, centres[1], t.poly_contact_bottom)
     d.box(layers.POLY, gate, t.poly_contact_bottom - enclosure, gate + length, p_top + cap)
@@ -171,6 +162,7 @@ def tie_1(layout, rules):
 
 
 CELLS = {
+    "tuvex__dff_tg_1": dff_tg_1,
     "tuvex__inv_1": inv_1,
     "tuvex__tap_1": tap_1,
     "tuvex__tie_1": tie_1,

@@ -67,6 +67,16 @@ def poly_contact(d, x_centre, y_bottom):
     return (x, y_bottom, x + size, y_bottom + size)
 
 
+def to_rail(d, box, rail_y):
+    """Stretch an li1 box to the rail at rail_y."""
+    x1, y1, x2, y2 = box
+    half = d.t.li_rail_half
+    if rail_y < y1:
+        d.box(layers.LI1, x1, rail_y - half, x2, y2)
+    else:
+        d.box(layers.LI1, x1, y1, x2, rail_y + half)
+
+
 def _check(d, holds, rule):
     if not holds:
         raise ValueError(f"{d.name}: device placement breaks {rule}")

@@ -1,0 +1,221 @@
+# ==============================================================================
+# test_flops.py  device chains and routing of the flip-flops
+# ==============================================================================
+
+import klayout.db as db
+import pytest
+
+from tuvex import layers, rules
+from tuvex.layout import flops
+from tuvex.layout.flops import Chain, Gate, RAIL, Strip
+from tuvex.layout.template import Drawing
+
+TABLE = rules.load()
+T = TABLE.template
+
+
+def drawing(sites=12):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return Drawing(layout, "probe", sites, TABLE)
+
+
+def region(d, pair):
+    return db.Region(d.cell.begin_shapes_rec(d.layout.layer(*pair))).merged()
+
+
+def chain(*widths):
+    """A chain of plain inverter gates of the given (NMOS, PMOS) widths."""
+    gates = [Gate(f"g{k}", "A", "A", n, p) for k, (n, p) in enumerate(widths)]
+    return Chain([RAIL] + ["X"] * len(gates), gates)
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+def test_steps_in_both_orders():
+    narrow, wide = Gate("a", "A", "A", 420, 420), Gate("b", "B", "B", 420, 840)
+    assert flops._steps(narrow, narrow) is None
+    assert flops._steps(narrow, wide) == "right"
+    assert flops._steps(wide, narrow) == "left"
+
+
+def test_opposite_steps_stop_the_drawing():
+    n_wide, p_wide = Gate("a", "A", "A", 630, 420), Gate("b", "B", "B", 420, 840)
+    with pytest.raises(ValueError, match="opposite"):
+        flops._steps(n_wide, p_wide)
+
+
+def test_gate_pitch_over_a_plain_column():
+    d = drawing()
+    row = chain((420, 420), (420, 420))
+    flops.place(TABLE, row, 200)
+    assert row.gates[1].x - row.gates[0].x == 780
+    assert row.columns[1] - (row.gates[0].x + 500) == 55
+
+
+@pytest.mark.parametrize("widths", [((420, 420), (420, 840)), ((420, 840), (420, 420))])
+def test_gate_pitch_over_a_stepped_column(widths):
+    d = drawing()
+    row = chain(*widths)
+    flops.place(TABLE, row, 200)
+    left, right = row.gates
+    assert right.x - left.x == 500 + 75 + 250
+
+    # the column keeps licon.11 to the narrow gate
+    narrow = left if left.p_width < right.p_width else right
+    column = row.columns[1]
+    gap = narrow.x - (column + 170) if narrow is right else column - (narrow.x + 500)
+    assert gap == 55
+
+
+@pytest.mark.parametrize("widths", [((420, 420), (420, 840)), ((420, 840), (420, 420))])
+def test_wide_diffusion_stops_short_of_the_narrow_gate(widths):
+    d = drawing()
+    row = chain(*widths)
+    flops.place(TABLE, row, 200)
+    wide = 0 if widths[0][1] > widths[1][1] else 1
+    narrow = row.gates[1 - wide]
+    left, _, right, _ = flops._diffusion(d, row, wide, n_side=False)
+    if wide == 0:
+        assert narrow.x - right == 75
+        assert right - (row.gates[0].x + 500) == 250
+    else:
+        assert left - (narrow.x + 500) == 75
+        assert row.gates[1].x - left == 250
+
+
+def test_diffusion_5_nm_short_of_poly7_stops_the_drawing():
+    d = drawing()
+    row = chain((420, 420), (420, 840))
+    flops.place(TABLE, row, 200)
+    row.gates[1].x -= 5
+    with pytest.raises(ValueError, match="poly.7"):
+        flops._diffusion(d, row, 1, n_side=False)
+
+
+def test_narrow_device_stops_the_drawing():
+    d = drawing()
+    row = chain((415, 420))
+    flops.place(TABLE, row, 200)
+    with pytest.raises(ValueError, match="diff/tap.2"):
+        flops._diffusion(d, row, 0, n_side=True)
+
+
+def test_chain_contacts_only_the_narrow_side():
+    d = drawing()
+    row = chain((420, 420), (420, 840))
+    flops.place(TABLE, row, 200)
+    flops.draw_chain(d, row, {})
+    licons = region(d, layers.LICON) & db.Region(db.Box(row.columns[1], T.pmos_bottom,
+                                                        row.columns[1] + 170, T.pmos_top))
+    assert licons.bbox().bottom >= T.pmos_top - 420 + 40
+
+
+# ------------------------------------------------------------------------------
+# Contacts and routing
+# ------------------------------------------------------------------------------
+
+def test_bottom_contact_keeps_licon14_to_the_nmos():
+    d = drawing()
+    gate = Gate("pass", "CLKB", "CLKI", 420, 420, x=1000)
+    pad = flops.bottom_contact(d, gate)
+    licon = region(d, layers.LICON).bbox()
+    assert T.nmos_bottom - licon.top == 190
+    assert pad.y1 == licon.bottom - 80 and pad.y2 == licon.top + 80
+    assert licon.center().x == 1250
+
+
+def test_route_grows_each_strip_over_its_mcon():
+    d = drawing()
+    first, second = Strip(300, 900, 470, 1300), Strip(1300, 1900, 1470, 2300)
+    flops.route(d, 6, [first, second])
+    y = T.tracks[6]
+    assert (first.y1, first.y2) == (900, y + 85)
+    assert (second.y1, second.y2) == (1900, y + 85)
+    met1 = region(d, layers.MET1) & db.Region(db.Box(0, 300, d.width, 3700))
+    assert met1.bbox() == db.Box(300 - 60, y - 115, 1470 + 60, y + 115)
+    assert region(d, layers.MCON).count() == 2 + 2 * 12
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_tg_1
+# ------------------------------------------------------------------------------
+
+def test_dff_tg_width_and_devices():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = flops.dff_tg_1(layout, TABLE)
+    boundary = cell.bbox_per_layer(layout.layer(*layers.BOUNDARY))
+    assert boundary.width() == 27 * 480
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*layers.POLY))) & \
+        db.Region(cell.begin_shapes_rec(layout.layer(*layers.DIFF)))
+    assert gates.merged().count() == 26
+
+
+def test_dff_tg_refuses_a_device_under_diff_tap_2():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(ValueError, match="diff/tap.2"):
+        flops.dff_tg_1(layout, TABLE, {"pass": (415, 420)})
+
+
+# ------------------------------------------------------------------------------
+# Crossed pass gates
+# ------------------------------------------------------------------------------
+
+def pass_pair():
+    d = drawing()
+    pair = Chain(["A", "X", "B"], [Gate("left", "CLKB", "CLKI", 420, 420),
+                                   Gate("right", "CLKI", "CLKB", 420, 420)])
+    flops.place(TABLE, pair, 300)
+    flops.draw_chain(d, pair, {})
+    return d, pair.gates
+
+
+def centre(gate):
+    return gate.x + 250
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossed_pair_contacts(rising):
+    d, (left, right) = pass_pair()
+    pads = flops.crossed_pair(d, left, right, rising, T.tracks[7])
+    z_gate, other = (right, left) if rising else (left, right)
+    assert (pads["z"].x1 + pads["z"].x2) // 2 == centre(z_gate)
+    assert pads["z"].y1 == T.poly_contact_bottom - 80
+    assert (pads["raised"].x1 + pads["raised"].x2) // 2 == centre(other)
+    assert (pads["raised"].y1 + pads["raised"].y2) // 2 == T.tracks[7]
+    assert (pads["bottom"].x1 + pads["bottom"].x2) // 2 == centre(z_gate)
+    assert region(d, layers.LICON).count() >= 3
+
+
+def test_crossed_pair_bar_keeps_poly2_to_the_nmos_end_cap():
+    d, (left, right) = pass_pair()
+    flops.crossed_pair(d, left, right, True, T.tracks[7])
+    poly = region(d, layers.POLY)
+    bar = poly & db.Region(db.Box(centre(left) + 200, 1500, centre(right) - 200, 1900))
+    assert bar.bbox().bottom == T.nmos_bottom + 420 + 130 + 210
+    assert bar.bbox().height() == 150
+
+
+@pytest.mark.parametrize("raised_y, fits", [(2150, False), (2155, True), (3045, True), (3050, False)])
+def test_raised_contact_limits(raised_y, fits):
+    d, (left, right) = pass_pair()
+    if fits:
+        flops.crossed_pair(d, left, right, True, raised_y)
+    else:
+        with pytest.raises(ValueError, match="no room"):
+            flops.crossed_pair(d, left, right, True, raised_y)
+
+
+# ------------------------------------------------------------------------------
+# Site alignment
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x, offset, moved", [(240, 0, 240), (241, 0, 720), (100, 475, 245), (0, 865, 335)])
+def test_on_centre(x, offset, moved):
+    result = flops._on_centre(T, x, offset)
+    assert result == moved
+    assert (result + offset - 240) % 480 == 0

@@ -1,0 +1,410 @@
+# ==============================================================================
+# flops.py  drawing script of the flip-flops
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from tuvex import layers
+from tuvex.layout.devices import diffusion_contacts, poly_contact, to_rail
+from tuvex.layout.template import Drawing
+
+RAIL = "rail"
+
+
+# ------------------------------------------------------------------------------
+# Placement records
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Gate:
+    """One poly column: an NMOS under a PMOS, on one net or split in two."""
+
+    name: str
+    n_net: str
+    p_net: str
+    n_width: int
+    p_width: int
+    x: int = 0
+
+    @property
+    def split(self):
+        return self.n_net != self.p_net
+
+
+@dataclass
+class Strip:
+    """An li1 rectangle that grows to take every mcon placed on it."""
+
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def take(self, y1, y2):
+        self.y1, self.y2 = min(self.y1, y1), max(self.y2, y2)
+
+    def box(self):
+        return (self.x1, self.y1, self.x2, self.y2)
+
+
+@dataclass
+class Chain:
+    """Diffusion shared by gates, with a contact column between each pair."""
+
+    nodes: list
+    gates: list
+    columns: list = field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+# Chains of devices
+# ------------------------------------------------------------------------------
+
+def place(rules, chain, first_column):
+    """Column and gate x positions of a chain from its first column.
+
+    Returns the right edge of the chain's diffusion."""
+    size, gap, length = rules.nm("licon.1"), rules.nm("licon.11"), rules.nm("poly.13")
+    step_gap = rules.nm("poly.4") + rules.nm("poly.7")
+    x = first_column
+    for k, gate in enumerate(chain.gates):
+        chain.columns.append(x)
+        gate.x = x + size + gap
+        if k > 0 and _steps(chain.gates[k - 1], gate) == "right":
+            gate.x = max(gate.x, chain.gates[k - 1].x + length + step_gap)
+        following = chain.gates[k + 1] if k + 1 < len(chain.gates) else None
+        x = gate.x + length + gap
+        if following is not None and _steps(gate, following) == "left":
+            x = gate.x + length + step_gap - gap - size
+    chain.columns.append(x)
+    return x + size + rules.nm("licon.5c")
+
+
+def _steps(left, right):
+    """Which side of a shared column is wider, or None for equal widths."""
+    n = (right.n_width > left.n_width) - (right.n_width < left.n_width)
+    p = (right.p_width > left.p_width) - (right.p_width < left.p_width)
+    if n and p and n != p:
+        raise ValueError(f"{left.name} and {right.name} step their widths in opposite ways")
+    return {1: "right", -1: "left", 0: None}[n or p]
+
+
+def _diffusion(d, chain, k, n_side):
+    """Diffusion box of one device of a chain, stepped where widths differ.
+
+    A device wider than its neighbour stops its diffusion poly.4 short of the
+    neighbour's gate, and its own gate then keeps poly.7 from that step."""
+    t, rules = d.t, d.rules
+    gate = chain.gates[k]
+    length = rules.nm("poly.13")
+    size, end = rules.nm("licon.1"), rules.nm("licon.5c")
+
+    def width(other):
+        return other.n_width if n_side else other.p_width
+
+    left = chain.columns[k] - end
+    if k > 0 and width(chain.gates[k - 1]) < width(gate):
+        left = chain.gates[k - 1].x + length + rules.nm("poly.4")
+    right = chain.columns[k + 1] + size + end
+    if k + 1 < len(chain.gates) and width(chain.gates[k + 1]) < width(gate):
+        right = chain.gates[k + 1].x - rules.nm("poly.4")
+
+    for edge in (gate.x - left, right - gate.x - length):
+        if edge < rules.nm("poly.7"):
+            raise ValueError(f"{d.name}: {gate.name} breaks poly.7")
+    if width(gate) < rules.nm("diff/tap.2"):
+        raise ValueError(f"{d.name}: {gate.name} breaks diff/tap.2")
+    if n_side:
+        return left, t.nmos_bottom, right, t.nmos_bottom + gate.n_width
+    return left, t.pmos_top - gate.p_width, right, t.pmos_top
+
+
+def draw_chain(d, chain, strips):
+    """Devices, gate poly and diffusion contacts of one chain.
+
+    Rail columns are strapped to their rails. Every other column is one net
+    on both diffusions, joined by an li1 strip that is left in strips."""
+    t, rules = d.t, d.rules
+    cap = rules.nm("poly.8")
+    length = rules.nm("poly.13")
+    size = rules.nm("licon.1")
+
+    for k, gate in enumerate(chain.gates):
+        for n_side in (True, False):
+            box = _diffusion(d, chain, k, n_side)
+            d.box(layers.DIFF, *box)
+            d.box(layers.POLY, gate.x, box[1] - cap, gate.x + length, box[3] + cap)
+        if not gate.split:
+            neck(d, gate, t.nmos_bottom + gate.n_width + cap, t.pmos_top - gate.p_width - cap)
+
+    # contacts only where both neighbours have diffusion
+    for k, (x, net) in enumerate(zip(chain.columns, chain.nodes)):
+        beside = chain.gates[max(k - 1, 0):k + 1]
+        n_top = t.nmos_bottom + min(gate.n_width for gate in beside)
+        p_bottom = t.pmos_top - min(gate.p_width for gate in beside)
+        n_li = diffusion_contacts(d, x, t.nmos_bottom, n_top)
+        p_li = diffusion_contacts(d, x, p_bottom, t.pmos_top)
+        if net == RAIL:
+            to_rail(d, n_li, 0)
+            to_rail(d, p_li, t.height)
+        else:
+            strips[net] = Strip(x, n_li[1], x + size, p_li[3])
+
+
+# ------------------------------------------------------------------------------
+# Gate contacts
+# ------------------------------------------------------------------------------
+
+def neck_span(d, gate):
+    """x range of a gate's poly off the diffusion: one licon and its enclosure."""
+    half = d.rules.nm("licon.1") // 2 + d.rules.nm("licon.8")
+    centre = gate.x + d.rules.nm("poly.13") // 2
+    return centre - half, centre + half
+
+
+def neck(d, gate, y_bottom, y_top):
+    """Poly between a gate's end caps and its contacts, narrower than the gate.
+
+    Gate poly between the diffusions is drawn at contact width rather than
+    at L, because at L it runs 55 nm from the next contact column over its
+    whole height and couples the clock nets to their neighbours."""
+    x1, x2 = neck_span(d, gate)
+    d.box(layers.POLY, x1, y_bottom, x2, y_top)
+
+
+def middle_contact(d, gate):
+    """Poly contact of an unsplit gate between the diffusions, with its li1 pad."""
+    t, rules = d.t, d.rules
+    centre = gate.x + rules.nm("poly.13") // 2
+    poly_contact(d, centre, t.poly_contact_bottom)
+    half = rules.nm("licon.1") // 2
+    extension = rules.nm("li.5")
+    return Strip(centre - half, t.poly_contact_bottom - extension,
+                 centre + half, t.poly_contact_top + extension)
+
+
+def bottom_contact(d, gate):
+    """Poly contact of a split gate's NMOS half, under the NMOS diffusion.
+
+    The middle row has room for one poly licon per column, so the NMOS half
+    of a transmission gate is contacted below its diffusion instead."""
+    t, rules = d.t, d.rules
+    size = rules.nm("licon.1")
+    top = t.nmos_bottom - rules.nm("licon.14")
+    bottom = top - size
+    centre = gate.x + rules.nm("poly.13") // 2
+    poly_contact(d, centre, bottom)
+    neck(d, gate, bottom - rules.nm("licon.8a"), t.nmos_bottom - rules.nm("poly.8"))
+    extension = rules.nm("li.5")
+    return Strip(centre - size // 2, bottom - extension, centre + size // 2, top + extension)
+
+
+def bottom_npc(d, strips):
+    rules = d.rules
+    enclosure = rules.nm("licon.15")
+    top = d.t.nmos_bottom - rules.nm("licon.14")
+    bottom = top - rules.nm("licon.1")
+    left = min(strip.x1 for strip in strips) - enclosure
+    right = max(strip.x2 for strip in strips) + enclosure
+    d.box(layers.NPC, left, bottom - enclosure, right, top + enclosure)
+
+
+def crossed_pair(d, left, right, rising, raised_y):
+    """Two transmission gates side by side whose clocks cross over.
+
+    One net takes the NMOS of one gate and the PMOS of the other through a
+    poly Z under the column between them, so it needs one contact, on the
+    middle row of the Z's PMOS column. The other net keeps a contact on
+    each half: one under its NMOS and one on its PMOS centred at raised_y,
+    well above the Z's bar to keep the two clocks apart. rising runs the Z
+    from the left NMOS up to the right PMOS, else from the left PMOS down to
+    the right NMOS.
+
+    Returns the pads as a dict: z, raised and bottom."""
+    t, rules = d.t, d.rules
+    space = rules.nm("poly.2")
+    enclosure = rules.nm("licon.8a")
+    size = rules.nm("licon.1")
+    extension = rules.nm("li.5")
+    cap = rules.nm("poly.8")
+
+    n_side, p_side = (left, right) if rising else (right, left)
+    bar_bottom = t.nmos_bottom + max(left.n_width, right.n_width) + cap + space
+    bar_top = bar_bottom + rules.nm("poly.1a")
+    d.box(layers.POLY, neck_span(d, left)[0], bar_bottom, neck_span(d, right)[1], bar_top)
+    neck(d, n_side, t.nmos_bottom + n_side.n_width + cap, bar_top)
+    neck(d, p_side, bar_bottom, t.pmos_top - p_side.p_width - cap)
+
+    # the Z's own contact, on the standard middle row
+    centre = (neck_span(d, p_side)[0] + neck_span(d, p_side)[1]) // 2
+    poly_contact(d, centre, t.poly_contact_bottom)
+    z = Strip(centre - size // 2, t.poly_contact_bottom - extension,
+              centre + size // 2, t.poly_contact_top + extension)
+
+    # the other PMOS half
+    bottom = raised_y - size // 2
+    p_bottom = t.pmos_top - n_side.p_width
+    if bottom - enclosure - bar_top < space or p_bottom - (bottom + size) < rules.nm("licon.14"):
+        raise ValueError(f"{d.name}: no room for the contact of {n_side.name} at y {raised_y}")
+    centre = (neck_span(d, n_side)[0] + neck_span(d, n_side)[1]) // 2
+    poly_contact(d, centre, bottom)
+    neck(d, n_side, bottom - enclosure, p_bottom - cap)
+    raised = Strip(centre - size // 2, bottom - extension, centre + size // 2,
+                   bottom + size + extension)
+    npc = rules.nm("licon.15")
+    d.box(layers.NPC, centre - size // 2 - npc, t.npc_bottom, centre + size // 2 + npc,
+          bottom + size + npc)
+
+    # the other NMOS half, contacted below its diffusion
+    return {"z": z, "raised": raised, "bottom": bottom_contact(d, p_side)}
+
+
+# ------------------------------------------------------------------------------
+# Met1 routing
+# ------------------------------------------------------------------------------
+
+def route(d, track, strips):
+    """A met1 run on one track with an mcon on each strip's centre."""
+    rules = d.rules
+    y = d.t.tracks[track]
+    half = rules.nm("ct.1") // 2
+    end = rules.nm("m1.5")
+    side = rules.nm("m1.4")
+    centres = []
+    for strip in strips:
+        x = (strip.x1 + strip.x2) // 2
+        strip.take(y - half, y + half)
+        d.box(layers.MCON, x - half, y - half, x + half, y + half)
+        centres.append(x)
+    d.box(layers.MET1, min(centres) - half - end, y - half - side,
+          max(centres) + half + end, y + half + side)
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_tg_1
+# ------------------------------------------------------------------------------
+
+# device widths in nm, (NMOS, PMOS)
+TG_WIDTHS = {
+    "clock_in":   (420, 420),
+    "clock_out":  (420, 840),
+    "data_in":    (420, 420),
+    "pass":       (420, 420),
+    "latch":      (420, 420),
+    "master_fwd": (840, 1260),
+    "slave_fwd":  (840, 1260),
+    "output":     (630, 1260),
+}
+
+# met1 tracks of the internal nets
+TRACKS = {
+    "CLKI_N": 2, "DB": 9, "M1": 3, "S1": 3, "CLKB": 4, "M2": 6, "S2": 6, "CLKI_P": 7,
+}
+
+
+def dff_tg_1(layout, rules, widths=None):
+    widths = {**TG_WIDTHS, **(widths or {})}
+    t = rules.template
+    size = rules.nm("licon.1")
+    spacing = rules.nm("diff/tap.15a")
+    end = rules.nm("licon.5c")
+
+    def gate(name, n_net, p_net, kind):
+        return Gate(name, n_net, p_net, *widths[kind])
+
+    # data input, placed ahead of the local clock to keep the clock runs short
+    data = Chain([RAIL, "DB_IN"], [gate("data_in", "D", "D", "data_in")])
+
+    # local clock: CLK to CLKB to CLKI
+    clock = Chain(["CLKB", RAIL, "CLKI"], [
+        gate("clock_in", "CLK", "CLK", "clock_in"),
+        gate("clock_out", "CLKB", "CLKB", "clock_out"),
+    ])
+
+    # master and slave latches, each pass gate with opposite clocks on NMOS and PMOS
+    latches = Chain(
+        ["DB", "M1", "MF", RAIL, "M2", "S1", "SF", RAIL, "S2"], [
+            gate("master_in", "CLKB", "CLKI", "pass"),
+            gate("master_back", "CLKI", "CLKB", "pass"),
+            gate("master_feedback", "M2", "M2", "latch"),
+            gate("master_fwd", "M1", "M1", "master_fwd"),
+            gate("slave_in", "CLKI", "CLKB", "pass"),
+            gate("slave_back", "CLKB", "CLKI", "pass"),
+            gate("slave_feedback", "S2", "S2", "latch"),
+            gate("slave_fwd", "S1", "S1", "slave_fwd"),
+        ])
+
+    # output inverter in two fingers about Q
+    output = Chain([RAIL, "Q", RAIL], [
+        gate("output", "S2", "S2", "output"),
+        gate("output_b", "S2", "S2", "output"),
+    ])
+
+    # CLK and D gates and the Q column sit on site centres for pin access
+    gap, length = rules.nm("licon.11"), rules.nm("poly.13")
+    to_gate = size + gap + length // 2
+    to_column = size + gap + length + gap + size // 2
+    first = _on_centre(t, t.diff_inset + end, to_gate)
+    right = place(rules, data, first)
+    first = _on_centre(t, right + spacing + end, to_gate)
+    right = place(rules, clock, first)
+    right = place(rules, latches, right + spacing + end)
+    first = _on_centre(t, right + spacing + end, to_column)
+    right = place(rules, output, first)
+    sites = -(-(right + t.diff_inset) // t.site_width)
+
+    d = Drawing(layout, "tuvex__dff_tg_1", sites, rules)
+    strips = {}
+    chains = (data, clock, latches, output)
+    for chain in chains:
+        draw_chain(d, chain, strips)
+    gates = {gate.name: gate for chain in chains for gate in chain.gates}
+
+    # gate contacts; the second output finger takes S2 by a poly bar
+    single = [name for name, gate in gates.items() if not gate.split and name != "output_b"]
+    pads = {name: middle_contact(d, gates[name]) for name in single}
+    raised_y = t.tracks[TRACKS["CLKI_P"]]
+    master = crossed_pair(d, gates["master_in"], gates["master_back"], True, raised_y)
+    slave = crossed_pair(d, gates["slave_in"], gates["slave_back"], False, raised_y)
+    bar = t.nmos_bottom + widths["output"][0] + rules.nm("poly.8")
+    d.box(layers.POLY, neck_span(d, gates["output"])[0], bar,
+          neck_span(d, gates["output_b"])[1], bar + rules.nm("poly.1a"))
+
+    # NPC over both contact rows, and under the NMOS for the bottom contacts
+    d.box(layers.NPC, 0, t.npc_bottom, d.width, t.npc_top)
+    bottom_npc(d, [master["bottom"], slave["bottom"]])
+
+    # clocks: CLKB once under the middle row, CLKI above it and below the NMOS
+    route(d, TRACKS["CLKB"], [strips["CLKB"], pads["clock_out"], master["z"], slave["z"]])
+    route(d, TRACKS["CLKI_P"], [strips["CLKI"], master["raised"], slave["raised"]])
+    route(d, TRACKS["CLKI_N"], [strips["CLKI"], master["bottom"], slave["bottom"]])
+
+    # data nets
+    route(d, TRACKS["DB"], [strips["DB_IN"], strips["DB"]])
+    route(d, TRACKS["M1"], [strips["M1"], pads["master_fwd"]])
+    route(d, TRACKS["M2"], [pads["master_feedback"], strips["M2"]])
+    route(d, TRACKS["S1"], [strips["S1"], pads["slave_fwd"]])
+    route(d, TRACKS["S2"], [pads["slave_feedback"], strips["S2"]])
+
+    # S2 to the output gate across the rail column
+    s2, out = strips["S2"], pads["output"]
+    d.box(layers.LI1, s2.x1, out.y1, out.x2, out.y2)
+
+    pins = {"CLK": pads.pop("clock_in"), "D": pads.pop("data_in"), "Q": strips.pop("Q")}
+    crossed = [*master.values(), *slave.values()]
+    for strip in [*strips.values(), *pads.values(), *crossed]:
+        d.box(layers.LI1, *strip.box())
+
+    # pins, kept short on the clock to spare its capacitance
+    for name, tracks in (("CLK", (6, 7)), ("D", (5, 6)), ("Q", (4, 7))):
+        strip = pins[name]
+        strip.take(*d.track_span(*tracks))
+        d.pin(name, [strip.box()], ((strip.x1 + strip.x2) // 2, t.tracks[tracks[0]]))
+    return d.cell
+
+
+def _on_centre(t, x, offset):
+    """x moved right until x + offset is a site centre."""
+    return x + (t.site_width // 2 - x - offset) % t.site_width
+
+

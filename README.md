@@ -10,7 +10,8 @@ row of 0.48 um sites (`tuvex_site`) with a 0.37 um met1 pitch.
 ## 1. Cells
 
 The cells built so far are listed in the following table. Each has a
-drawing script in `tuvex/layout/cells.py`, a CDL schematic in `netlists/`
+drawing script in `tuvex/layout/cells.py` or `tuvex/layout/flops.py`, a CDL
+schematic in `netlists/`
 kept as source, a functional Verilog model in `verilog/` and a LEF abstract
 in `lef/` written from the drawn GDS.
 
@@ -19,10 +20,13 @@ in `lef/` written from the drawn GDS.
 | tuvex__inv_1 | Y = !A | 3 | 2 |
 | tuvex__tap_1 | ties the N-well to VPWR and the substrate to VGND | 3 | 0 |
 | tuvex__tie_1 | HI = 1, LO = 0, each through a device channel | 3 | 2 |
+| tuvex__dff_tg_1 | Q = D at CLK rise, transmission gates | 27 | 26 |
 
-The rest of the first release (the flip-flops, buffer, fill and clock
-buffer) is listed in `signoff/pending`. The datasheet is in
-`doc/datasheet.rst`.
+The rest of the first release (the C2MOS and TSPC flip-flops, buffer, fill
+and clock buffer) is listed in `signoff/pending`. The datasheet is in
+`doc/datasheet.rst`. The flip-flop's device widths were chosen with the
+ngspice decks in `benches/sizing/` on its extracted netlist
+(`bash benches/sizing/run.sh`), which are not part of CI.
 
 ## 2. Tools
 
