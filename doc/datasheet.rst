@@ -163,8 +163,8 @@ inverter sets the CLK pin capacitance, and a wider NMOS in it took the pin
 over 2.5 fF in exploratory runs on a first draft of the layout, so it stays
 at the minimum. The second clock inverter's PMOS drives CLKI high, which
 opens the slave and closes the slave's feedback gate. It is 0.84 um wide,
-because each further 0.42 um cost about 11 fJ per cycle in those runs
-against the 220 fJ limit. The forward inverters and the output inverter
+because a wider PMOS brought the clock energy close to the 220 fJ limit in
+those runs. The forward inverters and the output inverter
 switch only when D or Q changes, so they cost no clock energy with D
 static, and they are widened instead to the limits of the diffusion
 windows. The output drives
