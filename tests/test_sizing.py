@@ -66,14 +66,14 @@ def test_figures_of_a_run_folder():
 
 def test_missing_log_fails(tmp_path):
     shutil.copytree(CASES, tmp_path / "run")
-    (tmp_path / "run" / "pin_ac.log").unlink()
+    (tmp_path / "run" / "pin_ac.out").unlink()
     with pytest.raises(SizingError, match="missing"):
         sizing.figures(tmp_path / "run")
 
 
 def test_leakage_state_that_lost_its_bit_fails(tmp_path):
     shutil.copytree(CASES, tmp_path / "run")
-    log = tmp_path / "run" / "leak_ss.log"
+    log = tmp_path / "run" / "leak_ss.out"
     log.write_text(log.read_text().replace("q_d1c0q1            =  3.000000e+00",
                                            "q_d1c0q1            =  0.000000e+00"))
     with pytest.raises(SizingError, match="d1c0q1"):

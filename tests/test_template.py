@@ -163,10 +163,14 @@ def test_every_signal_pin_has_two_access_points(drawn):
         assert len(held) >= 2, f"{cell.name} pin {pin} holds {held}"
 
 
-def test_access_count_of_short_pins():
+def probe():
     layout = db.Layout()
     layout.dbu = 0.001
-    drawing = Drawing(layout, "probe", 3, TABLE)
+    return layout, Drawing(layout, "probe", 3, TABLE)
+
+
+def test_access_count_of_short_pins():
+    layout, drawing = probe()
     low, high = drawing.track_span(4, 5)
     drawing.pin("A", [(155, low, 325, high)], (240, T.tracks[4]))
     drawing.pin("B", [(635, low, 805, high - 5)], (720, T.tracks[4]))
@@ -176,9 +180,7 @@ def test_access_count_of_short_pins():
 
 
 def test_internal_met1_blocks_access_on_its_own_track_only():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    drawing = Drawing(layout, "probe", 3, TABLE)
+    layout, drawing = probe()
     low, high = drawing.track_span(3, 5)
     drawing.pin("A", [(155, low, 325, high)], (240, T.tracks[4]))
     assert access_points(layout, drawing.cell, drawing.width)["A"] == [

@@ -61,7 +61,7 @@ def figures(folder):
     folder = Path(folder)
 
     def read(deck, names):
-        path = folder / f"{deck}.log"
+        path = folder / f"{deck}.out"
         if not path.is_file():
             raise SizingError(f"{path}: missing")
         return values(path.read_text(errors="replace"), names, path)
@@ -76,7 +76,7 @@ def figures(folder):
                      f"D low {energy['e_d0']:.1f}, D high {energy['e_d1']:.1f}"))
         leakage = read(f"leak_{corner}", [f"{kind}_{state}" for kind in ("pw", "q")
                                           for state in STATES])
-        check_states(leakage, SUPPLY[corner], folder / f"leak_{corner}.log")
+        check_states(leakage, SUPPLY[corner], folder / f"leak_{corner}.out")
         state, power = worst_state({k: v for k, v in leakage.items() if k.startswith("pw_")})
         rows.append((f"leakage_nw {corner}", power * 1e9, f"state {state}"))
     pins = {dv: read(f"pin_d{dv}", ["c_pin"])["c_pin"] for dv in (0, 1)}

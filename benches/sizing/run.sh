@@ -19,7 +19,7 @@ cp benches/sizing/*.sp benches/review/corner_tt.spice benches/review/corner_ss.s
 cd "$out"
 bash "$root/benches/sizing/mk_leak.sh" tt > leak_tt.sp
 bash "$root/benches/sizing/mk_leak.sh" ss > leak_ss.sp
-ls *.sp | sed 's/\.sp$//' | xargs -P "${JOBS:-8}" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'
+ls *.sp | sed 's/\.sp$//' | xargs -P "${JOBS:-8}" -I{} sh -c 'ngspice -b {}.sp > {}.out 2>&1'
 
 cd "$root"
 "${PYTHON:-.venv/bin/python}" -m tuvex.sizing "$out"

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from tuvex import layers
-from tuvex.layout.devices import diffusion_contacts, poly_contact, to_rail, transistor
+from tuvex.layout.devices import diffusion_contacts, npc_band, poly_contact, to_rail, transistor
 from tuvex.layout.flops import dff_tg_1
 from tuvex.layout.template import Drawing
 
@@ -23,10 +23,6 @@ def _columns(d):
 def _gate_x(d, centre):
     return centre - d.rules.nm("poly.13") // 2
 
-
-def _npc_band(d, bottom=None):
-    t = d.t
-    d.box(layers.NPC, 0, t.npc_bottom if bottom is None else bottom, d.width, t.npc_top)
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +61,7 @@ def inv_1(layout, rules):
 
     # input
     poly_contact(d, centre, t.poly_contact_bottom)
-    _npc_band(d)
+    npc_band(d)
     half = rules.nm("licon.1") // 2
     low, high = d.track_span(5, 6)
     low = min(low, t.poly_contact_bottom - rules.nm("li.5"))
@@ -143,7 +139,7 @@ def tie_1(layout, rules):
     poly_contact(d, centres[1], t.poly_contact_bottom)
     d.box(layers.POLY, gate, t.poly_contact_bottom - enclosure, gate + length, p_top + cap)
 
-    _npc_band(d, hi_contact - rules.nm("licon.15"))
+    npc_band(d, hi_contact - rules.nm("licon.15"))
 
     # HI: PMOS drain down the left side to the NMOS gate contact
     left = min(source, centres[0] - half)

@@ -77,6 +77,12 @@ def to_rail(d, box, rail_y):
         d.box(layers.LI1, x1, y1, x2, rail_y + half)
 
 
+def npc_band(d, bottom=None):
+    """NPC across the cell over the middle poly contact row."""
+    t = d.t
+    d.box(layers.NPC, 0, t.npc_bottom if bottom is None else bottom, d.width, t.npc_top)
+
+
 def _check(d, holds, rule):
     if not holds:
         raise ValueError(f"{d.name}: device placement breaks {rule}")

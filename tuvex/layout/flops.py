@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from tuvex import layers
-from tuvex.layout.devices import diffusion_contacts, poly_contact, to_rail
+from tuvex.layout.devices import diffusion_contacts, npc_band, poly_contact, to_rail
 from tuvex.layout.template import Drawing
 
 RAIL = "rail"
@@ -155,11 +155,14 @@ def draw_chain(d, chain, strips):
 # Gate contacts
 # ------------------------------------------------------------------------------
 
+def gate_centre(d, gate):
+    return gate.x + d.rules.nm("poly.13") // 2
+
+
 def neck_span(d, gate):
     """x range of a gate's poly off the diffusion: one licon and its enclosure."""
     half = d.rules.nm("licon.1") // 2 + d.rules.nm("licon.8")
-    centre = gate.x + d.rules.nm("poly.13") // 2
-    return centre - half, centre + half
+    return gate_centre(d, gate) - half, gate_centre(d, gate) + half
 
 
 def neck(d, gate, y_bottom, y_top):
@@ -172,15 +175,22 @@ def neck(d, gate, y_bottom, y_top):
     d.box(layers.POLY, x1, y_bottom, x2, y_top)
 
 
+def contact_pad(d, centre, bottom):
+    """A poly licon at (centre, bottom) on drawn poly, with its li1 pad."""
+    x1, y1, x2, y2 = poly_contact(d, centre, bottom)
+    extension = d.rules.nm("li.5")
+    return Strip(x1, y1 - extension, x2, y2 + extension)
+
+
 def middle_contact(d, gate):
     """Poly contact of an unsplit gate between the diffusions, with its li1 pad."""
-    t, rules = d.t, d.rules
-    centre = gate.x + rules.nm("poly.13") // 2
-    poly_contact(d, centre, t.poly_contact_bottom)
-    half = rules.nm("licon.1") // 2
-    extension = rules.nm("li.5")
-    return Strip(centre - half, t.poly_contact_bottom - extension,
-                 centre + half, t.poly_contact_top + extension)
+    return contact_pad(d, gate_centre(d, gate), d.t.poly_contact_bottom)
+
+
+def bottom_row(d):
+    """y range of the poly licons under the NMOS diffusion."""
+    top = d.t.nmos_bottom - d.rules.nm("licon.14")
+    return top - d.rules.nm("licon.1"), top
 
 
 def bottom_contact(d, gate):
@@ -188,22 +198,15 @@ def bottom_contact(d, gate):
 
     The middle row has room for one poly licon per column, so the NMOS half
     of a transmission gate is contacted below its diffusion instead."""
-    t, rules = d.t, d.rules
-    size = rules.nm("licon.1")
-    top = t.nmos_bottom - rules.nm("licon.14")
-    bottom = top - size
-    centre = gate.x + rules.nm("poly.13") // 2
-    poly_contact(d, centre, bottom)
-    neck(d, gate, bottom - rules.nm("licon.8a"), t.nmos_bottom - rules.nm("poly.8"))
-    extension = rules.nm("li.5")
-    return Strip(centre - size // 2, bottom - extension, centre + size // 2, top + extension)
+    rules = d.rules
+    bottom, _ = bottom_row(d)
+    neck(d, gate, bottom - rules.nm("licon.8a"), d.t.nmos_bottom - rules.nm("poly.8"))
+    return contact_pad(d, gate_centre(d, gate), bottom)
 
 
 def bottom_npc(d, strips):
-    rules = d.rules
-    enclosure = rules.nm("licon.15")
-    top = d.t.nmos_bottom - rules.nm("licon.14")
-    bottom = top - rules.nm("licon.1")
+    enclosure = d.rules.nm("licon.15")
+    bottom, top = bottom_row(d)
     left = min(strip.x1 for strip in strips) - enclosure
     right = max(strip.x2 for strip in strips) + enclosure
     d.box(layers.NPC, left, bottom - enclosure, right, top + enclosure)
@@ -225,7 +228,6 @@ def crossed_pair(d, left, right, rising, raised_y):
     space = rules.nm("poly.2")
     enclosure = rules.nm("licon.8a")
     size = rules.nm("licon.1")
-    extension = rules.nm("li.5")
     cap = rules.nm("poly.8")
 
     n_side, p_side = (left, right) if rising else (right, left)
@@ -236,24 +238,17 @@ def crossed_pair(d, left, right, rising, raised_y):
     neck(d, p_side, bar_bottom, t.pmos_top - p_side.p_width - cap)
 
     # the Z's own contact, on the standard middle row
-    centre = (neck_span(d, p_side)[0] + neck_span(d, p_side)[1]) // 2
-    poly_contact(d, centre, t.poly_contact_bottom)
-    z = Strip(centre - size // 2, t.poly_contact_bottom - extension,
-              centre + size // 2, t.poly_contact_top + extension)
+    z = middle_contact(d, p_side)
 
     # the other PMOS half
     bottom = raised_y - size // 2
     p_bottom = t.pmos_top - n_side.p_width
     if bottom - enclosure - bar_top < space or p_bottom - (bottom + size) < rules.nm("licon.14"):
         raise ValueError(f"{d.name}: no room for the contact of {n_side.name} at y {raised_y}")
-    centre = (neck_span(d, n_side)[0] + neck_span(d, n_side)[1]) // 2
-    poly_contact(d, centre, bottom)
     neck(d, n_side, bottom - enclosure, p_bottom - cap)
-    raised = Strip(centre - size // 2, bottom - extension, centre + size // 2,
-                   bottom + size + extension)
+    raised = contact_pad(d, gate_centre(d, n_side), bottom)
     npc = rules.nm("licon.15")
-    d.box(layers.NPC, centre - size // 2 - npc, t.npc_bottom, centre + size // 2 + npc,
-          bottom + size + npc)
+    d.box(layers.NPC, raised.x1 - npc, t.npc_bottom, raised.x2 + npc, bottom + size + npc)
 
     # the other NMOS half, contacted below its diffusion
     return {"z": z, "raised": raised, "bottom": bottom_contact(d, p_side)}
@@ -371,7 +366,7 @@ def dff_tg_1(layout, rules, widths=None):
           neck_span(d, gates["output_b"])[1], bar + rules.nm("poly.1a"))
 
     # NPC over both contact rows, and under the NMOS for the bottom contacts
-    d.box(layers.NPC, 0, t.npc_bottom, d.width, t.npc_top)
+    npc_band(d)
     bottom_npc(d, [master["bottom"], slave["bottom"]])
 
     # clocks: CLKB once under the middle row, CLKI above it and below the NMOS
