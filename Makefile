@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/tuvex_site.lef
 LAYOUT_SOURCES := rules/sky130_hv.toml tuvex/rules.py tuvex/layers.py $(wildcard tuvex/layout/*.py)
 
-.PHONY: all cells test unit signoff clean
+.PHONY: all cells test unit signoff review clean
 
 all: cells
 
@@ -63,6 +63,14 @@ signoff: cells
 	    echo "==> signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Design review
+# ------------------------------------------------------------------------------
+
+# schematic-level cases of the design review, not part of test
+review: | $(VENV)/installed
+	$(PYTHON) -m tuvex.review
 
 clean:
 	rm -rf build

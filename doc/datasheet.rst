@@ -107,6 +107,50 @@ VPB     inout      N-well
 VNB     inout      substrate
 ======  =========  ===================================
 
+The cross-coupled pair has a second state, HI low and LO high, in which
+both devices are off. Only leakage leaves it. The off NMOS discharges LO,
+which opens the PMOS, and the pair snaps over once HI rises. The bench
+``benches/tie/startup.sp`` runs on the extracted netlist at both corners.
+It ramps the supply from 0 V in 1 us with every node at 0 V, and starts a
+second copy in the wrong state with the supply steady. Its figures from
+``signoff sim signoff/tuvex.toml tie_startup`` are given in the following
+table.
+
+=========================================  ===========  ===========  ========
+figure                                     tt, 25 C     ss, 100 C    limit
+=========================================  ===========  ===========  ========
+HI at 90 % and LO at 10 %, 1 us ramp (us)  0.900        0.900        1.0
+recovery from the wrong state (us)         190.5        13.3         1000
+hand figure of the recovery (us)           231.8        14.7
+=========================================  ===========  ===========  ========
+
+The power-up limit is the end of the ramp, so the outputs stand at their
+levels when the supply does. The recovery limit assumes that a block holds
+its reset for at least 1 ms after the supply is up, so that reset is
+released with the tie levels right even after the cell came up in the
+wrong state. The bench stops at 2 ms, and a cell still in the wrong state
+then reads 2000 us, which fails the row.
+
+The hand figure is computed by ``tuvex/tie.py`` from leakages and
+capacitances that the same deck reads with the cell forced into the wrong
+state: the leakage of LO and HI with 0 V and 0.1 V of gate drive, and the
+capacitance of LO, of HI and between them at 1 MHz. LO falls at the off
+NMOS's leakage over its capacitance. The coupling pulls HI below ground by
+0.29 of that fall, which slows the NMOS, and the pair snaps once the PMOS
+has lifted HI by one NMOS swing (0.061 V per e-fold at tt). The LO drop
+this takes is the PMOS swing times the log of the ratio of the two
+leakages, about 0.3 V. ``tests/test_tie.py`` holds the bench within a
+factor of 1.4 of the hand figure at both corners, on the logs of the run
+above.
+
+Supply ramps of 1 ns to 1 ms, run once with the ramp of the deck edited,
+also powered up right at both corners. The cell is slower to leave the
+wrong state when cold. At -40 C with the tt models, outside the
+configuration's corners, the bench reads 2000 us (``signoff sim
+signoff/tuvex.toml tie_startup --corner tt_025C_3v30 --at temp=-40``), and
+the hand figure is about 80 ms. The fast corner at -40 C, which is listed
+in ``signoff/pending``, will judge the row there.
+
 2.4 tuvex__dff_tg_1
 -------------------
 

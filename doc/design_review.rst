@@ -54,15 +54,17 @@ later work that will.
        continuity proof.
    * - DR4
      - An ideal clock source returns the pin's charge, so the clock energy
-       of a TSPC with D high reads 1.1 fJ for a clock that costs about
-       23 fJ to drive.
+       of a TSPC with D high, taken from every source over a cycle, reads
+       0.50 fJ for a clock that costs about 23 fJ to drive
+       (``tspc11_pin_d1_tt``).
      - S
      - clk_energy_fj adds VDD times the charge drawn into CLK on its rising
        edge.
      - Not covered yet. Comes with the flip-flop benches and the study.
    * - DR5
      - Leakage over four states of D and CLK misses the stored bit opposite
-       to D (TG, ss, 100 C: 1.30 nW against 0.74 nW).
+       to D (TG, ss, 100 C: 0.72 nW against 0.48 nW,
+       ``tgff24_leakage_ss``).
      - S
      - leakage_nw is the largest of eight states. The limit stands.
      - Not covered yet. Comes with the sequential characterisation.
@@ -88,9 +90,11 @@ later work that will.
        30 %.
      - Not covered yet. Comes with the study.
    * - DR9
-     - A bare ``.op`` lands on a latch's metastable point (154 uW at ss,
-       100 C), and a transient read after 200 ns reads 1.03 nW against
-       0.59 nW.
+     - A bare ``.op`` lands on a latch's metastable point (101 uW at ss,
+       100 C, ``tgff24_op_bare_ss``). The review also read a transient
+       after 200 ns at 1.03 nW against 0.59 nW, which did not reproduce.
+       Every state of ``tgff24_leakage_ss`` reads the same at 200 ns as at
+       20 us, to 0.000 nW.
      - M
      - States written by a transient, then an operating point seeded with
        ``.nodeset``.
@@ -156,6 +160,19 @@ template and the drawing of one cell, not the plan's structure.
      - ``benches/sizing/run.sh`` on the extracted netlist, not in CI.
        The spec rows stay open until the bench ``flop_tg`` runs under
        ``signoff``.
+   * - DR16
+     - The tie cell's cross-coupled pair has a second state, HI low and LO
+       high, in which both devices are off and only leakage moves the
+       nodes. A cell that comes up there drives the wrong levels until it
+       recovers, and nothing measured how long that takes.
+     - M
+     - No change to the cell. On the extracted netlist it recovers in
+       190.5 us at tt and 13.3 us at ss, against a stated limit of 1 ms,
+       and powers up right from every node at 0 V (datasheet section 2.3).
+       At -40 C it stays in the wrong state past 2 ms, which the fast
+       corner will judge.
+     - Bench ``tie_startup`` under ``signoff`` (rows ``tie_powerup`` and
+       ``tie_wrong_state``), and ``test_wrong_state_recovery_matches_the_hand_figure``.
 
 3. Second review of the plan
 ============================
@@ -163,7 +180,8 @@ template and the drawing of one cell, not the plan's structure.
 Three further cases were raised by reading the plan and the specification.
 Each was run at schematic level with the decks in ``benches/review/`` (tt at
 25 C and 3.3 V, ss at 100 C and 3.0 V, 1 fF on every internal node, 10 fF on
-Q, no layout). The two that held are listed in the following table. Both
+Q, no layout), and every run named below is a case that ``make review``
+repeats. The two that held are listed in the following table. Both
 concern parts that are not built yet, so each rule is recorded here and the
 case is a row of ``signoff/pending`` until the part and its test exist.
 
@@ -177,29 +195,33 @@ case is a row of ``signoff/pending`` until the part and its test exist.
      - fix
      - covered by
    * - DR13
-     - A TSPC flip-flop without keepers (``tspc11.spice``) captures D = 1,
-       the clock stops high and D falls. The precharged node discharges
+     - A TSPC flip-flop without keepers (``tspc11``) captures D = 1, the
+       clock stops high and D falls. The precharged node discharges
        through leakage and Q falls after 205 us at ss
-       (``c1_hold_tspc11_ss_2ms.sp``) and 2.84 ms at tt. With the clock
-       stopped low a stored 0 is lost after 198 us at ss. An operating
+       (``tspc11_hold_high_ss``) and 2.84 ms at tt
+       (``tspc11_hold_high_tt``). With the clock stopped low a stored 0 is
+       lost after 198 us at ss (``tspc11_hold_low_ss``). An operating
        point seeded from a 20 ns write transient lands on Q = 0, the
        opposite of the written bit, at 36 pA (0.11 nW) at ss
-       (``run_c1_op.sh ss tspc11``), so a leakage bench that reads only
-       the supply current passes a cell that has lost its bit.
+       (``tspc11_hold_write_ss``, then ``tspc11_op_seeded_ss``), so a
+       leakage bench that reads only the supply current passes a cell that
+       has lost its bit.
      - S
      - Every leakage state of every flip-flop, at every corner, must
        compare Q and the storage nodes with the state that its transient
        wrote, and fail on a mismatch. The TSPC cell carries weak pull-up
        keepers on both precharged nodes. Two pfets of W 0.42 and L 2 held
-       the bit in both clock phases (``c1_hold_tspc13k_ss.sp``,
-       ``c1_holdlow_tspc13k_ss.sp``) and cost 0.16 ns of CLK-to-Q at tt.
+       the bit for 2 ms at ss in both clock phases
+       (``tspc13k_hold_high_ss``, ``tspc13k_hold_low_ss``) and cost
+       0.16 ns of CLK-to-Q at tt (``tspc13k_ckq_tt`` against
+       ``tspc11_ckq_tt``).
      - Not built yet. Rows ``project:review:leakage_state_check`` and
        ``project:review:tspc_hold`` in ``signoff/pending``.
    * - DR14
      - The 11-transistor TSPC puts four gates on the CLK pin. Its pin
        capacitance, integrated until the nodes settle, is 2.30 fF with D
-       low and 2.14 fF with D high (``c2_pin_tspc11_d0.sp``,
-       ``c2_pin_tspc11_d1.sp``), or 2.60 fF and 2.44 fF with 0.3 fF of
+       low and 2.14 fF with D high (``tspc11_pin_d0_tt``,
+       ``tspc11_pin_d1_tt``), or 2.60 fF and 2.44 fF with 0.3 fF of
        wiring, against 2.5 fF. A bench run with D high passes a cell that
        fails with D low. Over the 0.1 ns ramp alone the same cell reads
        2.20 fF, because charge still flows after the edge.
@@ -207,27 +229,30 @@ case is a row of ``signoff/pending`` until the part and its test exist.
      - clk_cap_ff is the larger of the D low and D high figures, each the
        charge integrated until the cell settles. The TSPC drives its
        clocked devices from a local clock inverter, which brings the pin
-       to 1.45 fF (``c2_pin_tspcn13_d0.sp``). Note that both buffered
+       to 1.45 fF (``tspcn13_pin_d0_tt``). Note that both buffered
        variants tried miss the 0.65 ns CLK-to-Q limit at tt at minimum size
-       (0.653 ns and 0.722 ns), so that cell must be sized with its
-       keepers in place.
+       (0.653 ns and 0.722 ns, ``tspc15_ckq_tt`` and ``tspcn13_ckq_tt``),
+       so that cell must be sized with its keepers in place.
      - Not built yet. Row ``project:review:tspc_clk_cap`` in
        ``signoff/pending``.
 
 The third case claimed that the transmission-gate flip-flop leaks 1.30 nW at
 ss, 100 C in the state D = 1, CLK = 0, Q = 0, above the 1.0 nW limit. It did
 not hold. The eight states of a 24-transistor cell at minimum size read
-0.484 nW to 0.723 nW at ss (``mk_c3.sh ss tgff24 c3_leak_tgff24_ss``), the
-largest with D = 0, CLK = 0 and Q = 1, and the claimed state reads
-0.484 nW. The power is set by the number of off nfets with the full supply
-across them, at 39 pA each. Two results of that run bear on later work:
+0.484 nW to 0.723 nW at ss (``tgff24_leakage_ss``), the largest with D = 0,
+CLK = 0 and Q = 1, and the claimed state reads 0.484 nW. The power is set by
+the number of off nfets with the full supply across them, at 39 pA each
+(``transistors_ioff_ss``). Two results of that run bear on later work:
 
-1. The default gmin of 1e-12 S adds about 3 pA to every junction, which
-   lifted the worst state to 0.87 nW. The characteriser's leakage runs must
-   lower gmin (the decks use 1e-18).
+1. The default gmin of 1e-12 S adds about 3 pA to every junction
+   (``transistors_ioff_gmin12_ss``), which lifted the worst state to
+   0.87 nW (``tgff24_leakage_gmin12_ss``). The characteriser's leakage runs
+   must lower gmin (the decks use 1e-18).
 2. The cell at minimum size misses CLK-to-Q, 0.696 ns at tt and 1.021 ns at
-   ss (``c3_ckq_tgff24_tt.sp``, ``c3_ckq_tgff24_ss.sp``). Widening the
-   pfets of the slave forward inverter, the output inverter and the second
-   clock inverter to 0.84 um gave 0.607 ns and 0.898 ns with no change in
-   leakage or pin capacitance (``c3_ckq_tgff24_s084o084c084_tt.sp`` and
-   ``_ss.sp``).
+   ss (``tgff24_ckq_tt``, ``tgff24_ckq_ss``). Widening the pfets of the
+   slave forward inverter, the output inverter and the second clock
+   inverter to 0.84 um gave 0.607 ns and 0.898 ns (``tgff24_ckq_sized_tt``,
+   ``tgff24_ckq_sized_ss``). The largest leakage state moved from 0.723 nW
+   to 0.724 nW (``tgff24_leakage_sized_ss``), and the CLK pin capacitance
+   stayed at 1.45 fF (``tgff24_pin_d0_tt`` and ``tgff24_pin_d1_tt`` against
+   ``tgff24_pin_sized_d0_tt`` and ``tgff24_pin_sized_d1_tt``).

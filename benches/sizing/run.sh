@@ -5,6 +5,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/sizing
+python=${PYTHON:-.venv/bin/python}
 rm -rf "$out"
 mkdir -p "$out"
 cd "$root"
@@ -13,7 +14,11 @@ cd "$root"
 signoff extract signoff/tuvex.toml tuvex__dff_tg_1 --out "$out/extract" --to "$out" > "$out/extract.log"
 cp "$out/tuvex__dff_tg_1.spice" "$out/flop.spice"
 sed 's/^M/XM/' netlists/tuvex__dff_tg_1.cdl > "$out/schematic.spice"
-cp benches/sizing/*.sp benches/review/corner_tt.spice benches/review/corner_ss.spice "$out"/
+cp benches/sizing/*.sp "$out"/
+
+# corner models, written out of the kit's combined library
+"$python" -m tuvex.corners tt "$out/corner_tt.spice"
+"$python" -m tuvex.corners ss "$out/corner_ss.spice"
 
 # one ngspice process a deck, one thread each
 cd "$out"
@@ -22,4 +27,4 @@ bash "$root/benches/sizing/mk_leak.sh" ss > leak_ss.sp
 ls *.sp | sed 's/\.sp$//' | xargs -P "${JOBS:-8}" -I{} sh -c 'ngspice -b {}.sp > {}.out 2>&1'
 
 cd "$root"
-"${PYTHON:-.venv/bin/python}" -m tuvex.sizing "$out"
+"$python" -m tuvex.sizing "$out"

@@ -27,6 +27,12 @@ and clock buffer) is listed in `signoff/pending`. The datasheet is in
 `doc/datasheet.rst`. The flip-flop's device widths were chosen with the
 ngspice decks in `benches/sizing/` on its extracted netlist
 (`bash benches/sizing/run.sh`), which are not part of CI.
+`make review` reruns the schematic-level cases of the design review from the
+decks in `benches/review/`, and it is not part of `make test` because those
+decks are schematic-level records of the plan's review, while the cells' own
+benches on extracted netlists are what `signoff` judges.
+The tie cell's power-up and its recovery from the wrong state are judged by
+the bench `benches/tie/startup.sp`, which `signoff` runs at both corners.
 
 ## 2. Tools
 

@@ -10,12 +10,12 @@ yet.
 ## 1. Running
 
 `bash benches/sizing/run.sh` from the project's root extracts the cell into
-`build/sizing/`, copies the decks and the corner files of `benches/review/`
-there, writes the leakage decks with `mk_leak.sh`, runs every deck as its own
-ngspice process with one thread, and prints the figures through
-`python -m tuvex.sizing build/sizing`. A deck whose figure is missing or
-garbled, or a leakage state whose Q does not hold its bit, stops the print
-with an error. The decks are listed in the following table.
+`build/sizing/`, copies the decks there, writes the tt and ss model includes
+with `python -m tuvex.corners` and the leakage decks with `mk_leak.sh`, runs
+every deck as its own ngspice process with one thread, and prints the
+figures through `python -m tuvex.sizing build/sizing`. A deck whose figure is
+missing or garbled, or a leakage state whose Q does not hold its bit, stops
+the print with an error. The decks are listed in the following table.
 
 | deck | measures |
 |---|---|
