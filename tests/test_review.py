@@ -144,7 +144,7 @@ def test_seeded_case_fails_when_its_seed_fails(tmp_path, monkeypatch):
 def test_seed_nodes_from_a_hold_log():
     log = "q_end = 3.0\nv_a1 = 3.0\nv_qb = 4.8e-08\n"
     assert review.seed_nodes(log, "log") == [("xff.a1", 3.0), ("xff.qb", 4.8e-08), ("q", 3.0)]
-    with pytest.raises(review.SizingError, match="no storage node"):
+    with pytest.raises(review.LogError, match="no storage node"):
         review.seed_nodes("q_end = 3.0\n", "log")
 
 

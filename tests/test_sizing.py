@@ -9,28 +9,14 @@ import pytest
 
 from tuvex import sizing
 from tuvex.sizing import SizingError
+from tuvex.spicelog import LogError
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 
 
 # ------------------------------------------------------------------------------
-# Log values
+# Leakage states
 # ------------------------------------------------------------------------------
-
-def test_values_of_meas_and_print_lines():
-    text = "tq_rise             =  5.94e-10 targ=  3.5e-08 trig=  3.5e-08\nc_pin = 2.346\n"
-    assert sizing.values(text, ["tq_rise", "c_pin"], "log") == {"tq_rise": 5.94e-10, "c_pin": 2.346}
-
-
-@pytest.mark.parametrize("text, message", [
-    (" meas tran tq_rise trig v(clk) val=1.65 rise=4 targ v(q) failed!\n", "no value"),
-    ("tq_rise = nan\n", "not a number"),
-    ("tq_rise = 5.9e-10\ntq_rise = 6.1e-10\n", "printed 2 times"),
-])
-def test_values_refuse_a_missing_garbled_or_repeated_figure(text, message):
-    with pytest.raises(SizingError, match=message):
-        sizing.values(text, ["tq_rise"], "log")
-
 
 @pytest.mark.parametrize("powers", [{"pw_d0c0q0": 1e-10, "pw_d1c1q1": 3e-10},
                                     {"pw_d1c1q1": 3e-10, "pw_d0c0q0": 1e-10}])
@@ -67,7 +53,7 @@ def test_figures_of_a_run_folder():
 def test_missing_log_fails(tmp_path):
     shutil.copytree(CASES, tmp_path / "run")
     (tmp_path / "run" / "pin_ac.out").unlink()
-    with pytest.raises(SizingError, match="missing"):
+    with pytest.raises(LogError, match="missing"):
         sizing.figures(tmp_path / "run")
 
 

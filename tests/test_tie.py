@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tuvex import tie
-from tuvex.sizing import SizingError
+from tuvex.spicelog import LogError, values
 
 CASES = Path(__file__).parent / "cases" / "tie"
 CORNERS = ["tt_025C_3v30", "ss_100C_3v00"]
@@ -18,7 +18,7 @@ def log(corner):
 
 
 def figures(corner):
-    return tie.values(log(corner).read_text(), tie.INPUTS, corner)
+    return values(log(corner).read_text(), tie.INPUTS, corner)
 
 
 # ------------------------------------------------------------------------------
@@ -68,7 +68,7 @@ def test_missing_or_garbled_log_fails(tmp_path):
     garbled.write_text(text.replace("hi_ff = 1.2259271957e+00", "hi_ff = nan"))
     for path, message in [(missing, "no value of cross_ff"), (garbled, "not a number"),
                           (tmp_path / "absent.out", "missing")]:
-        with pytest.raises(SizingError, match=message):
+        with pytest.raises(LogError, match=message):
             tie.compare(path)
         assert tie.main([str(path)]) == 1
 

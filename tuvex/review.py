@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tuvex import corners
-from tuvex.sizing import STATES, SizingError, check_states, values
+from tuvex.sizing import STATES, SizingError, check_states
+from tuvex.spicelog import LogError, values
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "review"
@@ -120,7 +121,7 @@ def seed_nodes(text, source):
     """Storage node and Q voltages at the end of a hold case, as .nodeset pairs."""
     names = re.findall(r"^v_(\w+)\s*=", text, flags=re.M)
     if not names:
-        raise SizingError(f"{source}: no storage node voltages")
+        raise LogError(f"{source}: no storage node voltages")
     found = values(text, [f"v_{name}" for name in names] + ["q_end"], source)
     pairs = [(f"xff.{name}", found[f"v_{name}"]) for name in names]
     return pairs + [("q", found["q_end"])]
@@ -174,7 +175,7 @@ def run_all(cases, folder, ngspice="ngspice", jobs=JOBS):
                         continue
                     try:
                         nodeset = seed_nodes(logs[case.seed], case.seed)
-                    except SizingError as error:
+                    except LogError as error:
                         failures.append(f"case {case.name}: {error}")
                         continue
                 futures[case.name] = pool.submit(run_case, case, folder, ngspice, nodeset)
@@ -242,7 +243,7 @@ class Reader:
             raise ReviewError(f"case {case}: no log")
         try:
             return values(self.logs[case], [name], case)[name]
-        except SizingError as error:
+        except LogError as error:
             raise ReviewError(f"case {error}") from None
 
     def leakage(self, case):

@@ -3,35 +3,19 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+from tuvex.spicelog import LogError, read
 
 
-class SizingError(Exception):
+class SizingError(LogError):
     pass
 
 
 # ------------------------------------------------------------------------------
-# Reading ngspice logs
+# Leakage states
 # ------------------------------------------------------------------------------
-
-def values(text, names, source):
-    """The values that ngspice printed for names, by meas or print."""
-    found = {}
-    for name in names:
-        hits = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, flags=re.M)
-        if not hits:
-            raise SizingError(f"{source}: no value of {name}")
-        if len(hits) > 1:
-            raise SizingError(f"{source}: {name} is printed {len(hits)} times")
-        if not re.fullmatch(NUMBER, hits[0]):
-            raise SizingError(f"{source}: {name} reads '{hits[0]}', not a number")
-        found[name] = float(hits[0])
-    return found
-
 
 def worst_state(powers):
     """The state of largest static power, from names pw_STATE."""
@@ -60,37 +44,34 @@ def check_states(outputs, vdd, source):
 def figures(folder):
     folder = Path(folder)
 
-    def read(deck, names):
-        path = folder / f"{deck}.out"
-        if not path.is_file():
-            raise SizingError(f"{path}: missing")
-        return values(path.read_text(errors="replace"), names, path)
+    def log(deck, names):
+        return read(folder / f"{deck}.out", names)
 
     rows = []
     for corner in ("tt", "ss"):
-        delay = read(f"ckq_{corner}", ["tq_rise", "tq_fall"])
+        delay = log(f"ckq_{corner}", ["tq_rise", "tq_fall"])
         rows.append((f"clk_to_q_ns {corner}", max(delay.values()) * 1e9,
                      f"rise {delay['tq_rise'] * 1e9:.3f}, fall {delay['tq_fall'] * 1e9:.3f}"))
-        energy = read(f"energy_{corner}", ["e_d0", "e_d1"])
+        energy = log(f"energy_{corner}", ["e_d0", "e_d1"])
         rows.append((f"clk_energy_fj {corner}", (energy["e_d0"] + energy["e_d1"]) / 2,
                      f"D low {energy['e_d0']:.1f}, D high {energy['e_d1']:.1f}"))
-        leakage = read(f"leak_{corner}", [f"{kind}_{state}" for kind in ("pw", "q")
-                                          for state in STATES])
+        leakage = log(f"leak_{corner}", [f"{kind}_{state}" for kind in ("pw", "q")
+                                         for state in STATES])
         check_states(leakage, SUPPLY[corner], folder / f"leak_{corner}.out")
         state, power = worst_state({k: v for k, v in leakage.items() if k.startswith("pw_")})
         rows.append((f"leakage_nw {corner}", power * 1e9, f"state {state}"))
-    pins = {dv: read(f"pin_d{dv}", ["c_pin"])["c_pin"] for dv in (0, 1)}
+    pins = {dv: log(f"pin_d{dv}", ["c_pin"])["c_pin"] for dv in (0, 1)}
     rows.append(("clk_cap_ff tt", max(pins.values()), f"D low {pins[0]:.3f}, D high {pins[1]:.3f}"))
 
     # second methods
-    schematic = read("ckq_schematic_tt", ["tq_rise_schematic", "tq_fall_schematic"])
+    schematic = log("ckq_schematic_tt", ["tq_rise_schematic", "tq_fall_schematic"])
     rows.append(("clk_to_q_ns tt, CDL netlist", max(schematic.values()) * 1e9,
                  f"rise {schematic['tq_rise_schematic'] * 1e9:.3f}, "
                  f"fall {schematic['tq_fall_schematic'] * 1e9:.3f}"))
-    admittance = read("pin_ac", ["c_low", "c_high"])
+    admittance = log("pin_ac", ["c_low", "c_high"])
     rows.append(("clk_cap_ff tt, AC admittance", (admittance["c_low"] + admittance["c_high"]) / 2,
                  f"CLK low {admittance['c_low']:.3f}, CLK high {admittance['c_high']:.3f}"))
-    operating = read("leak_op_ss", ["p_op"])
+    operating = log("leak_op_ss", ["p_op"])
     rows.append(("leakage_nw ss d0c1q1, operating point", operating["p_op"] * 1e9, ""))
     return rows
 
@@ -101,7 +82,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = figures(args.folder)
-    except SizingError as error:
+    except LogError as error:
         print(f"tuvex.sizing: {error}", file=sys.stderr)
         return 1
     for name, value, note in rows:

@@ -5,9 +5,8 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
-from tuvex.sizing import SizingError, values
+from tuvex.spicelog import LogError, read
 
 INPUTS = ["recovery_us", "lo_pa", "hi_pa", "lo_on_pa", "hi_on_pa", "lo_ff", "hi_ff", "cross_ff"]
 DRIVE_V = 0.1
@@ -61,10 +60,7 @@ def agrees(measured, hand, factor=AGREEMENT):
 # ------------------------------------------------------------------------------
 
 def compare(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: missing")
-    figures = values(path.read_text(errors="replace"), INPUTS, path)
+    figures = read(path, INPUTS)
     return figures["recovery_us"], recovery_us(figures)
 
 
@@ -76,7 +72,7 @@ def main(argv=None):
     for log in args.logs:
         try:
             measured, hand = compare(log)
-        except (SizingError, HandError) as error:
+        except (LogError, HandError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         verdict = "agrees" if agrees(measured, hand) else "DIFFERS"
