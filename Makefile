@@ -7,7 +7,8 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 
 CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1
-CONFIGS := signoff/tuvex.toml
+CONFIGS := signoff/tuvex.toml signoff/arrays.toml
+ARRAY_LISTS := $(wildcard tests/cases/arrays/*.toml)
 
 LEF_CLASS_tuvex__tap_1 := CORE WELLTAP
 
@@ -15,9 +16,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/tuvex_site.lef
 LAYOUT_SOURCES := rules/sky130_hv.toml tuvex/rules.py tuvex/layers.py $(wildcard tuvex/layout/*.py)
 
-.PHONY: all cells test unit signoff review clean
+.PHONY: all cells arrays test unit signoff review clean
 
-all: cells
+all: cells arrays
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -44,6 +45,14 @@ build/lef/%.lef: build/gds/%.gds netlists/%.cdl tuvex/abstract.py tuvex/layers.p
 	$(PYTHON) -m tuvex.abstract --gds $< --cell $* --cdl netlists/$*.cdl \
 	    --class "$(or $(LEF_CLASS_$*),CORE)" --out $@
 
+# implant continuity arrays: GDS into build/arrays/, CDL into netlists/arrays/
+arrays: build/arrays/built
+
+build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/arrays.py \
+                    rules/sky130_hv.toml | $(VENV)/installed
+	$(PYTHON) -m tuvex.arrays --out build/arrays --cdl netlists/arrays $(ARRAY_LISTS)
+	touch $@
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -56,7 +65,7 @@ unit: | $(VENV)/installed
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; \
 	exit $$status
 
-signoff: cells
+signoff: cells arrays
 	@echo "==> signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

@@ -10,7 +10,8 @@ VGND at y = 0 and VPWR at y = 4.07. Rows alternate orientation, so a row
 shares VGND with the row below and VPWR with the row above. The implants,
 the N-well and the HVI marker are drawn past the cell box, as the kit's
 cells draw them, so that cells stay clean side by side, across a shared rail
-and catecorner in any flip.
+and catecorner in any flip. The implant continuity proof shows this
+on arrays of every cell, which ``signoff run signoff/arrays.toml`` judges.
 
 The rule table ``rules/sky130_hv.toml`` holds nine chosen numbers. The loader
 ``tuvex/rules.py`` derives every other edge from them and the rules, and

@@ -31,8 +31,11 @@ later work that will.
      - Implants 0.19 um past the rail line, HVI 0.42 um past the box,
        N-well 0.42 um past VPWR and 0.19 um past the sides.
      - ``test_implants_tile_the_cell`` and ``test_bands_reach_both_side_edges``
-       on every cell; ``signoff`` abutment. Catecorner arrays are not built
-       yet and come with the implant continuity proof.
+       on every cell; ``signoff`` abutment; drc of ``signoff/arrays.toml`` on
+       the arrays catecorner (every ordered pair of cell and mirror meets at
+       a corner across VPWR and across VGND) and pair (an isolated
+       catecorner pair of inverters across each rail), both clean
+       (Implant continuity proof, sections 2 to 4).
    * - DR2
      - A PMOS at the top of the window with the N-well ending at the rail
        line keeps 0.29 um of N-well against 0.33 um (diff/tap.17), and one
@@ -49,9 +52,14 @@ later work that will.
        apart.
      - S
      - Islands 0.19 um from the rail edge and 0.38 um from the sides.
-     - ``test_tap_islands``. Tap over tap at 0 to 4 site offsets and the
-       planted catecorner gap are not built yet and come with the implant
-       continuity proof.
+     - ``test_tap_islands``; drc of ``signoff/arrays.toml`` on the arrays
+       tapstub_0 to tapstub_4 (tap over tap at 0 to 4 sites across both
+       rails), clean; the [[fault]] ``tap_catecorner_gap.patch`` (islands to
+       the side edges and the rail line, no implant past the rail), which
+       fails drc of the catecorner array. On a patched copy the beside
+       array and three lone taps over each other stayed clean, and the
+       library's own drc passed the tap (Implant continuity proof,
+       section 5).
    * - DR4
      - An ideal clock source returns the pin's charge, so the clock energy
        of a TSPC with D high, taken from every source over a cycle, reads

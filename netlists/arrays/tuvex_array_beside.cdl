@@ -1,0 +1,28 @@
+* ==============================================================================
+* tuvex_array_beside.cdl  instance list of an implant continuity array
+* ==============================================================================
+
+* Written by python -m tuvex.arrays from tests/cases/arrays/beside.toml; do not edit.
+* The rails of all rows are VGND and VPWR; the wells are tied to them by
+* the tap cells. Cell pins other than rails and wells stay unconnected.
+
+.INCLUDE ../tuvex__dff_tg_1.cdl
+.INCLUDE ../tuvex__inv_1.cdl
+.INCLUDE ../tuvex__tap_1.cdl
+.INCLUDE ../tuvex__tie_1.cdl
+
+.SUBCKT tuvex_array_beside VGND VPWR
+Xr0c0 VGND VPWR tuvex__tap_1
+Xr0c1 Xr0c1_A VGND VGND VPWR VPWR Xr0c1_Y tuvex__inv_1
+Xr0c2 VGND VPWR tuvex__tap_1
+Xr0c3 Xr0c3_A VGND VGND VPWR VPWR Xr0c3_Y tuvex__inv_1
+Xr0c4 VGND VPWR tuvex__tap_1
+Xr0c5 VGND VGND VPWR VPWR Xr0c5_HI Xr0c5_LO tuvex__tie_1
+Xr0c6 VGND VPWR tuvex__tap_1
+Xr0c7 VGND VGND VPWR VPWR Xr0c7_HI Xr0c7_LO tuvex__tie_1
+Xr0c8 VGND VPWR tuvex__tap_1
+Xr0c9 Xr0c9_CLK Xr0c9_D Xr0c9_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr0c10 VGND VPWR tuvex__tap_1
+Xr0c11 Xr0c11_CLK Xr0c11_D Xr0c11_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr0c12 VGND VPWR tuvex__tap_1
+.ENDS tuvex_array_beside

@@ -1,0 +1,3 @@
+# bad placement list: not TOML
+
+rows = [[["tuvex__tap_1", 0.00, "N"]

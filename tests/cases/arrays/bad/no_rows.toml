@@ -1,0 +1,3 @@
+# bad placement list: no rows at all
+
+about = "empty"

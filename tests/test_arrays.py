@@ -1,0 +1,332 @@
+# ==============================================================================
+# test_arrays.py  array builder and the placement lists of the implant proof
+# ==============================================================================
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tuvex import array_lists, arrays, layers, rules
+from tuvex.layout.__main__ import main as layout_main
+from tuvex.layout.cells import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "arrays"
+RULES = rules.load()
+SITE = RULES.template.site_width
+
+
+@pytest.fixture(scope="module")
+def library():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in sorted(CELLS):
+        CELLS[name](layout, RULES)
+    return layout, arrays.widths_of(layout, sorted(CELLS))
+
+
+@pytest.fixture(scope="module")
+def widths(library):
+    return library[1]
+
+
+def pins():
+    return arrays.read_pins(ROOT / "netlists", sorted(CELLS))
+
+
+# ------------------------------------------------------------------------------
+# Bad placement lists stop the build
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("overlap", "overlaps tuvex__tap_1, which ends at 1.44 um"),
+    ("gap", "gap from 2.88 to 3.36 um"),
+    ("unknown", "unknown cell nokit__inv_1"),
+    ("offsite", "x = 0.24 um is off the 0.48 um site grid"),
+    ("same_orientation", "rows 0 and 1 have the same orientation"),
+    ("mixed_row", "row 0 mixes N/FN with FS/S"),
+    ("open_end", "row 0 has tuvex__inv_1 at its right end, not a tap"),
+    ("far_from_tap", "reaches 15.12 um from a tap"),
+    ("no_reason", "needs a reason"),
+    ("no_tap", "row 0 has no tap"),
+    ("entry_shape", "expected [cell, x in um, orientation]"),
+    ("orientation", "unknown orientation R90"),
+    ("no_rows", "no rows"),
+    ("garbled", "not valid TOML"),
+])
+def test_bad_list_stops_with_a_message(widths, case, message):
+    with pytest.raises(arrays.ArrayError, match=message.replace("[", r"\[").replace(".", r"\.")):
+        arrays.read_list(CASES / "bad" / f"{case}.toml", widths, RULES)
+
+
+def test_missing_list_stops(widths, tmp_path):
+    with pytest.raises(arrays.ArrayError, match="does not exist"):
+        arrays.read_list(tmp_path / "none.toml", widths, RULES)
+
+
+def test_missing_gds_stops(tmp_path):
+    with pytest.raises(arrays.ArrayError, match="run make cells"):
+        arrays.read_library(tmp_path, ["tuvex__inv_1"])
+
+
+def test_cdl_without_its_subcircuit_stops(tmp_path):
+    (tmp_path / "tuvex__inv_1.cdl").write_text(".SUBCKT tuvex__inv_2 A Y\n.ENDS\n")
+    with pytest.raises(arrays.ArrayError, match="no .SUBCKT tuvex__inv_1"):
+        arrays.read_pins(tmp_path, ["tuvex__inv_1"])
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    assert layout_main(["--out", str(out)]) == 0
+    return out
+
+
+def run(gds, tmp_path, *lists):
+    return arrays.main([*map(str, lists), "--gds", str(gds), "--out", str(tmp_path / "gds"),
+                        "--cdl", str(tmp_path / "cdl")])
+
+
+def test_command_line_fails_on_a_bad_list(gds, tmp_path, capsys):
+    assert run(gds, tmp_path, CASES / "good" / "three_rows.toml", CASES / "bad" / "gap.toml") == 1
+    assert "gap from 2.88 to 3.36 um" in capsys.readouterr().err
+    assert not (tmp_path / "cdl").exists() and not (tmp_path / "gds").exists()
+
+
+def test_command_line_writes_both_views(gds, tmp_path, capsys):
+    assert run(gds, tmp_path, CASES / "good" / "three_rows.toml") == 0
+    assert "11 instances, width 5.760 um" in capsys.readouterr().out
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "tuvex_array_three_rows.gds"))
+    assert layout.top_cell().name == "tuvex_array_three_rows"
+    assert (tmp_path / "cdl" / "tuvex_array_three_rows.cdl").read_text().count("\nX") == 11
+
+
+# ------------------------------------------------------------------------------
+# Tap reach: the worst point of a cell, between unequal taps in both orders
+# ------------------------------------------------------------------------------
+
+def test_cells_just_inside_the_reach_pass(widths):
+    array = arrays.read_list(CASES / "good" / "near_tap.toml", widths, RULES)
+    assert array.instances == 6
+
+
+def row_of(widths, sites_left, sites_right):
+    """tap, inverters, tap, inverters, tap: stretches of unequal length."""
+    entries, x = [], 0
+
+    def put(cell):
+        nonlocal x
+        entries.append(arrays.Placed(cell, x, "N", widths[cell]))
+        x += widths[cell]
+
+    put(arrays.TAP)
+    for _ in range(sites_left // 3):
+        put("tuvex__inv_1")
+    put(arrays.TAP)
+    for _ in range(sites_right // 3):
+        put("tuvex__inv_1")
+    put(arrays.TAP)
+    return arrays.Array("tuvex_array_unit", "", [entries], True, "unit")
+
+
+@pytest.mark.parametrize("left, right", [(63, 3), (3, 63)])
+def test_the_longer_stretch_fails_in_either_order(widths, left, right):
+    with pytest.raises(arrays.ArrayError, match="15.12 um"):
+        arrays.check(row_of(widths, left, right), RULES)
+
+
+@pytest.mark.parametrize("left, right", [(60, 3), (3, 60)])
+def test_the_shorter_stretches_pass_in_either_order(widths, left, right):
+    arrays.check(row_of(widths, left, right), RULES)
+
+
+def test_an_open_row_end_counts_from_one_tap(widths, tmp_path):
+    case = tmp_path / "open.toml"
+    row = '[["tuvex__tap_1", 0.0, "N"], ["tuvex__dff_tg_1", 1.44, "N"]'
+    text = 'filled = false\nreason = "unit"\nrows = [\n    {row}{tail}],\n]\n'
+    case.write_text(text.format(row=row, tail=', ["tuvex__inv_1", 14.4, "N"]'))
+    arrays.read_list(case, widths, RULES)        # 30 sites: 14.40 um
+    case.write_text(text.format(row=row, tail=', ["tuvex__inv_1", 14.4, "N"], '
+                                              '["tuvex__inv_1", 15.84, "N"]'))
+    with pytest.raises(arrays.ArrayError, match="15.84 um"):
+        arrays.read_list(case, widths, RULES)
+
+
+# ------------------------------------------------------------------------------
+# A three-row list: width, instances and views
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def three(widths):
+    return arrays.read_list(CASES / "good" / "three_rows.toml", widths, RULES)
+
+
+def test_three_rows_give_width_and_instance_count(three):
+    assert three.name == "tuvex_array_three_rows"
+    assert three.instances == 11
+    assert three.width == 5760
+    assert [len(row) for row in three.rows] == [4, 4, 3]
+
+
+def test_three_rows_layout(library, three):
+    layout = arrays.build_layout(three, library[0], RULES)
+    top = layout.cell(three.name)
+    assert top.child_instances() == 11
+    boundary = layout.layer(*layers.BOUNDARY)
+    box = top.bbox_per_layer(boundary)
+    assert (box.left, box.bottom, box.right, box.top) == (0, 0, 5760, 3 * RULES.template.height)
+    # every instance sits on its own place, whatever its orientation
+    places = set()
+    for instance in top.each_inst():
+        cell = instance.cell
+        places.add((cell.name, instance.bbox_per_layer(boundary).left,
+                    instance.bbox_per_layer(boundary).bottom))
+    expected = {(cell.cell, cell.x, r * RULES.template.height)
+                for r, row in enumerate(three.rows) for cell in row}
+    assert places == expected
+
+
+def test_orientation_transforms():
+    # FN mirrors in x about the cell's own box; FS flips about the rail; S does both
+    place = arrays.Placed
+    assert arrays.transform(place("tuvex__tie_1", 2880, "FN", 1440), 0, 4070) \
+        == db.Trans(2, True, 4320, 0)
+    assert arrays.transform(place("tuvex__inv_1", 0, "FS", 1440), 4070, 4070) \
+        == db.Trans(0, True, 0, 8140)
+    assert arrays.transform(place("tuvex__inv_1", 0, "S", 1440), 4070, 4070) \
+        == db.Trans(2, False, 1440, 8140)
+
+
+def test_three_rows_rails_are_labelled(library, three):
+    layout = arrays.build_layout(three, library[0], RULES)
+    label = layout.layer(*layers.MET1_LABEL)
+    texts = sorted((shape.text.y, shape.text.string)
+                   for shape in layout.cell(three.name).shapes(label).each())
+    h = RULES.template.height
+    assert texts == [(0, "VGND"), (h, "VPWR"), (2 * h, "VGND"), (3 * h, "VPWR")]
+
+
+def test_three_rows_cdl(three):
+    text = arrays.cdl(three, pins())
+    instances = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(instances) == 11
+    assert ".SUBCKT tuvex_array_three_rows VGND VPWR" in text
+    assert "Xr0c1 Xr0c1_A VGND VGND VPWR VPWR Xr0c1_Y tuvex__inv_1" in instances
+    assert "Xr2c0 VGND VPWR tuvex__tap_1" in instances
+    assert ".INCLUDE ../tuvex__tie_1.cdl" in text
+    assert ".INCLUDE ../tuvex__dff_tg_1.cdl" not in text
+
+
+# ------------------------------------------------------------------------------
+# Junction counts
+# ------------------------------------------------------------------------------
+
+def test_catecorner_junctions_in_both_directions(widths):
+    p = arrays.Placed
+    # lower row: tap then inverter; upper row: inverter over the tap, then tie
+    lower = [p(arrays.TAP, 0, "N", 1440), p("tuvex__inv_1", 1440, "N", 1440)]
+    upper = [p("tuvex__inv_1", 0, "FS", 1440), p("tuvex__tie_1", 1440, "FS", 1440)]
+    side, corner, stacked = arrays.junctions(
+        arrays.Array("a", "", [lower, upper], True, "unit"), SITE)
+    # tap lower left to tie upper right; inverter upper left to inverter lower
+    # right, which is keyed as its mirror image
+    assert corner == {("VPWR", "tuvex__tap_1:N", "tuvex__tie_1:N"): 1,
+                      ("VPWR", "tuvex__inv_1:FN", "tuvex__inv_1:FN"): 1}
+    assert not stacked
+
+
+def test_tap_over_tap_offsets(widths):
+    p = arrays.Placed
+    lower = [p(arrays.TAP, 0, "FS", 1440)]
+    upper = [p(arrays.TAP, 2 * SITE, "N", 1440)]
+    _, _, stacked = arrays.junctions(arrays.Array("a", "", [lower, upper], False, "unit"), SITE)
+    assert stacked == {("VGND", 2): 1}
+    _, _, stacked = arrays.junctions(arrays.Array("a", "", [upper, lower], False, "unit"), SITE)
+    assert stacked == {("VPWR", -2): 1}
+
+
+# ------------------------------------------------------------------------------
+# The proof's lists, their netlists and the sign-off widths
+# ------------------------------------------------------------------------------
+
+def proof_lists():
+    return sorted(CASES.glob("*.toml"))
+
+
+def test_generated_lists_are_current(tmp_path):
+    assert array_lists.main(["--out", str(tmp_path)]) == 0
+    for path in tmp_path.glob("*.toml"):
+        assert path.read_text() == (CASES / path.name).read_text(), path.name
+
+
+def test_committed_netlists_are_current(widths):
+    for path in proof_lists():
+        array = arrays.read_list(path.relative_to(ROOT), widths, RULES)
+        committed = ROOT / "netlists" / "arrays" / f"{array.name}.cdl"
+        assert committed.read_text() == arrays.cdl(array, pins()), committed.name
+
+
+def test_signoff_widths_follow_the_lists(widths):
+    config = tomllib.loads((ROOT / "signoff" / "arrays.toml").read_text())
+    rows = {row["figure"]: row for row in config["spec"]}
+    names = []
+    for path in proof_lists():
+        array = arrays.read_list(path, widths, RULES)
+        names.append(array.name)
+        row = rows[f"{array.name}.width_um"]
+        expected = (array.width + 2 * RULES.template.nwell_side) / 1000
+        assert row["min"] == row["max"] == pytest.approx(expected, abs=1e-9), path.name
+    assert sorted(config["library"]["cells"]) == sorted(names)
+
+
+def test_proof_covers_every_pair_and_offset(widths):
+    found = {}
+    for path in proof_lists():
+        array = arrays.read_list(path, widths, RULES)
+        found[path.stem] = arrays.junctions(array, SITE)
+    variants = len(array_lists.VARIANTS)
+    side, corner, _ = found["abutted"]
+    for orient in ("N", "FS"):
+        assert len({key for key in side if key[0] == orient}) == variants ** 2
+    side, corner, _ = found["catecorner"]
+    for rail in ("VPWR", "VGND"):
+        assert len({key for key in corner if key[0] == rail}) == variants ** 2
+    for k in array_lists.OFFSETS:
+        _, _, stacked = found[f"tapstub_{k}"]
+        assert stacked[("VPWR", k)] and stacked[("VGND", k)]
+    side, corner, stacked = found["pair"]
+    assert corner == {("VPWR", "tuvex__inv_1:N", "tuvex__inv_1:N"): 1,
+                      ("VGND", "tuvex__inv_1:FN", "tuvex__inv_1:FN"): 1}
+
+
+def test_de_bruijn_holds_every_pair_once():
+    order = array_lists.de_bruijn(8)
+    cyclic = order + order[:1]
+    pairs = list(zip(cyclic, cyclic[1:]))
+    assert len(pairs) == 64 and len(set(pairs)) == 64
+
+
+@pytest.mark.parametrize("lower, upper, expected", [
+    # tap lower left, tap upper right, inverters in the other quarters
+    ((arrays.TAP, "tuvex__inv_1"), ("tuvex__inv_1", arrays.TAP), {("VPWR", "other"): 1}),
+    # the other diagonal
+    (("tuvex__inv_1", arrays.TAP), (arrays.TAP, "tuvex__inv_1"), {("VPWR", "other"): 1}),
+    # four taps: both diagonals, taps all round
+    ((arrays.TAP, arrays.TAP), (arrays.TAP, arrays.TAP), {("VPWR", "taps"): 2}),
+    # taps over taps only: no diagonal pair of taps
+    ((arrays.TAP, "tuvex__inv_1"), (arrays.TAP, "tuvex__inv_1"), {}),
+])
+def test_tap_corners(lower, upper, expected):
+    p = arrays.Placed
+    rows = [[p(cell, k * 1440, orient, 1440) for k, cell in enumerate(names)]
+            for names, orient in ((lower, "N"), (upper, "FS"))]
+    assert arrays.tap_corners(arrays.Array("a", "", rows, True, "unit")) == expected
+
+
+def test_tap_corner_with_an_empty_quarter():
+    p = arrays.Placed
+    rows = [[p(arrays.TAP, 0, "N", 1440)], [p(arrays.TAP, 1440, "FS", 1440)]]
+    assert arrays.tap_corners(arrays.Array("a", "", rows, False, "unit")) == {("VPWR", "other"): 1}

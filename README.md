@@ -59,7 +59,7 @@ pins.
 
 Two commands set up a fresh machine and do all the work:
 
-    make          # every view of every listed cell into build/
+    make          # every view of every listed cell, and the implant arrays, into build/
     make test     # unit tests, then signoff run of every configuration
 
 `PYTHON_EXE` names the Python that the virtual environment is made from
@@ -73,3 +73,12 @@ limits `signoff/tuvex.limits.toml`. The locked files are copies of the shared
 lock folder, taken with `rsync -rl --exclude pending ../shared/lock/ .`, and
 `signoff run` compares them on every run. `signoff/pending` is the one list
 of what is not met yet, each row with its reason.
+
+`signoff/arrays.toml` judges the implant continuity arrays, whose placement
+lists are in `tests/cases/arrays/`. `make arrays` builds their GDS into
+`build/arrays/` and writes their instance lists into `netlists/arrays/`
+(`python -m tuvex.arrays`). `python -m tuvex.array_lists` writes the
+generated placement lists. What the arrays hold, and the run that judged
+them, are in `doc/implant_proof.rst`. `signoff run signoff/arrays.toml` ends
+SIGNOFF OPEN while its `spec` item `run` stands in `signoff/pending`, because
+the analog kind asks for a bench and the arrays have none.
