@@ -31,11 +31,12 @@ later work that will.
      - Implants 0.19 um past the rail line, HVI 0.42 um past the box,
        N-well 0.42 um past VPWR and 0.19 um past the sides.
      - ``test_implants_tile_the_cell`` and ``test_bands_reach_both_side_edges``
-       on every cell; ``signoff`` abutment; drc of ``signoff/arrays.toml`` on
-       the arrays catecorner (every ordered pair of cell and mirror meets at
-       a corner across VPWR and across VGND) and pair (an isolated
-       catecorner pair of inverters across each rail), both clean
-       (Implant continuity proof, sections 2 to 4).
+       on every cell; ``signoff`` abutment; drc of ``signoff/arrays.toml``,
+       clean, on the arrays isolated (every ordered pair of cell and mirror
+       meets only at a corner, with nothing in the other two quarters,
+       across VPWR and across VGND), pair (one such pair of inverters across
+       each rail) and catecorner (every ordered pair meets at a corner in a
+       filled block) (Implant continuity proof, sections 2 to 4).
    * - DR2
      - A PMOS at the top of the window with the N-well ending at the rail
        line keeps 0.29 um of N-well against 0.33 um (diff/tap.17), and one
@@ -52,9 +53,8 @@ later work that will.
        apart.
      - S
      - Islands 0.19 um from the rail edge and 0.38 um from the sides.
-     - ``test_tap_islands``; drc of ``signoff/arrays.toml`` on the arrays
-       tapstub_0 to tapstub_4 (tap over tap at 0 to 4 sites across both
-       rails), clean; the [[fault]] ``tap_catecorner_gap.patch`` (islands to
+     - ``test_tap_islands``; drc of ``signoff/arrays.toml`` on the tap-stub
+       arrays (tap over tap at -4 to 4 sites across both rails), clean; the [[fault]] ``tap_catecorner_gap.patch`` (islands to
        the side edges and the rail line, no implant past the rail), which
        fails drc of the catecorner array. On a patched copy the beside
        array and three lone taps over each other stayed clean, and the

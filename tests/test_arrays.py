@@ -48,7 +48,9 @@ def pins():
     ("same_orientation", "rows 0 and 1 have the same orientation"),
     ("mixed_row", "row 0 mixes N/FN with FS/S"),
     ("open_end", "row 0 has tuvex__inv_1 at its right end, not a tap"),
-    ("far_from_tap", "reaches 15.12 um from a tap"),
+    ("far_from_tap", "reaches 15.12 um from a tap contact"),
+    ("apart", "rows 0 and 1 do not meet"),
+    ("two words", "letters, digits and underscores"),
     ("no_reason", "needs a reason"),
     ("no_tap", "row 0 has no tap"),
     ("entry_shape", "expected [cell, x in um, orientation]"),
@@ -95,6 +97,14 @@ def test_command_line_fails_on_a_bad_list(gds, tmp_path, capsys):
     assert not (tmp_path / "cdl").exists() and not (tmp_path / "gds").exists()
 
 
+def test_command_line_refuses_two_lists_of_one_name(gds, tmp_path, capsys):
+    other = tmp_path / "lists"
+    other.mkdir()
+    (other / "three_rows.toml").write_text((CASES / "good" / "three_rows.toml").read_text())
+    assert run(gds, tmp_path, CASES / "good" / "three_rows.toml", other / "three_rows.toml") == 1
+    assert "two lists name the array tuvex_array_three_rows" in capsys.readouterr().err
+
+
 def test_command_line_writes_both_views(gds, tmp_path, capsys):
     assert run(gds, tmp_path, CASES / "good" / "three_rows.toml") == 0
     assert "11 instances, width 5.760 um" in capsys.readouterr().out
@@ -110,11 +120,11 @@ def test_command_line_writes_both_views(gds, tmp_path, capsys):
 
 def test_cells_just_inside_the_reach_pass(widths):
     array = arrays.read_list(CASES / "good" / "near_tap.toml", widths, RULES)
-    assert array.instances == 6
+    assert array.instances == 5
 
 
 def row_of(widths, sites_left, sites_right):
-    """tap, inverters, tap, inverters, tap: stretches of unequal length."""
+    """tap, cells, tap, cells, tap: stretches of unequal length in sites."""
     entries, x = [], 0
 
     def put(cell):
@@ -132,26 +142,25 @@ def row_of(widths, sites_left, sites_right):
     return arrays.Array("tuvex_array_unit", "", [entries], True, "unit")
 
 
-@pytest.mark.parametrize("left, right", [(63, 3), (3, 63)])
+@pytest.mark.parametrize("left, right", [(60, 3), (3, 60)])
 def test_the_longer_stretch_fails_in_either_order(widths, left, right):
     with pytest.raises(arrays.ArrayError, match="15.12 um"):
         arrays.check(row_of(widths, left, right), RULES)
 
 
-@pytest.mark.parametrize("left, right", [(60, 3), (3, 60)])
+@pytest.mark.parametrize("left, right", [(57, 3), (3, 57)])
 def test_the_shorter_stretches_pass_in_either_order(widths, left, right):
     arrays.check(row_of(widths, left, right), RULES)
 
 
 def test_an_open_row_end_counts_from_one_tap(widths, tmp_path):
     case = tmp_path / "open.toml"
-    row = '[["tuvex__tap_1", 0.0, "N"], ["tuvex__dff_tg_1", 1.44, "N"]'
-    text = 'filled = false\nreason = "unit"\nrows = [\n    {row}{tail}],\n]\n'
-    case.write_text(text.format(row=row, tail=', ["tuvex__inv_1", 14.4, "N"]'))
-    arrays.read_list(case, widths, RULES)        # 30 sites: 14.40 um
-    case.write_text(text.format(row=row, tail=', ["tuvex__inv_1", 14.4, "N"], '
-                                              '["tuvex__inv_1", 15.84, "N"]'))
-    with pytest.raises(arrays.ArrayError, match="15.84 um"):
+    text = 'filled = false\nreason = "unit"\nrows = [\n    [{row}],\n]\n'
+    row = '["tuvex__tap_1", 0.0, "N"], ["tuvex__dff_tg_1", 1.44, "N"]'
+    case.write_text(text.format(row=row))
+    arrays.read_list(case, widths, RULES)        # 13.68 um from the contact
+    case.write_text(text.format(row=row + ', ["tuvex__inv_1", 14.4, "N"]'))
+    with pytest.raises(arrays.ArrayError, match="15.12 um"):
         arrays.read_list(case, widths, RULES)
 
 
@@ -203,10 +212,13 @@ def test_orientation_transforms():
 def test_three_rows_rails_are_labelled(library, three):
     layout = arrays.build_layout(three, library[0], RULES)
     label = layout.layer(*layers.MET1_LABEL)
-    texts = sorted((shape.text.y, shape.text.string)
+    texts = sorted((shape.text.y, shape.text.x, shape.text.string)
                    for shape in layout.cell(three.name).shapes(label).each())
-    h = RULES.template.height
-    assert texts == [(0, "VGND"), (h, "VPWR"), (2 * h, "VGND"), (3 * h, "VPWR")]
+    h, half = RULES.template.height, SITE // 2
+    # both rails of every row, at the row's first site
+    assert texts == [(0, half, "VGND"), (h, half, "VPWR"), (h, half, "VPWR"),
+                     (2 * h, half, "VGND"), (2 * h, 1440 + half, "VGND"),
+                     (3 * h, 1440 + half, "VPWR")]
 
 
 def test_three_rows_cdl(three):
@@ -269,6 +281,11 @@ def test_committed_netlists_are_current(widths):
         assert committed.read_text() == arrays.cdl(array, pins()), committed.name
 
 
+def test_every_committed_netlist_has_a_list():
+    names = {f"{arrays.PREFIX}{path.stem}.cdl" for path in proof_lists()}
+    assert {path.name for path in (ROOT / "netlists" / "arrays").iterdir()} == names
+
+
 def test_signoff_widths_follow_the_lists(widths):
     config = tomllib.loads((ROOT / "signoff" / "arrays.toml").read_text())
     rows = {row["figure"]: row for row in config["spec"]}
@@ -295,8 +312,11 @@ def test_proof_covers_every_pair_and_offset(widths):
     for rail in ("VPWR", "VGND"):
         assert len({key for key in corner if key[0] == rail}) == variants ** 2
     for k in array_lists.OFFSETS:
-        _, _, stacked = found[f"tapstub_{k}"]
+        _, _, stacked = found[f"tapstub_{k}" if k >= 0 else f"tapstub_minus_{-k}"]
         assert stacked[("VPWR", k)] and stacked[("VGND", k)]
+    _, corner, _ = found["isolated"]
+    for rail in ("VPWR", "VGND"):
+        assert len({key for key in corner if key[0] == rail}) == variants ** 2
     side, corner, stacked = found["pair"]
     assert corner == {("VPWR", "tuvex__inv_1:N", "tuvex__inv_1:N"): 1,
                       ("VGND", "tuvex__inv_1:FN", "tuvex__inv_1:FN"): 1}
@@ -311,11 +331,13 @@ def test_de_bruijn_holds_every_pair_once():
 
 @pytest.mark.parametrize("lower, upper, expected", [
     # tap lower left, tap upper right, inverters in the other quarters
-    ((arrays.TAP, "tuvex__inv_1"), ("tuvex__inv_1", arrays.TAP), {("VPWR", "other"): 1}),
+    ((arrays.TAP, "tuvex__inv_1"), ("tuvex__inv_1", arrays.TAP), {("VPWR", 2): 1}),
     # the other diagonal
-    (("tuvex__inv_1", arrays.TAP), (arrays.TAP, "tuvex__inv_1"), {("VPWR", "other"): 1}),
-    # four taps: both diagonals, taps all round
-    ((arrays.TAP, arrays.TAP), (arrays.TAP, arrays.TAP), {("VPWR", "taps"): 2}),
+    (("tuvex__inv_1", arrays.TAP), (arrays.TAP, "tuvex__inv_1"), {("VPWR", 2): 1}),
+    # a third tap in one of the other quarters
+    ((arrays.TAP, arrays.TAP), ("tuvex__inv_1", arrays.TAP), {("VPWR", 3): 1}),
+    # four taps: one corner, both diagonals
+    ((arrays.TAP, arrays.TAP), (arrays.TAP, arrays.TAP), {("VPWR", 4): 1}),
     # taps over taps only: no diagonal pair of taps
     ((arrays.TAP, "tuvex__inv_1"), (arrays.TAP, "tuvex__inv_1"), {}),
 ])
@@ -329,4 +351,4 @@ def test_tap_corners(lower, upper, expected):
 def test_tap_corner_with_an_empty_quarter():
     p = arrays.Placed
     rows = [[p(arrays.TAP, 0, "N", 1440)], [p(arrays.TAP, 1440, "FS", 1440)]]
-    assert arrays.tap_corners(arrays.Array("a", "", rows, False, "unit")) == {("VPWR", "other"): 1}
+    assert arrays.tap_corners(arrays.Array("a", "", rows, False, "unit")) == {("VPWR", 2): 1}

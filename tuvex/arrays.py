@@ -25,6 +25,7 @@ the sign-off configuration declares joined across rows.
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from collections import Counter
@@ -42,6 +43,7 @@ ORIENTS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (
 RAIL_OF = {"VGND": "VGND", "VNB": "VGND", "VPWR": "VPWR", "VPB": "VPWR"}
 TAP_OFFSETS = range(-4, 5)
 LIST_KEYS = {"about", "rows", "filled", "reason"}
+NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 class ArrayError(Exception):
@@ -195,6 +197,8 @@ def read_list(path, widths, rules):
             cells.append(Placed(cell, round(nm), orient, widths[cell]))
         placed.append(cells)
 
+    if not NAME.fullmatch(path.stem):
+        raise ArrayError(f"{path}: the file's stem must be letters, digits and underscores")
     array = Array(PREFIX + path.stem, str(data.get("about", "")), placed, filled, str(path))
     check(array, rules)
     return array
@@ -210,6 +214,11 @@ def check(array, rules):
             raise ArrayError(f"{where}: rows {r - 1} and {r} have the same orientation, "
                              f"so VPWR would meet VGND")
         row.sort(key=lambda cell: cell.x)
+        if r:
+            below = array.rows[r - 1]
+            if row[0].x > below[-1].end or row[-1].end < below[0].x:
+                raise ArrayError(f"{where}: rows {r - 1} and {r} do not meet, so their rail "
+                                 f"is in two pieces")
         for left, right in zip(row, row[1:]):
             if right.x < left.end:
                 raise ArrayError(f"{where}: row {r}: {right.cell} at {right.x / 1000:.2f} um "
@@ -229,13 +238,17 @@ def check(array, rules):
 
 
 def _check_reach(where, r, row, taps, rules):
-    """Every point of every cell lies closer than LU.2 and LU.3 to a tap of its row."""
+    """Every point of every cell lies closer than LU.2 and LU.3 to a tap of its row.
+
+    Magic measures from the tap's contact, which sits in the middle of the
+    tap cell, so the reach is taken from there and not from the cell's edge.
+    """
     limit = min(rules.nm("LU.2"), rules.nm("LU.3"))
     for cell in row:
         if cell.cell == TAP:
             continue
-        lefts = [tap.end for tap in taps if tap.end <= cell.x]
-        rights = [tap.x for tap in taps if tap.x >= cell.end]
+        lefts = [tap.x + tap.width / 2 for tap in taps if tap.end <= cell.x]
+        rights = [tap.x + tap.width / 2 for tap in taps if tap.x >= cell.end]
         left = max(lefts) if lefts else None
         right = min(rights) if rights else None
         if left is not None and right is not None:
@@ -247,7 +260,7 @@ def _check_reach(where, r, row, taps, rules):
             worst = right - cell.x
         if worst >= limit:
             raise ArrayError(f"{where}: row {r}: {cell.cell} at {cell.x / 1000:.2f} um reaches "
-                             f"{worst / 1000:.2f} um from a tap (LU.2, LU.3: under "
+                             f"{worst / 1000:.2f} um from a tap contact (LU.2, LU.3: under "
                              f"{limit / 1000:.1f} um)")
 
 
@@ -287,22 +300,19 @@ def junctions(array, site):
 
 
 def tap_corners(array):
-    """Taps that meet at a corner, keyed by rail and by what fills the other
-    two quarters: "taps" where both hold a tap, else "other"."""
+    """Corners where two taps meet diagonally, keyed by rail and by how many
+    of the four quarters around the corner hold a tap (2, 3 or 4)."""
     found = Counter()
     for lower, upper in zip(array.rows, array.rows[1:]):
         rail = rail_above(lower)
         starts = ({cell.x: cell for cell in lower}, {cell.x: cell for cell in upper})
         ends = ({cell.end: cell for cell in lower}, {cell.end: cell for cell in upper})
-        for x in set(ends[0]) | set(ends[1]):
-            # lower left with upper right, then upper left with lower right
-            for left, right, across in ((0, 1, (starts[0], ends[1])), (1, 0, (starts[1], ends[0]))):
-                a, b = ends[left].get(x), starts[right].get(x)
-                if a is None or b is None or a.cell != TAP or b.cell != TAP:
-                    continue
-                others = [side.get(x) for side in across]
-                taps = all(other is not None and other.cell == TAP for other in others)
-                found[(rail, "taps" if taps else "other")] += 1
+        for x in sorted(set(ends[0]) | set(ends[1]) | set(starts[0]) | set(starts[1])):
+            # lower left, lower right, upper left, upper right
+            quarters = [ends[0].get(x), starts[0].get(x), ends[1].get(x), starts[1].get(x)]
+            taps = [cell is not None and cell.cell == TAP for cell in quarters]
+            if (taps[0] and taps[3]) or (taps[1] and taps[2]):
+                found[(rail, sum(taps))] += 1
     return found
 
 
@@ -337,20 +347,18 @@ def build_layout(array, library, rules):
         for cell in row:
             top.insert(db.CellInstArray(index[cell.cell], transform(cell, y, t.height)))
 
-    # one labelled piece of every rail in the top cell
+    # a labelled piece of both rails of every row in the top cell
     metal = layout.layer(*layers.MET1)
     pin = layout.layer(*layers.MET1_PIN)
     label = layout.layer(*layers.MET1_LABEL)
-    rails = {}
     for r, row in enumerate(array.rows):
         bottom = "VPWR" if row[0].flipped else "VGND"
-        rails.setdefault(r * t.height, (bottom, row[0].x))
-        rails.setdefault((r + 1) * t.height, (rail_above(row), row[0].x))
-    for y, (name, x) in sorted(rails.items()):
-        box = db.Box(x, y - t.met1_rail_half, x + t.site_width, y + t.met1_rail_half)
-        top.shapes(metal).insert(box)
-        top.shapes(pin).insert(box)
-        top.shapes(label).insert(db.Text(name, db.Trans(x + t.site_width // 2, y)))
+        x = row[0].x
+        for y, name in ((r * t.height, bottom), ((r + 1) * t.height, rail_above(row))):
+            box = db.Box(x, y - t.met1_rail_half, x + t.site_width, y + t.met1_rail_half)
+            top.shapes(metal).insert(box)
+            top.shapes(pin).insert(box)
+            top.shapes(label).insert(db.Text(name, db.Trans(x + t.site_width // 2, y)))
     return layout
 
 
@@ -394,9 +402,9 @@ def summary(array, site):
                          f"{len(count)} ordered pairs of cell and flip")
     for (rail, offset), n in sorted(stacked.items()):
         lines.append(f"  tap over tap across {rail} at {offset} sites: {n}")
-    for (rail, around), n in sorted(tap_corners(array).items()):
-        where = "taps" if around == "taps" else "another cell or none"
-        lines.append(f"  tap catecorner to tap across {rail}, {where} in the other quarters: {n}")
+    for (rail, taps), n in sorted(tap_corners(array).items()):
+        lines.append(f"  corners across {rail} where taps meet diagonally, "
+                     f"{taps} of 4 quarters taps: {n}")
     return "\n".join(lines)
 
 
@@ -420,6 +428,10 @@ def main(argv=None):
         library, widths = read_library(args.gds, sorted(CELLS))
         pins = read_pins(args.netlists, sorted(CELLS))
         arrays = [read_list(path, widths, rules) for path in args.lists]
+        names = Counter(array.name for array in arrays)
+        twice = sorted(name for name, count in names.items() if count > 1)
+        if twice:
+            raise ArrayError(f"two lists name the array {', '.join(twice)}")
     except (ArrayError, rule_table.RuleError) as error:
         print(f"tuvex.arrays: {error}", file=sys.stderr)
         return 1

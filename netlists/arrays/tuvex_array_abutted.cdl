@@ -53,8 +53,8 @@ Xr0c37 VGND VPWR tuvex__tap_1
 Xr0c38 Xr0c38_A VGND VGND VPWR VPWR Xr0c38_Y tuvex__inv_1
 Xr0c39 Xr0c39_CLK Xr0c39_D Xr0c39_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c40 Xr0c40_A VGND VGND VPWR VPWR Xr0c40_Y tuvex__inv_1
-Xr0c41 Xr0c41_CLK Xr0c41_D Xr0c41_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c42 VGND VPWR tuvex__tap_1
+Xr0c41 VGND VPWR tuvex__tap_1
+Xr0c42 Xr0c42_A VGND VGND VPWR VPWR Xr0c42_Y tuvex__inv_1
 Xr0c43 Xr0c43_CLK Xr0c43_D Xr0c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c44 Xr0c44_A VGND VGND VPWR VPWR Xr0c44_Y tuvex__inv_1
 Xr0c45 Xr0c45_A VGND VGND VPWR VPWR Xr0c45_Y tuvex__inv_1
@@ -66,8 +66,8 @@ Xr0c50 VGND VPWR tuvex__tap_1
 Xr0c51 Xr0c51_A VGND VGND VPWR VPWR Xr0c51_Y tuvex__inv_1
 Xr0c52 Xr0c52_CLK Xr0c52_D Xr0c52_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c53 Xr0c53_A VGND VGND VPWR VPWR Xr0c53_Y tuvex__inv_1
-Xr0c54 Xr0c54_CLK Xr0c54_D Xr0c54_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c55 VGND VPWR tuvex__tap_1
+Xr0c54 VGND VPWR tuvex__tap_1
+Xr0c55 Xr0c55_A VGND VGND VPWR VPWR Xr0c55_Y tuvex__inv_1
 Xr0c56 Xr0c56_CLK Xr0c56_D Xr0c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c57 VGND VGND VPWR VPWR Xr0c57_HI Xr0c57_LO tuvex__tie_1
 Xr0c58 VGND VGND VPWR VPWR Xr0c58_HI Xr0c58_LO tuvex__tie_1
@@ -77,17 +77,17 @@ Xr0c61 VGND VPWR tuvex__tap_1
 Xr0c62 VGND VGND VPWR VPWR Xr0c62_HI Xr0c62_LO tuvex__tie_1
 Xr0c63 Xr0c63_CLK Xr0c63_D Xr0c63_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c64 VGND VGND VPWR VPWR Xr0c64_HI Xr0c64_LO tuvex__tie_1
-Xr0c65 Xr0c65_CLK Xr0c65_D Xr0c65_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c66 VGND VPWR tuvex__tap_1
+Xr0c65 VGND VPWR tuvex__tap_1
+Xr0c66 VGND VGND VPWR VPWR Xr0c66_HI Xr0c66_LO tuvex__tie_1
 Xr0c67 Xr0c67_CLK Xr0c67_D Xr0c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c68 VGND VGND VPWR VPWR Xr0c68_HI Xr0c68_LO tuvex__tie_1
 Xr0c69 VGND VGND VPWR VPWR Xr0c69_HI Xr0c69_LO tuvex__tie_1
-Xr0c70 Xr0c70_CLK Xr0c70_D Xr0c70_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c71 VGND VPWR tuvex__tap_1
+Xr0c70 VGND VPWR tuvex__tap_1
+Xr0c71 VGND VGND VPWR VPWR Xr0c71_HI Xr0c71_LO tuvex__tie_1
 Xr0c72 Xr0c72_CLK Xr0c72_D Xr0c72_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c73 VGND VGND VPWR VPWR Xr0c73_HI Xr0c73_LO tuvex__tie_1
-Xr0c74 Xr0c74_CLK Xr0c74_D Xr0c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c75 VGND VPWR tuvex__tap_1
+Xr0c74 VGND VPWR tuvex__tap_1
+Xr0c75 VGND VGND VPWR VPWR Xr0c75_HI Xr0c75_LO tuvex__tie_1
 Xr0c76 Xr0c76_CLK Xr0c76_D Xr0c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c77 Xr0c77_CLK Xr0c77_D Xr0c77_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c78 VGND VPWR tuvex__tap_1
@@ -141,8 +141,8 @@ Xr1c37 VGND VPWR tuvex__tap_1
 Xr1c38 Xr1c38_A VGND VGND VPWR VPWR Xr1c38_Y tuvex__inv_1
 Xr1c39 Xr1c39_CLK Xr1c39_D Xr1c39_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c40 Xr1c40_A VGND VGND VPWR VPWR Xr1c40_Y tuvex__inv_1
-Xr1c41 Xr1c41_CLK Xr1c41_D Xr1c41_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c42 VGND VPWR tuvex__tap_1
+Xr1c41 VGND VPWR tuvex__tap_1
+Xr1c42 Xr1c42_A VGND VGND VPWR VPWR Xr1c42_Y tuvex__inv_1
 Xr1c43 Xr1c43_CLK Xr1c43_D Xr1c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c44 Xr1c44_A VGND VGND VPWR VPWR Xr1c44_Y tuvex__inv_1
 Xr1c45 Xr1c45_A VGND VGND VPWR VPWR Xr1c45_Y tuvex__inv_1
@@ -154,8 +154,8 @@ Xr1c50 VGND VPWR tuvex__tap_1
 Xr1c51 Xr1c51_A VGND VGND VPWR VPWR Xr1c51_Y tuvex__inv_1
 Xr1c52 Xr1c52_CLK Xr1c52_D Xr1c52_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c53 Xr1c53_A VGND VGND VPWR VPWR Xr1c53_Y tuvex__inv_1
-Xr1c54 Xr1c54_CLK Xr1c54_D Xr1c54_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c55 VGND VPWR tuvex__tap_1
+Xr1c54 VGND VPWR tuvex__tap_1
+Xr1c55 Xr1c55_A VGND VGND VPWR VPWR Xr1c55_Y tuvex__inv_1
 Xr1c56 Xr1c56_CLK Xr1c56_D Xr1c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c57 VGND VGND VPWR VPWR Xr1c57_HI Xr1c57_LO tuvex__tie_1
 Xr1c58 VGND VGND VPWR VPWR Xr1c58_HI Xr1c58_LO tuvex__tie_1
@@ -165,17 +165,17 @@ Xr1c61 VGND VPWR tuvex__tap_1
 Xr1c62 VGND VGND VPWR VPWR Xr1c62_HI Xr1c62_LO tuvex__tie_1
 Xr1c63 Xr1c63_CLK Xr1c63_D Xr1c63_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c64 VGND VGND VPWR VPWR Xr1c64_HI Xr1c64_LO tuvex__tie_1
-Xr1c65 Xr1c65_CLK Xr1c65_D Xr1c65_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c66 VGND VPWR tuvex__tap_1
+Xr1c65 VGND VPWR tuvex__tap_1
+Xr1c66 VGND VGND VPWR VPWR Xr1c66_HI Xr1c66_LO tuvex__tie_1
 Xr1c67 Xr1c67_CLK Xr1c67_D Xr1c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c68 VGND VGND VPWR VPWR Xr1c68_HI Xr1c68_LO tuvex__tie_1
 Xr1c69 VGND VGND VPWR VPWR Xr1c69_HI Xr1c69_LO tuvex__tie_1
-Xr1c70 Xr1c70_CLK Xr1c70_D Xr1c70_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c71 VGND VPWR tuvex__tap_1
+Xr1c70 VGND VPWR tuvex__tap_1
+Xr1c71 VGND VGND VPWR VPWR Xr1c71_HI Xr1c71_LO tuvex__tie_1
 Xr1c72 Xr1c72_CLK Xr1c72_D Xr1c72_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c73 VGND VGND VPWR VPWR Xr1c73_HI Xr1c73_LO tuvex__tie_1
-Xr1c74 Xr1c74_CLK Xr1c74_D Xr1c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c75 VGND VPWR tuvex__tap_1
+Xr1c74 VGND VPWR tuvex__tap_1
+Xr1c75 VGND VGND VPWR VPWR Xr1c75_HI Xr1c75_LO tuvex__tie_1
 Xr1c76 Xr1c76_CLK Xr1c76_D Xr1c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c77 Xr1c77_CLK Xr1c77_D Xr1c77_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c78 VGND VPWR tuvex__tap_1
@@ -229,8 +229,8 @@ Xr2c37 VGND VPWR tuvex__tap_1
 Xr2c38 Xr2c38_A VGND VGND VPWR VPWR Xr2c38_Y tuvex__inv_1
 Xr2c39 Xr2c39_CLK Xr2c39_D Xr2c39_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c40 Xr2c40_A VGND VGND VPWR VPWR Xr2c40_Y tuvex__inv_1
-Xr2c41 Xr2c41_CLK Xr2c41_D Xr2c41_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c42 VGND VPWR tuvex__tap_1
+Xr2c41 VGND VPWR tuvex__tap_1
+Xr2c42 Xr2c42_A VGND VGND VPWR VPWR Xr2c42_Y tuvex__inv_1
 Xr2c43 Xr2c43_CLK Xr2c43_D Xr2c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c44 Xr2c44_A VGND VGND VPWR VPWR Xr2c44_Y tuvex__inv_1
 Xr2c45 Xr2c45_A VGND VGND VPWR VPWR Xr2c45_Y tuvex__inv_1
@@ -242,8 +242,8 @@ Xr2c50 VGND VPWR tuvex__tap_1
 Xr2c51 Xr2c51_A VGND VGND VPWR VPWR Xr2c51_Y tuvex__inv_1
 Xr2c52 Xr2c52_CLK Xr2c52_D Xr2c52_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c53 Xr2c53_A VGND VGND VPWR VPWR Xr2c53_Y tuvex__inv_1
-Xr2c54 Xr2c54_CLK Xr2c54_D Xr2c54_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c55 VGND VPWR tuvex__tap_1
+Xr2c54 VGND VPWR tuvex__tap_1
+Xr2c55 Xr2c55_A VGND VGND VPWR VPWR Xr2c55_Y tuvex__inv_1
 Xr2c56 Xr2c56_CLK Xr2c56_D Xr2c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c57 VGND VGND VPWR VPWR Xr2c57_HI Xr2c57_LO tuvex__tie_1
 Xr2c58 VGND VGND VPWR VPWR Xr2c58_HI Xr2c58_LO tuvex__tie_1
@@ -253,17 +253,17 @@ Xr2c61 VGND VPWR tuvex__tap_1
 Xr2c62 VGND VGND VPWR VPWR Xr2c62_HI Xr2c62_LO tuvex__tie_1
 Xr2c63 Xr2c63_CLK Xr2c63_D Xr2c63_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c64 VGND VGND VPWR VPWR Xr2c64_HI Xr2c64_LO tuvex__tie_1
-Xr2c65 Xr2c65_CLK Xr2c65_D Xr2c65_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c66 VGND VPWR tuvex__tap_1
+Xr2c65 VGND VPWR tuvex__tap_1
+Xr2c66 VGND VGND VPWR VPWR Xr2c66_HI Xr2c66_LO tuvex__tie_1
 Xr2c67 Xr2c67_CLK Xr2c67_D Xr2c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c68 VGND VGND VPWR VPWR Xr2c68_HI Xr2c68_LO tuvex__tie_1
 Xr2c69 VGND VGND VPWR VPWR Xr2c69_HI Xr2c69_LO tuvex__tie_1
-Xr2c70 Xr2c70_CLK Xr2c70_D Xr2c70_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c71 VGND VPWR tuvex__tap_1
+Xr2c70 VGND VPWR tuvex__tap_1
+Xr2c71 VGND VGND VPWR VPWR Xr2c71_HI Xr2c71_LO tuvex__tie_1
 Xr2c72 Xr2c72_CLK Xr2c72_D Xr2c72_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c73 VGND VGND VPWR VPWR Xr2c73_HI Xr2c73_LO tuvex__tie_1
-Xr2c74 Xr2c74_CLK Xr2c74_D Xr2c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c75 VGND VPWR tuvex__tap_1
+Xr2c74 VGND VPWR tuvex__tap_1
+Xr2c75 VGND VGND VPWR VPWR Xr2c75_HI Xr2c75_LO tuvex__tie_1
 Xr2c76 Xr2c76_CLK Xr2c76_D Xr2c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c77 Xr2c77_CLK Xr2c77_D Xr2c77_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c78 VGND VPWR tuvex__tap_1

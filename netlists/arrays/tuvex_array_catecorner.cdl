@@ -57,8 +57,8 @@ Xr0c41 VGND VPWR tuvex__tap_1
 Xr0c42 Xr0c42_A VGND VGND VPWR VPWR Xr0c42_Y tuvex__inv_1
 Xr0c43 Xr0c43_CLK Xr0c43_D Xr0c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c44 Xr0c44_A VGND VGND VPWR VPWR Xr0c44_Y tuvex__inv_1
-Xr0c45 Xr0c45_CLK Xr0c45_D Xr0c45_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c46 VGND VPWR tuvex__tap_1
+Xr0c45 VGND VPWR tuvex__tap_1
+Xr0c46 Xr0c46_A VGND VGND VPWR VPWR Xr0c46_Y tuvex__inv_1
 Xr0c47 Xr0c47_CLK Xr0c47_D Xr0c47_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c48 Xr0c48_A VGND VGND VPWR VPWR Xr0c48_Y tuvex__inv_1
 Xr0c49 Xr0c49_A VGND VGND VPWR VPWR Xr0c49_Y tuvex__inv_1
@@ -70,8 +70,8 @@ Xr0c54 VGND VPWR tuvex__tap_1
 Xr0c55 Xr0c55_A VGND VGND VPWR VPWR Xr0c55_Y tuvex__inv_1
 Xr0c56 Xr0c56_CLK Xr0c56_D Xr0c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c57 Xr0c57_A VGND VGND VPWR VPWR Xr0c57_Y tuvex__inv_1
-Xr0c58 Xr0c58_CLK Xr0c58_D Xr0c58_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c59 VGND VPWR tuvex__tap_1
+Xr0c58 VGND VPWR tuvex__tap_1
+Xr0c59 Xr0c59_A VGND VGND VPWR VPWR Xr0c59_Y tuvex__inv_1
 Xr0c60 Xr0c60_CLK Xr0c60_D Xr0c60_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c61 VGND VGND VPWR VPWR Xr0c61_HI Xr0c61_LO tuvex__tie_1
 Xr0c62 VGND VGND VPWR VPWR Xr0c62_HI Xr0c62_LO tuvex__tie_1
@@ -81,17 +81,17 @@ Xr0c65 VGND VPWR tuvex__tap_1
 Xr0c66 VGND VGND VPWR VPWR Xr0c66_HI Xr0c66_LO tuvex__tie_1
 Xr0c67 Xr0c67_CLK Xr0c67_D Xr0c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c68 VGND VGND VPWR VPWR Xr0c68_HI Xr0c68_LO tuvex__tie_1
-Xr0c69 Xr0c69_CLK Xr0c69_D Xr0c69_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c70 VGND VPWR tuvex__tap_1
+Xr0c69 VGND VPWR tuvex__tap_1
+Xr0c70 VGND VGND VPWR VPWR Xr0c70_HI Xr0c70_LO tuvex__tie_1
 Xr0c71 Xr0c71_CLK Xr0c71_D Xr0c71_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c72 VGND VGND VPWR VPWR Xr0c72_HI Xr0c72_LO tuvex__tie_1
 Xr0c73 VGND VGND VPWR VPWR Xr0c73_HI Xr0c73_LO tuvex__tie_1
-Xr0c74 Xr0c74_CLK Xr0c74_D Xr0c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c75 VGND VPWR tuvex__tap_1
+Xr0c74 VGND VPWR tuvex__tap_1
+Xr0c75 VGND VGND VPWR VPWR Xr0c75_HI Xr0c75_LO tuvex__tie_1
 Xr0c76 Xr0c76_CLK Xr0c76_D Xr0c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c77 VGND VGND VPWR VPWR Xr0c77_HI Xr0c77_LO tuvex__tie_1
-Xr0c78 Xr0c78_CLK Xr0c78_D Xr0c78_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr0c79 VGND VPWR tuvex__tap_1
+Xr0c78 VGND VPWR tuvex__tap_1
+Xr0c79 VGND VGND VPWR VPWR Xr0c79_HI Xr0c79_LO tuvex__tie_1
 Xr0c80 Xr0c80_CLK Xr0c80_D Xr0c80_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c81 Xr0c81_CLK Xr0c81_D Xr0c81_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c82 VGND VPWR tuvex__tap_1
@@ -150,8 +150,8 @@ Xr1c41 VGND VPWR tuvex__tap_1
 Xr1c42 VGND VGND VPWR VPWR Xr1c42_HI Xr1c42_LO tuvex__tie_1
 Xr1c43 Xr1c43_CLK Xr1c43_D Xr1c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c44 VGND VGND VPWR VPWR Xr1c44_HI Xr1c44_LO tuvex__tie_1
-Xr1c45 Xr1c45_CLK Xr1c45_D Xr1c45_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c46 VGND VPWR tuvex__tap_1
+Xr1c45 VGND VPWR tuvex__tap_1
+Xr1c46 VGND VGND VPWR VPWR Xr1c46_HI Xr1c46_LO tuvex__tie_1
 Xr1c47 Xr1c47_CLK Xr1c47_D Xr1c47_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c48 VGND VGND VPWR VPWR Xr1c48_HI Xr1c48_LO tuvex__tie_1
 Xr1c49 VGND VGND VPWR VPWR Xr1c49_HI Xr1c49_LO tuvex__tie_1
@@ -163,8 +163,8 @@ Xr1c54 VGND VPWR tuvex__tap_1
 Xr1c55 VGND VGND VPWR VPWR Xr1c55_HI Xr1c55_LO tuvex__tie_1
 Xr1c56 Xr1c56_CLK Xr1c56_D Xr1c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c57 VGND VGND VPWR VPWR Xr1c57_HI Xr1c57_LO tuvex__tie_1
-Xr1c58 Xr1c58_CLK Xr1c58_D Xr1c58_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr1c59 VGND VPWR tuvex__tap_1
+Xr1c58 VGND VPWR tuvex__tap_1
+Xr1c59 VGND VGND VPWR VPWR Xr1c59_HI Xr1c59_LO tuvex__tie_1
 Xr1c60 Xr1c60_CLK Xr1c60_D Xr1c60_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c61 VGND VPWR tuvex__tap_1
 Xr1c62 VGND VPWR tuvex__tap_1
@@ -174,16 +174,16 @@ Xr1c65 VGND VPWR tuvex__tap_1
 Xr1c66 VGND VPWR tuvex__tap_1
 Xr1c67 Xr1c67_CLK Xr1c67_D Xr1c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c68 VGND VPWR tuvex__tap_1
-Xr1c69 Xr1c69_CLK Xr1c69_D Xr1c69_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr1c69 VGND VPWR tuvex__tap_1
 Xr1c70 VGND VPWR tuvex__tap_1
 Xr1c71 Xr1c71_CLK Xr1c71_D Xr1c71_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c72 VGND VPWR tuvex__tap_1
 Xr1c73 VGND VPWR tuvex__tap_1
-Xr1c74 Xr1c74_CLK Xr1c74_D Xr1c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr1c74 VGND VPWR tuvex__tap_1
 Xr1c75 VGND VPWR tuvex__tap_1
 Xr1c76 Xr1c76_CLK Xr1c76_D Xr1c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c77 VGND VPWR tuvex__tap_1
-Xr1c78 Xr1c78_CLK Xr1c78_D Xr1c78_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr1c78 VGND VPWR tuvex__tap_1
 Xr1c79 VGND VPWR tuvex__tap_1
 Xr1c80 Xr1c80_CLK Xr1c80_D Xr1c80_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr1c81 Xr1c81_CLK Xr1c81_D Xr1c81_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
@@ -243,7 +243,7 @@ Xr2c41 VGND VPWR tuvex__tap_1
 Xr2c42 VGND VPWR tuvex__tap_1
 Xr2c43 Xr2c43_CLK Xr2c43_D Xr2c43_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c44 VGND VPWR tuvex__tap_1
-Xr2c45 Xr2c45_CLK Xr2c45_D Xr2c45_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr2c45 VGND VPWR tuvex__tap_1
 Xr2c46 VGND VPWR tuvex__tap_1
 Xr2c47 Xr2c47_CLK Xr2c47_D Xr2c47_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c48 VGND VPWR tuvex__tap_1
@@ -256,7 +256,7 @@ Xr2c54 VGND VPWR tuvex__tap_1
 Xr2c55 VGND VPWR tuvex__tap_1
 Xr2c56 Xr2c56_CLK Xr2c56_D Xr2c56_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c57 VGND VPWR tuvex__tap_1
-Xr2c58 Xr2c58_CLK Xr2c58_D Xr2c58_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
+Xr2c58 VGND VPWR tuvex__tap_1
 Xr2c59 VGND VPWR tuvex__tap_1
 Xr2c60 Xr2c60_CLK Xr2c60_D Xr2c60_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c61 Xr2c61_A VGND VGND VPWR VPWR Xr2c61_Y tuvex__inv_1
@@ -267,17 +267,17 @@ Xr2c65 VGND VPWR tuvex__tap_1
 Xr2c66 Xr2c66_A VGND VGND VPWR VPWR Xr2c66_Y tuvex__inv_1
 Xr2c67 Xr2c67_CLK Xr2c67_D Xr2c67_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c68 Xr2c68_A VGND VGND VPWR VPWR Xr2c68_Y tuvex__inv_1
-Xr2c69 Xr2c69_CLK Xr2c69_D Xr2c69_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c70 VGND VPWR tuvex__tap_1
+Xr2c69 VGND VPWR tuvex__tap_1
+Xr2c70 Xr2c70_A VGND VGND VPWR VPWR Xr2c70_Y tuvex__inv_1
 Xr2c71 Xr2c71_CLK Xr2c71_D Xr2c71_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c72 Xr2c72_A VGND VGND VPWR VPWR Xr2c72_Y tuvex__inv_1
 Xr2c73 Xr2c73_A VGND VGND VPWR VPWR Xr2c73_Y tuvex__inv_1
-Xr2c74 Xr2c74_CLK Xr2c74_D Xr2c74_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c75 VGND VPWR tuvex__tap_1
+Xr2c74 VGND VPWR tuvex__tap_1
+Xr2c75 Xr2c75_A VGND VGND VPWR VPWR Xr2c75_Y tuvex__inv_1
 Xr2c76 Xr2c76_CLK Xr2c76_D Xr2c76_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c77 Xr2c77_A VGND VGND VPWR VPWR Xr2c77_Y tuvex__inv_1
-Xr2c78 Xr2c78_CLK Xr2c78_D Xr2c78_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
-Xr2c79 VGND VPWR tuvex__tap_1
+Xr2c78 VGND VPWR tuvex__tap_1
+Xr2c79 Xr2c79_A VGND VGND VPWR VPWR Xr2c79_Y tuvex__inv_1
 Xr2c80 Xr2c80_CLK Xr2c80_D Xr2c80_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c81 Xr2c81_CLK Xr2c81_D Xr2c81_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr2c82 VGND VPWR tuvex__tap_1

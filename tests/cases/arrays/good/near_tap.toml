@@ -1,4 +1,4 @@
-# placement list for the builder's unit tests: 60 sites of cells between two taps, so the middle lies 14.40 um from both
+# placement list for the builder's unit tests: 57 sites of cells between two taps, so the middle lies 14.40 um from both tap contacts
 
 rows = [
     [
@@ -6,7 +6,6 @@ rows = [
         ["tuvex__dff_tg_1", 1.44, "N"],
         ["tuvex__dff_tg_1", 14.40, "N"],
         ["tuvex__inv_1", 27.36, "N"],
-        ["tuvex__inv_1", 28.80, "N"],
-        ["tuvex__tap_1", 30.24, "N"],
+        ["tuvex__tap_1", 28.80, "N"],
     ],
 ]
