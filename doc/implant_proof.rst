@@ -28,10 +28,9 @@ tap, two neighbouring rows that do not meet, a file name that is not a
 valid subcircuit name, or a cell with a point 15 um or more from the contact
 of the nearest tap of its row (LU.2 and LU.3 of Magic's rules, in the rule
 table). Magic measures that reach from the tap's contact, which sits in the
-middle of the tap cell. The isolated arrays are the lists that are not
+middle of the tap cell. The lists of the arrays isolated and pair are not
 filled blocks. Each says so with its reason, and there the builder asks
-only for a tap in each row. ``tests/test_arrays.py``
-holds a bad list for each of these faults, and a three-row list whose
+only for a tap in each row. ``tests/test_arrays.py`` holds a bad list for each of these faults, and a three-row list whose
 width (5.76 um) and instance count (11) it checks.
 
 ``python -m tuvex.array_lists`` writes every list but pair's, which is not
@@ -55,7 +54,7 @@ pending row of ``tuvex__fill_1`` says so.
 ==================
 
 The figures below are printed by ``make arrays`` on the placement lists as
-committed. The rows are N, FS and N from the bottom, so row 0 meets row 1
+committed. Rows alternate N and FS from the bottom, so row 0 meets row 1
 across VPWR and row 1 meets row 2 across VGND.
 
 .. list-table::
