@@ -48,7 +48,7 @@ build/lef/%.lef: build/gds/%.gds netlists/%.cdl tuvex/abstract.py tuvex/layers.p
 # implant continuity arrays: GDS into build/arrays/, CDL into netlists/arrays/
 arrays: build/arrays/built
 
-build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/arrays.py \
+build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/arrays.py tuvex/abstract.py \
                     rules/sky130_hv.toml | $(VENV)/installed
 	$(PYTHON) -m tuvex.arrays --out build/arrays --cdl netlists/arrays $(ARRAY_LISTS)
 	touch $@

@@ -20,11 +20,7 @@ SITE = RULES.template.site_width
 
 @pytest.fixture(scope="module")
 def library():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for name in sorted(CELLS):
-        CELLS[name](layout, RULES)
-    return layout, arrays.widths_of(layout, sorted(CELLS))
+    return arrays.draw_library(RULES)
 
 
 @pytest.fixture(scope="module")

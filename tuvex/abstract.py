@@ -132,7 +132,7 @@ def _region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def _cell_box(layout, cell):
+def cell_box(layout, cell):
     boundary = _region(layout, cell, layers.BOUNDARY).merged()
     if boundary.is_empty():
         raise AbstractError(f"{cell.name} has no prBoundary box on {_name(layers.BOUNDARY)}")
@@ -213,7 +213,7 @@ def build_lef(gds_path, cell_name, cdl_path, macro_class=DEFAULT_CLASS, site=DEF
 
     layout, cell = _load_cell(gds_path, cell_name)
     dbu = layout.dbu
-    box = _cell_box(layout, cell)
+    box = cell_box(layout, cell)
     labels = _labels(layout, cell)
 
     # merged drawing shapes

@@ -8,10 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tuvex import rules as rule_table
+from tuvex.arrays import TAP, draw_library
 
-TAP, INV, TIE, DFF = "tuvex__tap_1", "tuvex__inv_1", "tuvex__tie_1", "tuvex__dff_tg_1"
+INV, TIE, DFF = "tuvex__inv_1", "tuvex__tie_1", "tuvex__dff_tg_1"
 CELLS = (TAP, INV, TIE, DFF)
-SITES = {TAP: 3, INV: 3, TIE: 3, DFF: 27}
 VARIANTS = [(cell, mirror) for cell in CELLS for mirror in (False, True)]
 TURN = {TAP: INV, INV: TIE, TIE: TAP}
 OFFSETS = range(-4, 5)
@@ -58,10 +58,10 @@ def turned(variant):
     return TURN[cell], mirror
 
 
-def framed(columns, run):
+def framed(columns, run, sites):
     """The columns with taps at both ends and wherever LU.2 and LU.3 need one.
 
-    A column holds one variant for each row, all of one width. The distance
+    A column holds one variant for each row, all of one width in sites. The distance
     between the contacts of two taps, in the middle of each tap, must stay
     under run sites. Where a column would stretch it too far, a column of
     taps goes in and the column before it is placed again, so that no pair
@@ -72,11 +72,11 @@ def framed(columns, run):
     out, stretch, last = [taps], [0] * rows, None
 
     def grown(stretch, column):
-        return [0 if cell == TAP else before + SITES[cell]
+        return [0 if cell == TAP else before + sites[cell]
                 for before, (cell, _) in zip(stretch, column)]
 
     for column in columns:
-        if any(length + SITES[TAP] >= run for length in grown(stretch, column)):
+        if any(length + sites[TAP] >= run for length in grown(stretch, column)):
             out.append(taps)
             stretch = [0] * rows
             if last is not None:
@@ -90,13 +90,13 @@ def framed(columns, run):
     return out
 
 
-def placed(variants, flipped, start):
+def placed(variants, flipped, start, sites):
     """Entries (cell, x in sites, orientation) of one row from its left edge."""
     entries, x = [], start
     for cell, mirror in variants:
         orient = ("S" if mirror else "FS") if flipped else ("FN" if mirror else "N")
         entries.append((cell, x, orient))
-        x += SITES[cell]
+        x += sites[cell]
     return entries
 
 
@@ -105,20 +105,23 @@ def placed(variants, flipped, start):
 # ------------------------------------------------------------------------------
 
 def lists(rules):
-    run = 2 * min(rules.nm("LU.2"), rules.nm("LU.3")) / rules.template.site_width
+    site = rules.template.site_width
+    run = 2 * min(rules.nm("LU.2"), rules.nm("LU.3")) / site
+    _, widths = draw_library(rules)
+    sites = {name: widths[name] // site for name in CELLS}
     order = de_bruijn(len(VARIANTS))
     sequence = [VARIANTS[i] for i in order + order[:1]]
     out = {}
 
-    columns = framed([(v, v, v) for v in sequence], run)
+    columns = framed([(v, v, v) for v in sequence], run, sites)
     out["abutted"] = PlacementList(
         ["Every ordered pair of (cell, mirror) side by side, in three rows with",
          "the middle row flipped. The order is a de Bruijn sequence of the",
          "eight variants."],
         "every cell beside every cell in both flips, three rows, the middle one flipped",
-        [placed([column[r] for column in columns], r % 2 == 1, 0) for r in range(3)])
+        [placed([column[r] for column in columns], r % 2 == 1, 0, sites) for r in range(3)])
 
-    columns = framed([(v, turned(v), turned(turned(v))) for v in sequence], run)
+    columns = framed([(v, turned(v), turned(turned(v))) for v in sequence], run, sites)
     out["catecorner"] = PlacementList(
         ["Every ordered pair of (cell, mirror) meets at a corner across VPWR",
          "(rows 0 and 1) and across VGND (rows 1 and 2). Row 1 holds the",
@@ -127,7 +130,7 @@ def lists(rules):
          "row 2 turns it once more, so that two taps meet at a corner with",
          "logic cells in the other two quarters."],
         "every cell catecorner to every cell in both flips, across VPWR and VGND",
-        [placed([column[r] for column in columns], r % 2 == 1, 0) for r in range(3)])
+        [placed([column[r] for column in columns], r % 2 == 1, 0, sites) for r in range(3)])
 
     # each row ends where the next one starts, so that every ordered pair
     # meets only at a corner, across VPWR and then across VGND
@@ -139,8 +142,8 @@ def lists(rules):
     lasts.append((TAP, False))
     rows, x = [], 0
     for r, (first, last) in enumerate(zip(firsts, lasts)):
-        rows.append(placed([first, (TAP, False), last], r % 2 == 1, x))
-        x = rows[-1][-1][1] + SITES[last[0]]
+        rows.append(placed([first, (TAP, False), last], r % 2 == 1, x, sites))
+        x = rows[-1][-1][1] + sites[last[0]]
     out["isolated"] = PlacementList(
         ["A staircase of rows, each of which ends where the next one starts,",
          "so that every ordered pair of (cell, mirror) meets only at a corner,",
@@ -159,7 +162,7 @@ def lists(rules):
              f"across VGND (rows 1 and 2). Each row starts {abs(k)} sites {side} of",
              "the row below."],
             f"tap over tap at an offset of {k} sites across VPWR and VGND",
-            [placed(stub, r % 2 == 1, start) for r, start in enumerate(starts)])
+            [placed(stub, r % 2 == 1, start, sites) for r, start in enumerate(starts)])
 
     beside = []
     for variant in VARIANTS:
@@ -169,7 +172,7 @@ def lists(rules):
         ["Every variant between taps in one row, with no row above or below,",
          "so that no cell meets another at a corner."],
         "every cell beside a tap in both flips, one row",
-        [placed([(TAP, False)] + beside, False, 0)])
+        [placed([(TAP, False)] + beside, False, 0, sites)])
     return out
 
 

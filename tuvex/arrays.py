@@ -34,8 +34,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tuvex import layers
+from tuvex import abstract, layers
 from tuvex import rules as rule_table
+from tuvex.layout.cells import CELLS
 
 TAP = "tuvex__tap_1"
 PREFIX = "tuvex_array_"
@@ -115,17 +116,25 @@ def read_library(gds_dir, cells):
     return layout, widths_of(layout, cells)
 
 
+def draw_library(rules):
+    """The library cells drawn in memory, and each cell's width in nm."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in sorted(CELLS):
+        CELLS[name](layout, rules)
+    return layout, widths_of(layout, sorted(CELLS))
+
+
 def widths_of(layout, cells):
-    boundary = layout.find_layer(*layers.BOUNDARY)
     widths = {}
     for name in cells:
         cell = layout.cell(name)
         if cell is None:
             raise ArrayError(f"library layout has no cell {name}")
-        box = cell.bbox_per_layer(boundary) if boundary is not None else db.Box()
-        if box.empty() or box.left != 0:
-            raise ArrayError(f"{name} has no boundary box from x = 0")
-        widths[name] = box.width()
+        try:
+            widths[name] = abstract.cell_box(layout, cell).width()
+        except abstract.AbstractError as error:
+            raise ArrayError(str(error)) from None
     return widths
 
 
@@ -133,16 +142,11 @@ def read_pins(netlist_dir, cells):
     """Port order of each cell's .SUBCKT line in its CDL."""
     pins = {}
     for name in cells:
-        path = Path(netlist_dir) / f"{name}.cdl"
-        if not path.is_file():
-            raise ArrayError(f"{path} does not exist")
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
-                pins[name] = words[2:]
-                break
-        else:
-            raise ArrayError(f"{path} has no .SUBCKT {name}")
+        try:
+            ports = abstract.read_ports(Path(netlist_dir) / f"{name}.cdl", name)
+        except abstract.AbstractError as error:
+            raise ArrayError(str(error)) from None
+        pins[name] = [port for port, _ in ports]
     return pins
 
 
@@ -272,6 +276,16 @@ def rail_above(row):
     return "VGND" if row[0].flipped else "VPWR"
 
 
+def corners(lower, upper):
+    """Every x where a cell of either row starts or ends, with the cells in
+    the four quarters around it: lower left, lower right, upper left, upper
+    right (None where a quarter is empty)."""
+    starts = ({cell.x: cell for cell in lower}, {cell.x: cell for cell in upper})
+    ends = ({cell.end: cell for cell in lower}, {cell.end: cell for cell in upper})
+    for x in sorted(set(ends[0]) | set(ends[1]) | set(starts[0]) | set(starts[1])):
+        yield x, ends[0].get(x), starts[0].get(x), ends[1].get(x), starts[1].get(x)
+
+
 def junctions(array, site):
     """Counts of side-by-side, catecorner and tap-over-tap junctions.
 
@@ -286,15 +300,15 @@ def junctions(array, site):
             side[(orient, left.variant(), right.variant())] += 1
     for lower, upper in zip(array.rows, array.rows[1:]):
         rail = rail_above(lower)
-        for a in lower:
-            for b in upper:
-                if a.end == b.x:
-                    corner[(rail, a.variant(), b.variant())] += 1
-                if b.end == a.x:
-                    corner[(rail, a.variant(True), b.variant(True))] += 1
+        for _, lower_left, lower_right, upper_left, upper_right in corners(lower, upper):
+            if lower_left and upper_right:
+                corner[(rail, lower_left.variant(), upper_right.variant())] += 1
+            if upper_left and lower_right:
+                corner[(rail, lower_right.variant(True), upper_left.variant(True))] += 1
+        for a in (cell for cell in lower if cell.cell == TAP):
+            for b in (cell for cell in upper if cell.cell == TAP):
                 offset = b.x - a.x
-                if a.cell == TAP and b.cell == TAP and offset % site == 0 \
-                        and offset // site in TAP_OFFSETS:
+                if offset % site == 0 and offset // site in TAP_OFFSETS:
                     stacked[(rail, offset // site)] += 1
     return side, corner, stacked
 
@@ -305,11 +319,7 @@ def tap_corners(array):
     found = Counter()
     for lower, upper in zip(array.rows, array.rows[1:]):
         rail = rail_above(lower)
-        starts = ({cell.x: cell for cell in lower}, {cell.x: cell for cell in upper})
-        ends = ({cell.end: cell for cell in lower}, {cell.end: cell for cell in upper})
-        for x in sorted(set(ends[0]) | set(ends[1]) | set(starts[0]) | set(starts[1])):
-            # lower left, lower right, upper left, upper right
-            quarters = [ends[0].get(x), starts[0].get(x), ends[1].get(x), starts[1].get(x)]
+        for _, *quarters in corners(lower, upper):
             taps = [cell is not None and cell.cell == TAP for cell in quarters]
             if (taps[0] and taps[3]) or (taps[1] and taps[2]):
                 found[(rail, sum(taps))] += 1
@@ -422,7 +432,6 @@ def main(argv=None):
     parser.add_argument("--rules", help="rule table (default rules/sky130_hv.toml)")
     args = parser.parse_args(argv)
 
-    from tuvex.layout.cells import CELLS
     try:
         rules = rule_table.load(args.rules)
         library, widths = read_library(args.gds, sorted(CELLS))
