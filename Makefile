@@ -38,19 +38,19 @@ cells: $(GDS) $(LEF)
 build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/installed
 	$(PYTHON) -m tuvex.layout --out build/gds $*
 
-build/lef/tuvex_site.lef: rules/sky130_hv.toml tuvex/rules.py tuvex/techlef.py | $(VENV)/installed
-	$(PYTHON) -m tuvex.techlef --out $@
+build/lef/tuvex_site.lef: rules/sky130_hv.toml tuvex/rules.py tuvex/views/techlef.py | $(VENV)/installed
+	$(PYTHON) -m tuvex.views.techlef --out $@
 
-build/lef/%.lef: build/gds/%.gds netlists/%.cdl tuvex/abstract.py tuvex/layers.py | $(VENV)/installed
-	$(PYTHON) -m tuvex.abstract --gds $< --cell $* --cdl netlists/$*.cdl \
+build/lef/%.lef: build/gds/%.gds netlists/%.cdl tuvex/views/abstract.py tuvex/layers.py | $(VENV)/installed
+	$(PYTHON) -m tuvex.views.abstract --gds $< --cell $* --cdl netlists/$*.cdl \
 	    --class "$(or $(LEF_CLASS_$*),CORE)" --out $@
 
 # implant continuity arrays: GDS into build/arrays/, CDL into netlists/arrays/
 arrays: build/arrays/built
 
-build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/arrays.py tuvex/abstract.py \
+build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/proof/arrays.py tuvex/views/abstract.py \
                     rules/sky130_hv.toml | $(VENV)/installed
-	$(PYTHON) -m tuvex.arrays --out build/arrays --cdl netlists/arrays $(ARRAY_LISTS)
+	$(PYTHON) -m tuvex.proof.arrays --out build/arrays --cdl netlists/arrays $(ARRAY_LISTS)
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -79,7 +79,7 @@ signoff: cells arrays
 
 # schematic-level cases of the design review, not part of test
 review: | $(VENV)/installed
-	$(PYTHON) -m tuvex.review
+	$(PYTHON) -m tuvex.study.review
 
 clean:
 	rm -rf build

@@ -132,17 +132,16 @@ released with the tie levels right even after the cell came up in the
 wrong state. The bench stops at 2 ms, and a cell still in the wrong state
 then reads 2000 us, which fails the row.
 
-The hand figure is computed by ``tuvex/tie.py`` from leakages and
-capacitances that the same deck reads with the cell forced into the wrong
+The hand figure is computed by ``tuvex/study/tie_recovery.py`` from leakages
+and capacitances that the same deck reads with the cell forced into the wrong
 state: the leakage of LO and HI with 0 V and 0.1 V of gate drive, and the
-capacitance of LO, of HI and between them at 1 MHz. LO falls at the off
-NMOS's leakage over its capacitance. The coupling pulls HI below ground by
-0.29 of that fall, which slows the NMOS, and the pair snaps once the PMOS
-has lifted HI by one NMOS swing (0.061 V per e-fold at tt). The LO drop
-this takes is the PMOS swing times the log of the ratio of the two
-leakages, about 0.3 V. ``tests/test_tie.py`` holds the bench within a
-factor of 1.4 of the hand figure at both corners, on the logs of the run
-above.
+capacitance of LO, of HI and between them at 1 MHz. LO falls at the off NMOS's
+leakage over its capacitance. The coupling pulls HI below ground by 0.29 of
+that fall, which slows the NMOS, and the pair snaps once the PMOS has lifted
+HI by one NMOS swing (0.061 V per e-fold at tt). The LO drop this takes is the
+PMOS swing times the log of the ratio of the two leakages, about 0.3 V.
+``tests/test_tie_recovery.py`` holds the bench within a factor of 1.4 of the
+hand figure at both corners, on the logs of the run above.
 
 Supply ramps of 1 ns to 1 ms, run once with the ramp of the deck edited,
 also powered up right at both corners. The cell is slower to leave the
@@ -228,18 +227,45 @@ The figures of the extracted cell from the sizing decks
 (``bash benches/sizing/run.sh``, described in ``benches/sizing/README.md``)
 are given in the following table. They are not signed off. The
 specification's rows for the flip-flop stay open until the bench
-``flop_tg`` runs under ``signoff``.
+``flop_tg`` runs under ``signoff``. The last figure column comes from the
+same decks on the kit's older model library (section 3), run as
+``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
+benches/sizing/run.sh``.
 
-====================================  ===========  ===========  ===========
-figure                                tt, 25 C     ss, 100 C    limit
-====================================  ===========  ===========  ===========
-CLK to Q, 10 fF (ns)                  0.606        0.868        0.65, 1.00
-clock energy per cycle (fJ)           202.7        166.5        220
-CLK pin capacitance (fF)              2.346                     2.5
-largest static power (nW)             0.082        0.926        1.0
-====================================  ===========  ===========  ===========
+====================================  ===========  ===========  =============  ===========
+figure                                tt, 25 C     ss, 100 C    ss, 100 C,     limit
+                                                                older library
+====================================  ===========  ===========  =============  ===========
+CLK to Q, 10 fF (ns)                  0.606        0.868        0.994          0.65, 1.00
+clock energy per cycle (fJ)           202.7        166.5        166.2          220
+CLK pin capacitance (fF)              2.346                                    2.5
+largest static power (nW)             0.082        0.926        0.402          1.0
+====================================  ===========  ===========  =============  ===========
 
-3. Sign-off
+On the older library CLK to Q at ss is about 15 % longer, 6 ps under the
+1.00 ns limit, and the largest static power is less than half. The limits
+are judged on the combined library and stand. A user who simulates the
+cell on the older library should expect CLK to Q at ss right at the limit.
+
+3. Simulation conditions
+========================
+
+Every figure in this datasheet, in the benches' READMEs and in the design
+review comes from ngspice with the kit's combined model library
+(``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``), except the
+column of section 2.4 that names the older library. ``signoff`` supplies the
+combined library to every bench that it runs, so the project's own figures
+and the sign-off agree. The decks include the lines of one corner section,
+written out by ``python -m tuvex.spice.corners``, because ``.lib`` on the
+combined file makes ngspice parse every section of it at each start.
+
+The kit also ships an older ngspice library for the same devices
+(``$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice``). In the run of
+section 2.4 on that library, every figure of the flip-flop at tt, 25 C is
+within 3 % of the combined library's, and the figures at ss, 100 C differ
+as that section gives.
+
+4. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,

@@ -127,9 +127,10 @@ later work that will.
 2. Findings while building
 ==========================
 
-The rows below were found after the review and are fixed in the rule table,
-the template or a drawing script. They change numbers of the plan's
-template and the drawing of one cell, not the plan's structure.
+The rows below were found after the review, while the cells were built and
+measured. Their fixes change numbers of the plan's template, the drawing of
+one cell or the conditions that the figures state, not the plan's
+structure.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +182,23 @@ template and the drawing of one cell, not the plan's structure.
        corner will judge.
      - Bench ``tie_startup`` under ``signoff`` (rows ``tie_powerup`` and
        ``tie_wrong_state``), and ``test_wrong_state_recovery_matches_the_hand_figure``.
+   * - DR17
+     - The kit ships two ngspice model libraries for the same devices, and
+       the figures at the slow corner depend on which one a deck loads. On
+       the extracted flip-flop at ss, 100 C the older library gives CLK to
+       Q of 0.994 ns against 0.868 ns and a largest static power of
+       0.402 nW against 0.926 nW on the combined library. A figure that
+       does not name its library cannot be checked against the sign-off,
+       and a user on the older library sees the cell 6 ps from the 1.00 ns
+       limit.
+     - M
+     - The benches use the combined library, which ``signoff`` supplies,
+       and the characteriser will use it too. The datasheet names it (section
+       3) and gives the older library's figures at ss beside the combined ones
+       (section 2.4). The limits stand.
+     - ``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
+       benches/sizing/run.sh`` against ``bash benches/sizing/run.sh``, not
+       in CI; ``test_default_library_is_the_combined_one``.
 
 3. Second review of the plan
 ============================

@@ -13,28 +13,28 @@ hold, which sign-off run judged them and what it found.
 
 Each array is a placement list in ``tests/cases/arrays/``: rows from the
 bottom, and in each row the cells with the x of their left edge and their
-DEF orientation. ``python -m tuvex.arrays`` (``make arrays``) reads the
+DEF orientation. ``python -m tuvex.proof.arrays`` (``make arrays``) reads the
 lists and writes from each one the array's GDS into ``build/arrays/`` and
 its CDL into ``netlists/arrays/``. The GDS places the library's own GDS
 from ``build/gds/``. The CDL is the instance list, with the cells' rails
 and wells on VGND and VPWR and their other pins left open, and not an
 extraction.
 
-The builder stops with a message on a list with an overlap, a gap, an
-unknown cell, an x off the 0.48 um site grid, an unknown orientation, a row
-that mixes flipped and unflipped cells, two neighbouring rows of the same
-orientation, a row of a filled block that does not start and end with a
-tap, two neighbouring rows that do not meet, a file name that is not a
-valid subcircuit name, or a cell with a point 15 um or more from the contact
-of the nearest tap of its row (LU.2 and LU.3 of Magic's rules, in the rule
-table). Magic measures that reach from the tap's contact, which sits in the
-middle of the tap cell. The lists of the arrays isolated and pair are not
-filled blocks. Each says so with its reason, and there the builder asks
-only for a tap in each row. ``tests/test_arrays.py`` holds a bad list for each of these faults, and a three-row list whose
-width (5.76 um) and instance count (11) it checks.
+The builder stops with a message on a list with an overlap, a gap, an unknown
+cell, an x off the 0.48 um site grid, an unknown orientation, a row that mixes
+flipped and unflipped cells, two neighbouring rows of the same orientation, a
+row of a filled block that does not start and end with a tap, two neighbouring
+rows that do not meet, a file name that is not a valid subcircuit name, or a
+cell with a point 15 um or more from the contact of the nearest tap of its row
+(LU.2 and LU.3 of Magic's rules, in the rule table). Magic measures that reach
+from the tap's contact, which sits in the middle of the tap cell. The lists of
+the arrays isolated and pair are not filled blocks. Each says so with its
+reason, and there the builder asks only for a tap in each row.
+``tests/test_arrays.py`` holds a bad list for each of these faults, and a
+three-row list whose width (5.76 um) and instance count (11) it checks.
 
-``python -m tuvex.array_lists`` writes every list but pair's, which is not
-generated:
+``python -m tuvex.proof.array_lists`` writes every list but pair's, which is
+not generated:
 
 - The order of cells in the long arrays is a de Bruijn sequence of the
   eight variants (tap, inverter, tie and flip-flop, each as drawn and

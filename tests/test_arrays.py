@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tuvex import array_lists, arrays, layers, rules
+from tuvex import layers, rules
+from tuvex.proof import array_lists, arrays
 from tuvex.layout.__main__ import main as layout_main
 from tuvex.layout.cells import CELLS
 

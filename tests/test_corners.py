@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from tuvex import corners
-from tuvex.corners import CornerError
+from tuvex.spice import corners
+from tuvex.spice.corners import CornerError
 
 CASES = Path(__file__).parent / "cases" / "corners"
 LIBRARY = CASES / "sky130.lib.spice"
@@ -65,6 +65,11 @@ def test_garbled_library_fails(tmp_path, old, new, corner, message):
     path = garbled(tmp_path, old, new)
     with pytest.raises(CornerError, match=message):
         corners.section(corner, path)
+
+
+def test_default_library_is_the_combined_one(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert corners.library() == tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def test_library_needs_pdk_root(monkeypatch):

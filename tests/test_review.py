@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from tuvex import review
-from tuvex.review import CASES, FIGURES, Figure, ReviewError
+from tuvex.study import review
+from tuvex.study.review import CASES, FIGURES, Figure, ReviewError
 
 DOC = Path(__file__).resolve().parent.parent / "doc" / "design_review.rst"
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from tuvex import sizing
-from tuvex.sizing import SizingError
-from tuvex.spicelog import LogError
+from tuvex.study import sizing
+from tuvex.study.sizing import SizingError
+from tuvex.spice.spicelog import LogError
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 

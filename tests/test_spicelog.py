@@ -4,8 +4,8 @@
 
 import pytest
 
-from tuvex import spicelog
-from tuvex.spicelog import LogError
+from tuvex.spice import spicelog
+from tuvex.spice.spicelog import LogError
 
 
 def test_values_of_meas_and_print_lines():

@@ -16,9 +16,11 @@ cp "$out/tuvex__dff_tg_1.spice" "$out/flop.spice"
 sed 's/^M/XM/' netlists/tuvex__dff_tg_1.cdl > "$out/schematic.spice"
 cp benches/sizing/*.sp "$out"/
 
-# corner models, written out of the kit's combined library
-"$python" -m tuvex.corners tt "$out/corner_tt.spice"
-"$python" -m tuvex.corners ss "$out/corner_ss.spice"
+# corner models, written out of the kit's combined library or of LIBRARY
+library=()
+[ -n "${LIBRARY:-}" ] && library=(--library "$LIBRARY")
+"$python" -m tuvex.spice.corners tt "$out/corner_tt.spice" "${library[@]}"
+"$python" -m tuvex.spice.corners ss "$out/corner_ss.spice" "${library[@]}"
 
 # one ngspice process a deck, one thread each
 cd "$out"
@@ -27,4 +29,4 @@ bash "$root/benches/sizing/mk_leak.sh" ss > leak_ss.sp
 ls *.sp | sed 's/\.sp$//' | xargs -P "${JOBS:-8}" -I{} sh -c 'ngspice -b {}.sp > {}.out 2>&1'
 
 cd "$root"
-"$python" -m tuvex.sizing "$out"
+"$python" -m tuvex.study.sizing "$out"

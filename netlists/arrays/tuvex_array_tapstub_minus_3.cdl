@@ -2,7 +2,7 @@
 * tuvex_array_tapstub_minus_3.cdl  instance list of an implant continuity array
 * ==============================================================================
 
-* Written by python -m tuvex.arrays from tests/cases/arrays/tapstub_minus_3.toml; do not edit.
+* Written by python -m tuvex.proof.arrays from tests/cases/arrays/tapstub_minus_3.toml; do not edit.
 * The rails of all rows are VGND and VPWR; the wells are tied to them by
 * the tap cells. Cell pins other than rails and wells stay unconnected.
 

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tuvex.spicelog import LogError, read
+from tuvex.spice.spicelog import LogError, read
 
 
 class SizingError(LogError):
@@ -77,13 +77,13 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.sizing")
+    parser = argparse.ArgumentParser(prog="python -m tuvex.study.sizing")
     parser.add_argument("folder", help="run folder of benches/sizing/run.sh")
     args = parser.parse_args(argv)
     try:
         rows = figures(args.folder)
     except LogError as error:
-        print(f"tuvex.sizing: {error}", file=sys.stderr)
+        print(f"tuvex.study.sizing: {error}", file=sys.stderr)
         return 1
     for name, value, note in rows:
         print(f"{name:42s} {value:10.3f}   {note}")

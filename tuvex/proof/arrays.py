@@ -34,9 +34,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from tuvex import abstract, layers
+from tuvex import layers
 from tuvex import rules as rule_table
 from tuvex.layout.cells import CELLS
+from tuvex.views import abstract
 
 TAP = "tuvex__tap_1"
 PREFIX = "tuvex_array_"
@@ -379,7 +380,7 @@ def cdl(array, pins):
         f"* {array.name}.cdl  instance list of an implant continuity array",
         "* " + "=" * 78,
         "",
-        f"* Written by python -m tuvex.arrays from {array.source}; do not edit.",
+        f"* Written by python -m tuvex.proof.arrays from {array.source}; do not edit.",
         "* The rails of all rows are VGND and VPWR; the wells are tied to them by",
         "* the tap cells. Cell pins other than rails and wells stay unconnected.",
         "",
@@ -423,7 +424,7 @@ def summary(array, site):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.arrays")
+    parser = argparse.ArgumentParser(prog="python -m tuvex.proof.arrays")
     parser.add_argument("lists", nargs="+", help="placement lists (tests/cases/arrays/*.toml)")
     parser.add_argument("--gds", default="build/gds", help="folder of the library's GDS")
     parser.add_argument("--netlists", default="netlists", help="folder of the library's CDL")
@@ -442,7 +443,7 @@ def main(argv=None):
         if twice:
             raise ArrayError(f"two lists name the array {', '.join(twice)}")
     except (ArrayError, rule_table.RuleError) as error:
-        print(f"tuvex.arrays: {error}", file=sys.stderr)
+        print(f"tuvex.proof.arrays: {error}", file=sys.stderr)
         return 1
 
     out, netlists = Path(args.out), Path(args.cdl)

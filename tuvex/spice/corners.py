@@ -95,12 +95,12 @@ def write(corner, out, path=None):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     header = [f"* {out.name}  {corner} models of {path}",
-              "* written by python -m tuvex.corners"]
+              "* written by python -m tuvex.spice.corners"]
     out.write_text("\n".join(header + lines) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.corners")
+    parser = argparse.ArgumentParser(prog="python -m tuvex.spice.corners")
     parser.add_argument("corner", help=", ".join(CORNERS))
     parser.add_argument("out", help="include file to write")
     parser.add_argument("--library", help="combined model library (default: under $PDK_ROOT)")
@@ -108,7 +108,7 @@ def main(argv=None):
     try:
         write(args.corner, args.out, args.library)
     except CornerError as error:
-        print(f"tuvex.corners: {error}", file=sys.stderr)
+        print(f"tuvex.spice.corners: {error}", file=sys.stderr)
         return 1
     return 0
 

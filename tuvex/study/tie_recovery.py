@@ -1,12 +1,12 @@
 # ==============================================================================
-# tie.py  hand figure of the tie cell's wrong-state recovery
+# tie_recovery.py  hand figure of the tie cell's wrong-state recovery
 # ==============================================================================
 
 import argparse
 import math
 import sys
 
-from tuvex.spicelog import LogError, read
+from tuvex.spice.spicelog import LogError, read
 
 INPUTS = ["recovery_us", "lo_pa", "hi_pa", "lo_on_pa", "hi_on_pa", "lo_ff", "hi_ff", "cross_ff"]
 DRIVE_V = 0.1

@@ -1,13 +1,13 @@
 # ==============================================================================
-# test_tie.py  tie cell bench against its hand figure
+# test_tie_recovery.py  tie cell bench against its hand figure
 # ==============================================================================
 
 from pathlib import Path
 
 import pytest
 
-from tuvex import tie
-from tuvex.spicelog import LogError, values
+from tuvex.spice.spicelog import LogError, values
+from tuvex.study import tie_recovery
 
 CASES = Path(__file__).parent / "cases" / "tie"
 CORNERS = ["tt_025C_3v30", "ss_100C_3v00"]
@@ -18,7 +18,7 @@ def log(corner):
 
 
 def figures(corner):
-    return values(log(corner).read_text(), tie.INPUTS, corner)
+    return values(log(corner).read_text(), tie_recovery.INPUTS, corner)
 
 
 # ------------------------------------------------------------------------------
@@ -27,22 +27,22 @@ def figures(corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_wrong_state_recovery_matches_the_hand_figure(corner):
-    measured, hand = tie.compare(log(corner))
-    assert tie.agrees(measured, hand)
-    assert not tie.agrees(2 * measured, hand)
-    assert not tie.agrees(measured / 2, hand)
+    measured, hand = tie_recovery.compare(log(corner))
+    assert tie_recovery.agrees(measured, hand)
+    assert not tie_recovery.agrees(2 * measured, hand)
+    assert not tie_recovery.agrees(measured / 2, hand)
 
 
 def test_hand_figure_follows_the_nfet_leakage():
     base = figures("tt_025C_3v30")
     leakier = dict(base, lo_pa=2 * base["lo_pa"], lo_on_pa=2 * base["lo_on_pa"])
-    assert tie.recovery_us(leakier) < tie.recovery_us(base)
+    assert tie_recovery.recovery_us(leakier) < tie_recovery.recovery_us(base)
 
 
 @pytest.mark.parametrize("factor, expected", [(1.39, True), (1.41, False),
                                               (1 / 1.39, True), (1 / 1.41, False)])
 def test_agreement_just_inside_and_past_each_limit(factor, expected):
-    assert tie.agrees(100.0 * factor, 100.0) is expected
+    assert tie_recovery.agrees(100.0 * factor, 100.0) is expected
 
 
 # ------------------------------------------------------------------------------
@@ -56,8 +56,8 @@ def test_agreement_just_inside_and_past_each_limit(factor, expected):
     ({"hi_pa": 5.0, "hi_on_pa": 30.0}, "the pfet leaks"),
 ])
 def test_hand_figure_refuses_unphysical_inputs(changes, message):
-    with pytest.raises(tie.HandError, match=message):
-        tie.recovery_us(dict(figures("tt_025C_3v30"), **changes))
+    with pytest.raises(tie_recovery.HandError, match=message):
+        tie_recovery.recovery_us(dict(figures("tt_025C_3v30"), **changes))
 
 
 def test_missing_or_garbled_log_fails(tmp_path):
@@ -69,14 +69,14 @@ def test_missing_or_garbled_log_fails(tmp_path):
     for path, message in [(missing, "no value of cross_ff"), (garbled, "not a number"),
                           (tmp_path / "absent.out", "missing")]:
         with pytest.raises(LogError, match=message):
-            tie.compare(path)
-        assert tie.main([str(path)]) == 1
+            tie_recovery.compare(path)
+        assert tie_recovery.main([str(path)]) == 1
 
 
 def test_cli_fails_on_a_disagreeing_bench(tmp_path, capsys):
     text = log("ss_100C_3v00").read_text()
     doubled = tmp_path / "doubled.out"
     doubled.write_text(text.replace("recovery_us = 1.3338734713e+01", "recovery_us = 2.6677469426e+01"))
-    assert tie.main([str(log("ss_100C_3v00"))]) == 0
-    assert tie.main([str(doubled)]) == 1
+    assert tie_recovery.main([str(log("ss_100C_3v00"))]) == 0
+    assert tie_recovery.main([str(doubled)]) == 1
     assert "DIFFERS" in capsys.readouterr().out

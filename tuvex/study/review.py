@@ -11,11 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tuvex import corners
-from tuvex.sizing import STATES, SizingError, check_states
-from tuvex.spicelog import LogError, values
+from tuvex.spice import corners
+from tuvex.study.sizing import STATES, SizingError, check_states
+from tuvex.spice.spicelog import LogError, values
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "review"
 BUILD = ROOT / "build" / "review"
 JOBS = 8
@@ -53,7 +53,7 @@ class Case:
     def text(self, corner_file, nodeset=()):
         """case.spice of this case."""
         temp, vdd = CONDITIONS[self.corner]
-        lines = [f"* case.spice  {self.name}, written by python -m tuvex.review",
+        lines = [f"* case.spice  {self.name}, written by python -m tuvex.study.review",
                  f".include {corner_file}"]
         if BENCH_FILES[self.bench]:
             lines.append(f".include {DECKS / BENCH_FILES[self.bench]}")
@@ -378,7 +378,7 @@ def report(logs, figures=FIGURES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.review")
+    parser = argparse.ArgumentParser(prog="python -m tuvex.study.review")
     parser.add_argument("--out", default=str(BUILD), help="run folder (default build/review)")
     parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1),
                         metavar=f"1..{JOBS}", help="ngspice processes at once")
@@ -387,7 +387,7 @@ def main(argv=None):
         logs = run_all(list(CASES.values()), args.out, jobs=args.jobs)
         lines = report(logs)
     except ReviewError as error:
-        print(f"tuvex.review: {error}", file=sys.stderr)
+        print(f"tuvex.study.review: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

@@ -66,7 +66,21 @@ Two commands set up a fresh machine and do all the work:
 (default `python3`). CI runs `.ci/run`, which installs what is missing and
 calls `make test`.
 
-## 4. Sign-off
+## 4. Sources
+
+The Python sources are in the packages of the following table. Each package
+with a command line runs as `python -m tuvex.PACKAGE.MODULE`.
+
+| package | contents |
+|---|---|
+| `tuvex/` | rule table loader (`rules.py`) and GDS layer map (`layers.py`), which every package uses |
+| `tuvex/layout/` | row template, devices and cell drawing scripts |
+| `tuvex/views/` | LEF abstract (`abstract.py`) and site LEF (`techlef.py`) writers |
+| `tuvex/spice/` | corner model includes (`corners.py`) and the ngspice log reader (`spicelog.py`) |
+| `tuvex/study/` | figures of the sizing decks, the design review cases and the tie cell's recovery |
+| `tuvex/proof/` | implant continuity arrays and their placement lists |
+
+## 5. Sign-off
 
 `signoff/tuvex.toml` configures the cell library and includes the locked
 limits `signoff/tuvex.limits.toml`. The locked files are copies of the shared
@@ -77,8 +91,8 @@ of what is not met yet, each row with its reason.
 `signoff/arrays.toml` judges the implant continuity arrays, whose placement
 lists are in `tests/cases/arrays/`. `make arrays` builds their GDS into
 `build/arrays/` and writes their instance lists into `netlists/arrays/`
-(`python -m tuvex.arrays`). `python -m tuvex.array_lists` writes the
-generated placement lists. What the arrays hold, and the run that judged
+(`python -m tuvex.proof.arrays`). `python -m tuvex.proof.array_lists` writes
+the generated placement lists. What the arrays hold, and the run that judged
 them, are in `doc/implant_proof.rst`. `signoff run signoff/arrays.toml` ends
 SIGNOFF OPEN while its `spec` item `run` stands in `signoff/pending`, because
 the analog kind asks for a bench and the arrays have none.

@@ -52,12 +52,12 @@ Every bench also takes `gmin` (1e-18).
 
 ## 3. Running
 
-`make review` runs `python -m tuvex.review`, which holds the cases and the
-quoted figures. It writes the tt and ss sections of the kit's combined model
-library with `python -m tuvex.corners` into `build/review/`, then runs each
-case in its own folder `build/review/CASE/`, where it writes `case.spice`
-and starts `ngspice -b benches/review/DECK.sp`. At most eight cases run at
-once, each as one ngspice process with one thread. The case
+`make review` runs `python -m tuvex.study.review`, which holds the cases and
+the quoted figures. It writes the tt and ss sections of the kit's combined
+model library with `python -m tuvex.spice.corners` into `build/review/`, then
+runs each case in its own folder `build/review/CASE/`, where it writes
+`case.spice` and starts `ngspice -b benches/review/DECK.sp`. At most eight
+cases run at once, each as one ngspice process with one thread. The case
 `tspc11_op_seeded_ss` runs after `tspc11_hold_write_ss` and takes its
 `.nodeset` lines from the storage node voltages of that run at 20 ns.
 
@@ -80,7 +80,7 @@ files of this folder. For example, CLK to Q of the transmission-gate
 flip-flop with a wider output inverter at tt:
 
     mkdir -p build/review/manual
-    .venv/bin/python -m tuvex.corners tt build/review/manual/corner_tt.spice
+    .venv/bin/python -m tuvex.spice.corners tt build/review/manual/corner_tt.spice
     cd build/review/manual
     cat > case.spice <<EOF
     .include corner_tt.spice

@@ -11,11 +11,12 @@ yet.
 
 `bash benches/sizing/run.sh` from the project's root extracts the cell into
 `build/sizing/`, copies the decks there, writes the tt and ss model includes
-with `python -m tuvex.corners` and the leakage decks with `mk_leak.sh`, runs
-every deck as its own ngspice process with one thread, and prints the
-figures through `python -m tuvex.sizing build/sizing`. A deck whose figure is
-missing or garbled, or a leakage state whose Q does not hold its bit, stops
-the print with an error. The decks are listed in the following table.
+with `python -m tuvex.spice.corners` and the leakage decks with `mk_leak.sh`,
+runs every deck as its own ngspice process with one thread, and prints the
+figures through `python -m tuvex.study.sizing build/sizing`. A deck whose
+figure is missing or garbled, or a leakage state whose Q does not hold its
+bit, stops the print with an error. The decks are listed in the following
+table.
 
 | deck | measures |
 |---|---|
@@ -27,10 +28,18 @@ the print with an error. The decks are listed in the following table.
 | pin_ac.sp | CLK admittance at 1 MHz with CLK at either rail |
 | leak_op_ss.sp | operating point of the state D = 0, CLK = 1, Q = 1, seeded with the state's node voltages |
 
+The model includes are written from the kit's combined library, the one
+that `signoff` supplies to every bench. `LIBRARY` names another library file
+with the same corner sections, for example
+`LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` for the kit's
+older ngspice library. Its figures at ss are in section 2.4 of the
+datasheet.
+
 ## 2. Results
 
 The following figures were printed by `bash benches/sizing/run.sh` on the
-committed layout and CDL, with the widths of section 2.4 of the datasheet.
+committed layout and CDL, with the widths of section 2.4 of the datasheet
+and the combined model library.
 
 | figure | tt, 25 C, 3.3 V | ss, 100 C, 3.0 V | limit at tt | limit at ss |
 |---|---|---|---|---|
