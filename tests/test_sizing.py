@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from tuvex.spice.spicelog import LogError
 from tuvex.study import sizing
 from tuvex.study.sizing import SizingError
-from tuvex.spice.spicelog import LogError
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 

@@ -12,8 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tuvex.spice import corners
-from tuvex.study.sizing import STATES, SizingError, check_states
 from tuvex.spice.spicelog import LogError, values
+from tuvex.study.sizing import STATES, SizingError, check_states
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "review"
