@@ -7,6 +7,7 @@ VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 
 CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1
+LIB_CELLS := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1
 CONFIGS := signoff/tuvex.toml signoff/arrays.toml
 ARRAY_LISTS := $(wildcard tests/cases/arrays/*.toml)
 
@@ -16,9 +17,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/tuvex_site.lef
 LAYOUT_SOURCES := rules/sky130_hv.toml tuvex/rules.py tuvex/layers.py $(wildcard tuvex/layout/*.py)
 
-.PHONY: all cells arrays test unit signoff review clean
+.PHONY: all cells arrays lib verilog test unit signoff review clean
 
-all: cells arrays
+all: cells arrays lib verilog
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -54,18 +55,40 @@ build/arrays/built: $(ARRAY_LISTS) $(GDS) $(CELLS:%=netlists/%.cdl) tuvex/proof/
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Liberty and Verilog
+# ------------------------------------------------------------------------------
+
+# signoff extract writes the netlist that the characteriser and sign-off both simulate
+build/extracted/done: $(LIB_CELLS:%=build/gds/%.gds) $(LIB_CELLS:%=netlists/%.cdl)
+	signoff extract signoff/tuvex.toml $(LIB_CELLS)
+	touch $@
+
+lib: build/characterise/done
+
+build/characterise/done: build/extracted/done $(wildcard tuvex/characterise/*.py) tuvex/views/liberty.py \
+                         tuvex/spice/corners.py signoff/tuvex.limits.toml | $(VENV)/installed
+	$(PYTHON) -m tuvex.characterise --runs build/characterise --lib build/lib $(LIB_CELLS)
+	touch $@
+
+verilog: build/verilog/done
+
+build/verilog/done: build/characterise/done tuvex/views/verilog.py | $(VENV)/installed
+	$(PYTHON) -m tuvex.views.verilog --lib build/lib/tuvex__tt_025C_3v30.lib --out build/verilog $(LIB_CELLS)
+	touch $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 test: unit signoff
 
 # pytest exits 5 when it collects nothing, which must fail here
-unit: | $(VENV)/installed
+unit: lib | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; \
 	exit $$status
 
-signoff: cells arrays
+signoff: cells arrays lib verilog
 	@echo "==> signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

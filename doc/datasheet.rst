@@ -265,15 +265,127 @@ section 2.4 on that library, every figure of the flip-flop at tt, 25 C is
 within 3 % of the combined library's, and the figures at ss, 100 C differ
 as that section gives.
 
-4. Sign-off
+4. Timing and power views
+=========================
+
+4.1 Characterisation
+--------------------
+
+``make lib`` runs ``signoff extract`` on the inverter, tap and tie and then
+``python -m tuvex.characterise``, which simulates each cell at each corner of
+the locked limits (tt_025C_3v30 and ss_100C_3v00) on the extracted netlist
+that ``signoff`` itself simulates, with the kit's combined model library (see
+section 3). Each cell and corner is one ngspice process with one thread, in
+its own folder under ``build/characterise/``, and a pool runs one such process
+per core. Within a process the cell is instantiated once, and the input ramp
+and the load are changed between transients with ``alterparam``. The Liberty
+files are written into ``build/lib/`` and the Verilog models into
+``build/verilog/``. The conditions of every table are given in the following
+table.
+
+======================  ===================================================
+item                    condition
+======================  ===================================================
+input                   straight ramp from rail to rail
+delay                   input at 50 % to output at 50 % of the supply
+slew                    20 % to 80 % of the supply, for inputs and outputs
+input slew (index_1)    0.05, 0.15, 0.4, 0.8, 1.5 ns
+load (index_2)          1, 5, 15, 30, 60 fF
+time step               at most 2 ps
+pin capacitance         charge into the pin over one edge, divided by the
+                        supply, at 0.05 ns and 1 fF
+internal power          energy from VPWR and VPB over the edge's window,
+                        less the leakage and, on a rising output, C V^2 of
+                        the load
+leakage                 static power from VPWR and VPB in each input state
+cell_leakage_power      the largest state
+======================  ===================================================
+
+Each transient raises the input, waits until the output has settled, and
+lowers it again. The run stops if the output is more than 1 % of the supply
+away from its rail at the end of either window. The first table point of
+each arc is run a second time with a step of 0.2 ps, and the run stops if
+either output slew differs by more than 1 % from that reference. In the run
+of section 4.2 the inverter's slews there were 0.20 % and 0.12 % from the
+reference at tt, and 0.12 % and 0.05 % at ss.
+
+Each leakage state is written by a 100 ns transient with the inputs held.
+The voltage of every net of the cell at its end then seeds an operating
+point (``.nodeset``), from which the power is read, and the outputs must
+hold the levels that the cell's function gives. No deck holds a bare
+``.op``, because on a latch it can land on the metastable point. The tie
+cell's transient starts from HI at the supply and LO at ground, because its
+other stable state has them the other way round. Every deck sets gmin to
+1e-15 S. At ngspice's default of 1e-12 S the conductance across every
+junction carries about 3 pA, as much as an off nfet, and the inverter's
+largest state at tt reads 22.7 pW instead of 11.8 pW (``signoff run``
+arcs, which reads leakage at both values).
+
+A failed simulation, a measurement that does not trigger or an output that
+holds the wrong level stops ``make lib`` with a message that names the cell,
+the corner, the arc and the table point. Nothing is written in its place.
+
+4.2 Figures
+-----------
+
+The inverter's figures are given in the following table, read from
+``lib/tuvex__tt_025C_3v30.lib`` and ``lib/tuvex__ss_100C_3v00.lib`` as
+``make lib`` wrote them. Delays and slews are at 0.4 ns input slew and 15 fF,
+the middle of the tables. Energy is rise plus fall internal power at the
+same point.
+
+====================================  ==========  ==========
+figure                                tt, 25 C    ss, 100 C
+====================================  ==========  ==========
+delay A to Y, Y rising (ns)           0.303       0.362
+delay A to Y, Y falling (ns)          0.218       0.286
+slew of Y rising (ns)                 0.251       0.316
+slew of Y falling (ns)                0.205       0.244
+internal energy, rise plus fall (fJ)  39.0        27.1
+A capacitance (fF)                    3.95        3.87
+leakage, A low (pW)                   11.8        156.4
+leakage, A high (pW)                  0.033       2.16
+====================================  ==========  ==========
+
+The tie cell has no arcs, and no device between its rails is off. Its
+static power is within ngspice's resolution of zero, and Liberty holds the
+value that the simulation gave (4.6e-8 nW at tt, -4.2e-8 nW at ss). The tap
+cell holds no device. It is in both files with its area and supply pins,
+and no pin or arc.
+
+The Verilog models of the three cells are written from the typical file by
+``python -m tuvex.views.verilog``. Each arc's specify delay is the table
+entry at 0.4 ns and 15 fF (for the inverter, 0.303 ns rising and 0.218 ns
+falling). The flip-flop keeps its functional model until its sequential
+arcs are characterised.
+
+4.3 Run time
+------------
+
+``make lib`` took 11.5 s on two cores (``taskset -c 0,1 make lib`` on this
+machine, extraction included), of which the characterisation took 8.8 s. The
+budget for the whole library at two corners is 15 min on two cores. The
+inverter takes about 9 s at each corner, and the tap and tie under 0.5 s
+each. CI prints the time of ``make lib`` and the core count on every run.
+
+5. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
-original, lock and rebuilt on the four cells. Its other checks wait for
-Liberty, the remaining cells, the flip-flop benches and the routed block,
-each listed with its reason in ``signoff/pending``. The planted exchange of
-the D and CLK labels in the flip-flop's drawing script fails ``lvs``, and
-the exchange in both layout and CDL waits for Liberty to fail ``logic``. The
+original, lock, logic, rebuilt and faults on the four cells. Its liberty and
+arcs checks pass every item of the inverter, tap and tie at both corners.
+OpenSTA reads both Liberty files with no complaint, Yosys reads them with no
+warning (``test_yosys_reads_the_built_library_without_warning``), and the arcs
+items compare a delay and a slew of each edge, the pin capacitance, both
+leakage states and the internal energy with fresh ngspice runs, within 5 % or
+2 ps and within a factor of 1.35. Both checks fail only for the flip-flop,
+which is not in the Liberty files yet. That, the remaining cells, the
+flip-flop benches and the routed block are listed with their reasons in
+``signoff/pending``.
+
+The planted exchange of the D and CLK labels in the flip-flop's drawing
+script fails ``lvs``, and the exchange in both layout and CDL fails
+``logic`` against the functional model (31 of 48 steps differ at tt). The
 inverter, tap and tie measure 5.8608 um2 each and the flip-flop
-52.747 um2, as ``signoff`` reported in ``build/signoff/tuvex/report.json``
-of that run.
+52.747 um2. These figures are from ``build/signoff/tuvex/report.json`` of a
+whole ``signoff run signoff/tuvex.toml`` on this machine, after ``make``.

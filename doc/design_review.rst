@@ -89,7 +89,12 @@ later work that will.
      - S
      - Written-out corner includes, one process per cell and corner,
        3 by 3 constraint tables, warm-started bisection.
-     - Not covered yet. Comes with the characteriser.
+     - ``test_deck_writes_out_the_corner_and_has_no_lib`` and
+       ``test_deck_refuses_a_lib_of_the_combined_models``; CI prints the
+       time of ``make lib`` against 15 min on two cores (11.5 s for the
+       inverter, tap and tie at both corners on two cores, datasheet
+       section 4.3). The constraint tables and their bisection are not
+       built yet and come with the flip-flop's sequential arcs.
    * - DR8
      - Clock energy checked against C V^2 of the extracted capacitors alone
        gives 35 fJ against 151 fJ, because Magic's netlist holds wiring only.
@@ -106,7 +111,11 @@ later work that will.
      - M
      - States written by a transient, then an operating point seeded with
        ``.nodeset``.
-     - Not covered yet. Comes with the characteriser.
+     - ``test_check_refuses_an_unseeded_operating_point`` and
+       ``test_every_operating_point_follows_a_transient_and_all_seeds`` on
+       the deck writer; ``signoff run`` arcs leakage items of the inverter
+       at both corners. The flip-flop's states come with its sequential
+       arcs.
    * - DR10
      - A 24-transistor TG flip-flop at L = 0.5 um needs about 11.6 um, not
        10.56 um.
@@ -193,7 +202,7 @@ structure.
        limit.
      - M
      - The benches use the combined library, which ``signoff`` supplies,
-       and the characteriser will use it too. The datasheet names it (section
+       and so does the characteriser. The datasheet names it (section
        3) and gives the older library's figures at ss beside the combined ones
        (section 2.4). The limits stand.
      - ``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
@@ -273,7 +282,8 @@ the number of off nfets with the full supply across them, at 39 pA each
 1. The default gmin of 1e-12 S adds about 3 pA to every junction
    (``transistors_ioff_gmin12_ss``), which lifted the worst state to
    0.87 nW (``tgff24_leakage_gmin12_ss``). The characteriser's leakage runs
-   must lower gmin (the decks use 1e-18).
+   must lower gmin. The review decks use 1e-18, and the characteriser uses
+   1e-15, the value at which ``signoff``'s arcs check also reads leakage.
 2. The cell at minimum size misses CLK-to-Q, 0.696 ns at tt and 1.021 ns at
    ss (``tgff24_ckq_tt``, ``tgff24_ckq_ss``). Widening the pfets of the
    slave forward inverter, the output inverter and the second clock

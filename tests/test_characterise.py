@@ -1,0 +1,254 @@
+# ==============================================================================
+# test_characterise.py  characteriser decks and measurements
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from tuvex.characterise import cells, deck, measure
+from tuvex.characterise.cells import Cell, CellError, Corner
+from tuvex.characterise.deck import DeckError
+from tuvex.characterise.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+
+TT = Corner("tt_025C_3v30", "tt", 3.3, 25)
+MODELS = [".param mc_mm_switch=0", ".include /models/tt.spice"]
+SUPPLY_PORTS = [("VGND", "I"), ("VNB", "I"), ("VPB", "I"), ("VPWR", "I")]
+
+
+def inverter():
+    return Cell("tuvex__inv_1", [("A", "I"), *SUPPLY_PORTS, ("Y", "O")], {"Y": "!A"}, 5.8608, ["Y"])
+
+
+def tie():
+    return Cell("tuvex__tie_1", [*SUPPLY_PORTS, ("HI", "O"), ("LO", "O")], {"HI": "1", "LO": "0"},
+                5.8608, ["HI", "LO"], {"HI": "vdd", "LO": "0"})
+
+
+def control(text):
+    lines = text.splitlines()
+    return lines[lines.index(".control"):]
+
+
+# ------------------------------------------------------------------------------
+# Deck writer
+# ------------------------------------------------------------------------------
+
+def test_deck_writes_out_the_corner_and_has_no_lib():
+    text = deck.deck(inverter(), TT, MODELS, "/build/extracted/tuvex__inv_1.spice")
+    lines = text.splitlines()
+    assert lines[1:3] == MODELS
+    assert not [line for line in lines if line.split()[:1] == [".lib"]]
+    assert "set num_threads=1" in lines
+    assert ".temp 25" in lines and ".param vdd=3.3" in lines
+
+
+def test_deck_refuses_a_lib_of_the_combined_models():
+    models = [".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"]
+    with pytest.raises(DeckError, match=r"\.lib"):
+        deck.deck(inverter(), TT, models, "/x.spice")
+
+
+def test_every_operating_point_follows_a_transient_and_all_seeds():
+    lines = control(deck.deck(inverter(), TT, MODELS, "/x.spice"))
+    assert ".op" not in [line.split()[0] for line in lines if line.split()]
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert len(ops) == 2
+    for index in ops:
+        before = lines[:index]
+        last_tran = max(number for number, line in enumerate(before) if line.startswith("tran "))
+        seeds = [line for line in before[last_tran:] if line.startswith("alterparam seed0=$&")]
+        assert len(seeds) == 1
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([".op"], "bare .op"),
+    (["op"], "seeded with 0 of 1"),
+    (["tran 1n 10n", "op"], "seeded with 0 of 1"),
+    (["tran 1n 10n", "alterparam seed0=$&s0", "op", "op"], "seeded with 0 of 1"),
+    ([".lib /x/sky130.lib.spice tt"], r"\.lib"),
+])
+def test_check_refuses_an_unseeded_operating_point(lines, message):
+    with pytest.raises(DeckError, match=message):
+        deck.check(lines, 1)
+
+
+def test_check_passes_a_seeded_operating_point():
+    deck.check(["tran 1n 10n", "alterparam seed0=$&s0", "alterparam seed1=$&s1", "reset", "op"], 2)
+    with pytest.raises(DeckError, match="seeded with 1 of 2"):
+        deck.check(["tran 1n 10n", "alterparam seed0=$&s0", "reset", "op"], 2)
+
+
+def test_tie_deck_writes_its_state_and_has_no_arcs():
+    text = deck.deck(tie(), TT, MODELS, "/x.spice")
+    assert ".ic v(hi)={vdd} v(lo)=0" in text.splitlines()
+    assert "step leakage state" in text
+    assert "meas tran a_" not in text
+
+
+def test_reference_point_runs_at_a_tenth_of_the_step():
+    runs = deck.points(inverter())
+    assert len(runs) == 26
+    assert runs[-1].label.endswith("_ref")
+    assert runs[-1].step == pytest.approx(runs[0].step / 10)
+    assert (runs[-1].slew, runs[-1].load) == (runs[0].slew, runs[0].load)
+
+
+# ------------------------------------------------------------------------------
+# Measurements from a log
+# ------------------------------------------------------------------------------
+
+def fake_log(cell, corner, change=None):
+    """A log with plausible figures for every name that the deck prints."""
+    lines = []
+    for point in deck.points(cell):
+        lines.append(f"step {point.describe()}")
+        for (figure, edge), name in deck.names(point).items():
+            out = point.arc.output_edge(edge)
+            value = {"delay": 1e-10, "slew": 8e-11, "energy": 1e-14, "end": corner.vdd if out == "rise" else 0.0,
+                     "charge": 4e-15 * corner.vdd * (1 if edge == "rise" else -1)}[figure]
+            lines.append(f"{name} = {value:.6e}")
+    for index, state in enumerate(cell.states()):
+        lines.append("step leakage")
+        names = deck.state_names(cell, index)
+        lines.append(f"{names['power']} = {1e-11 * (index + 1):.6e}")
+        for pin in cell.outputs:
+            lines.append(f"{names[pin]} = {cell.value(pin, state) * corner.vdd:.6e}")
+    lines.append("step done")
+    text = "\n".join(lines) + "\n"
+    for old, new in (change or {}).items():
+        assert old in text
+        text = text.replace(old, new, 1)
+    return text
+
+
+def test_fake_log_gives_full_tables():
+    figures = measure.results(inverter(), TT, fake_log(inverter(), TT))
+    arc = figures["arcs"][0]
+    assert arc["sense"] == "negative_unate"
+    assert arc["cell_fall"][4][4] == pytest.approx(1e-10)
+    assert figures["capacitance"]["A"] == {"rise": pytest.approx(4e-15), "fall": pytest.approx(4e-15)}
+    assert figures["largest_leakage"] == ["A", pytest.approx(2e-11)]
+
+
+def test_rise_energy_takes_off_the_load_and_leakage():
+    figures = measure.results(inverter(), TT, fake_log(inverter(), TT))
+    point = deck.points(inverter())[0]
+    start, end = point.window("fall")
+    expected = 3.3 * 1e-14 - 1e-11 * (end - start) - 1e-15 * 3.3 ** 2
+    assert figures["arcs"][0]["rise_power"][0][0] == pytest.approx(expected)
+    start, end = point.window("rise")
+    assert figures["arcs"][0]["fall_power"][0][0] == pytest.approx(3.3 * 1e-14 - 2e-11 * (end - start))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"a_y_23_delay_rise = 1.000000e-10\n": ""}, r"no value of a_y_23_delay_rise \(arc A-Y at input slew 0.4 ns and load 30 fF\)"),
+    ({"a_y_23_slew_fall = 8.000000e-11": "a_y_23_slew_fall = nan"}, "not a number"),
+    ({"state1_power = 2.000000e-11": "state1_power = failed"}, "not a number"),
+    ({"step done\n": ""}, "stopped before the end"),
+    ({"step arc A-Y at input slew 0.8 ns and load 5 fF\n":
+      "step arc A-Y at input slew 0.8 ns and load 5 fF\nError: no such vector\n"},
+     r"at tt_025C_3v30, arc A-Y at input slew 0.8 ns and load 5 fF: ngspice: Error"),
+    ({"a_y_00_end_fall = 3.300000e+00": "a_y_00_end_fall = 3.260000e+00"}, "not settled"),
+    ({"a_y_40_slew_rise = 8.000000e-11": "a_y_40_slew_rise = -8.000000e-11"}, "slew is not positive"),
+    ({"state0_y = 3.300000e+00": "state0_y = 1.600000e+00"}, r"leakage !A: Y holds 1.600 V"),
+    ({"a_y_00_charge_rise = 1.320000e-14": "a_y_00_charge_rise = -1.320000e-14"}, "capacitance .* is not positive"),
+])
+def test_missing_or_garbled_figures_stop_the_run(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.results(inverter(), TT, fake_log(inverter(), TT, change))
+
+
+def test_settled_output_just_inside_the_band_passes():
+    text = fake_log(inverter(), TT, {"a_y_00_end_fall = 3.300000e+00": "a_y_00_end_fall = 3.268000e+00"})
+    measure.results(inverter(), TT, text)
+
+
+# the table's slew is 80 ps; the error is taken against the reference
+@pytest.mark.parametrize("reference, passes", [(80e-12 / 0.9901, True), (80e-12 / 0.9899, False),
+                                               (80e-12 / 1.0099, True), (80e-12 / 1.0101, False)])
+def test_reference_step_limit(reference, passes):
+    text = fake_log(inverter(), TT, {"a_y_ref_slew_rise = 8.000000e-11": f"a_y_ref_slew_rise = {reference:.6e}"})
+    if passes:
+        measure.results(inverter(), TT, text)
+    else:
+        with pytest.raises(MeasureError, match="off the reference step"):
+            measure.results(inverter(), TT, text)
+
+
+@pytest.mark.parametrize("leakage, state", [
+    ({"!A": 1e-11, "A": 3e-11}, "A"),
+    ({"!A": 3e-11, "A": 1e-11}, "!A"),
+])
+def test_largest_leakage_in_both_orders(leakage, state):
+    assert measure.largest(leakage) == (state, leakage[state])
+    assert measure.largest(dict(reversed(leakage.items()))) == (state, leakage[state])
+
+
+def test_largest_of_no_state_fails():
+    with pytest.raises(MeasureError, match="no leakage state"):
+        measure.largest({})
+
+
+# ------------------------------------------------------------------------------
+# Logs of real runs
+# ------------------------------------------------------------------------------
+
+def test_inverter_log_of_a_real_run():
+    figures = measure.results(inverter(), TT, (CASES / "inv_tt_025C_3v30.log").read_text())
+    arc = figures["arcs"][0]
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert all(0 < value < 2e-9 for line in arc[name] for value in line), name
+    # delay grows with load along every row
+    for line in arc["cell_rise"]:
+        assert line == sorted(line)
+    assert 2e-15 < figures["capacitance"]["A"]["rise"] < 6e-15
+    assert figures["largest_leakage"][0] == "!A"
+
+
+def test_tie_log_of_a_real_run():
+    figures = measure.results(tie(), TT, (CASES / "tie_tt_025C_3v30.log").read_text())
+    assert figures["arcs"] == []
+    assert list(figures["leakage"]) == [""]
+
+
+# ------------------------------------------------------------------------------
+# Cells and corners
+# ------------------------------------------------------------------------------
+
+def test_extracted_nets_and_a_foreign_element(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A VGND VPWR Y\nX0 Y A VGND VGND nfet w=1 l=0.5\nX1 n1 A VPWR VPWR pfet\n"
+                    "Cw0 n1 Y 1e-16\n.ends c\n")
+    assert cells.extracted_nets(path, "c") == (["A", "VGND", "VPWR", "Y"], ["n1"])
+    path.write_text(".subckt c A Y\nR0 A Y 10\n.ends c\n")
+    with pytest.raises(CellError, match="neither a device nor a capacitor"):
+        cells.extracted_nets(path, "c")
+    with pytest.raises(CellError, match="run signoff extract"):
+        cells.extracted_nets(tmp_path / "absent.spice", "c")
+
+
+@pytest.mark.parametrize("function", ["A&B", "!B", "X"])
+def test_function_beyond_one_input_is_refused(function):
+    with pytest.raises(CellError, match="neither a constant"):
+        cells.check_function("c", "Y", function, ["A"])
+
+
+def test_corners_of_the_locked_limits():
+    names = [corner.name for corner in cells.read_corners()]
+    assert names == ["tt_025C_3v30", "ss_100C_3v00"]
+
+
+def test_garbled_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt_025C_3v30"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(CellError, match="vdd"):
+        cells.read_corners(path)
+    path.write_text("kind = \n")
+    with pytest.raises(CellError):
+        cells.read_corners(path)
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(CellError, match="no \\[\\[corner\\]\\]"):
+        cells.read_corners(path)

@@ -1,0 +1,234 @@
+# ==============================================================================
+# cells.py  cells, corners and grid of the characteriser
+# ==============================================================================
+
+import tomllib
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from tuvex.views import abstract
+
+ROOT = Path(__file__).resolve().parents[2]
+
+LIMITS = ROOT / "signoff" / "tuvex.limits.toml"
+
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# ------------------------------------------------------------------------------
+# Table grid, drive 1
+# ------------------------------------------------------------------------------
+
+SLEWS_NS = (0.05, 0.15, 0.4, 0.8, 1.5)
+LOADS_FF = (1.0, 5.0, 15.0, 30.0, 60.0)
+
+# ------------------------------------------------------------------------------
+# Logic of each cell
+# ------------------------------------------------------------------------------
+
+# Each output's Liberty function. Only constants, one input or its inverse
+# are handled, which covers every combinational cell of the first release.
+FUNCTIONS = {
+    "tuvex__inv_1": {"Y": "!A"},
+    "tuvex__tie_1": {"HI": "1", "LO": "0"},
+    "tuvex__tap_1": {},
+}
+
+# Nets set at the start of every transient. The tie cell has a second
+# stable state with HI low, so its normal state is written explicitly.
+START = {
+    "tuvex__tie_1": {"HI": "vdd", "LO": "0"},
+}
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin:     str
+    sense:   str
+
+    @property
+    def name(self):
+        return f"{self.related}-{self.pin}"
+
+    def output_edge(self, input_edge):
+        """The output edge that an input edge causes."""
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+
+@dataclass
+class Cell:
+    name:      str
+    ports:     list
+    functions: dict
+    area:      float
+    nets:      list
+    start:     dict = field(default_factory=dict)
+
+    @property
+    def inputs(self):
+        return [port for port, letter in self.ports if letter == "I" and port not in SUPPLIES]
+
+    @property
+    def outputs(self):
+        return [port for port, letter in self.ports if letter == "O"]
+
+    @property
+    def supplies(self):
+        return [port for port, _ in self.ports if port in SUPPLIES]
+
+    @property
+    def arcs(self):
+        arcs = []
+        for pin in self.outputs:
+            function = self.functions[pin]
+            if function in ("0", "1"):
+                continue
+            related = function.removeprefix("!")
+            sense = "negative_unate" if function.startswith("!") else "positive_unate"
+            arcs.append(Arc(related, pin, sense))
+        return arcs
+
+    def states(self):
+        """Every input state, as {pin: 0 or 1}."""
+        return [dict(zip(self.inputs, levels))
+                for levels in product((0, 1), repeat=len(self.inputs))]
+
+    def value(self, pin, state):
+        function = self.functions[pin]
+        if function in ("0", "1"):
+            return int(function)
+        if function.startswith("!"):
+            return 1 - state[function[1:]]
+        return state[function]
+
+
+def state_name(state):
+    """Liberty's when of a state, or '' for a cell with no input."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+# ------------------------------------------------------------------------------
+# Reading the cells
+# ------------------------------------------------------------------------------
+
+def check_function(name, pin, function, inputs):
+    if function in ("0", "1"):
+        return
+    if function.removeprefix("!") not in inputs:
+        raise CellError(f"{name}: function '{function}' of {pin} is neither a constant "
+                        f"nor one input ({', '.join(inputs) or 'none'}) or its inverse")
+
+
+def extracted_nets(path, cell):
+    """Ports and inner nets of a flat extracted .subckt."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CellError(f"{path}: {error.strerror}; run signoff extract signoff/tuvex.toml {cell}") from None
+
+    ports, nets, inside = None, [], False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if words[1] != cell or ports is not None:
+                raise CellError(f"{path}:{number}: unexpected .subckt {words[1]}")
+            ports, inside = words[2:], True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            raise CellError(f"{path}:{number}: '{line.strip()}' outside the .subckt")
+        kind = keyword[0]
+        if kind == "x":
+            terminals = words[1:5]
+        elif kind == "c":
+            terminals = words[1:3]
+        else:
+            raise CellError(f"{path}:{number}: element '{words[0]}' is neither a device nor a capacitor")
+        nets += [net for net in terminals if net not in nets]
+    if ports is None:
+        raise CellError(f"{path}: no .subckt {cell}")
+    return ports, [net for net in nets if net not in ports]
+
+
+def cell_area(gds_path, cell):
+    try:
+        layout, top = abstract._load_cell(gds_path, cell)
+        box = abstract.cell_box(layout, top)
+    except abstract.AbstractError as error:
+        raise CellError(str(error)) from None
+    return box.width() * box.height() * layout.dbu ** 2
+
+
+def read_cell(name, extracted_dir, gds_dir, netlist_dir):
+    if name not in FUNCTIONS:
+        raise CellError(f"{name}: no function is given for this cell")
+    try:
+        ports = abstract.read_ports(Path(netlist_dir) / f"{name}.cdl", name)
+    except abstract.AbstractError as error:
+        raise CellError(str(error)) from None
+
+    extracted_ports, nets = extracted_nets(Path(extracted_dir) / f"{name}.spice", name)
+    if extracted_ports != [port for port, _ in ports]:
+        raise CellError(f"{name}: extracted ports {' '.join(extracted_ports)} differ "
+                        f"from the schematic's {' '.join(port for port, _ in ports)}")
+
+    functions = FUNCTIONS[name]
+    inputs = [port for port, letter in ports if letter == "I" and port not in SUPPLIES]
+    outputs = [port for port, letter in ports if letter == "O"]
+    if sorted(functions) != sorted(outputs):
+        raise CellError(f"{name}: functions are given for {', '.join(sorted(functions)) or 'no pin'}, "
+                        f"outputs are {', '.join(sorted(outputs)) or 'none'}")
+    for pin, function in functions.items():
+        check_function(name, pin, function, inputs)
+    if len(inputs) > 1:
+        raise CellError(f"{name}: cells of more than one input are not handled")
+
+    area = cell_area(Path(gds_dir) / f"{name}.gds", name)
+    driven = set(inputs) | set(SUPPLIES)
+    watched = [net for net in outputs + nets if net not in driven]
+    return Cell(name, ports, functions, area, watched, START.get(name, {}))
+
+
+# ------------------------------------------------------------------------------
+# Corners of the locked limits
+# ------------------------------------------------------------------------------
+
+def read_corners(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise CellError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CellError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+    if not corners:
+        raise CellError(f"{path}: no [[corner]]")
+    return corners

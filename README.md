@@ -11,9 +11,13 @@ row of 0.48 um sites (`tuvex_site`) with a 0.37 um met1 pitch.
 
 The cells built so far are listed in the following table. Each has a
 drawing script in `tuvex/layout/cells.py` or `tuvex/layout/flops.py`, a CDL
-schematic in `netlists/`
-kept as source, a functional Verilog model in `verilog/` and a LEF abstract
-in `lef/` written from the drawn GDS.
+schematic in `netlists/` kept as source, a Verilog model in `verilog/` and a
+LEF abstract in `lef/` written from the drawn GDS. The inverter, tap and tie
+are characterised into the Liberty files `lib/tuvex__tt_025C_3v30.lib` and
+`lib/tuvex__ss_100C_3v00.lib`, and their Verilog models are written from the
+typical one with specify delays. The flip-flop's model is functional, and
+the flip-flop is not in the Liberty files until its sequential arcs are
+characterised (`signoff/pending`).
 
 | cell | function | sites | transistors |
 |---|---|---|---|
@@ -43,6 +47,7 @@ installs into `.venv` from `requirements.txt`.
 | tool | use |
 |---|---|
 | Python 3.11 (`$PYTHON_EXE`) with klayout.db | drawing, LEF writers, unit tests |
+| liberty-parser (PyPI) | reading Liberty in the Verilog writer and the tests |
 | `signoff` | sign-off of every view: DRC, LVS, LEF, abutment, extraction, models and specification rows |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and the kit's DRC |
 | ngspice | characterisation and benches |
@@ -52,8 +57,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints on every run. Every package named in the
 request is served here, so none stands in for another. The KLayout Python
-module is taken from PyPI (`klayout`) at the version that `requirements.txt`
-pins.
+module (`klayout`) and liberty-parser are taken from PyPI at the versions
+that `requirements.txt` pins.
 
 ## 3. Set-up and use
 
@@ -63,8 +68,13 @@ Two commands set up a fresh machine and do all the work:
     make test     # unit tests, then signoff run of every configuration
 
 `PYTHON_EXE` names the Python that the virtual environment is made from
-(default `python3`). CI runs `.ci/run`, which installs what is missing and
-calls `make test`.
+(default `python3`). `make lib` runs `signoff extract` on the characterised
+cells and then the characteriser, which writes the Liberty files into
+`build/lib/`. `make verilog` writes the Verilog models into `build/verilog/`.
+The committed copies in `lib/`, `verilog/` and `lef/` must equal the
+rebuilt ones, so a change to a cell or to a writer is committed together
+with the files copied from `build/`. CI runs `.ci/run`, which installs what
+is missing, times `make lib` and calls `make test`.
 
 ## 4. Sources
 
@@ -75,8 +85,9 @@ with a command line runs as `python -m tuvex.PACKAGE.MODULE`.
 |---|---|
 | `tuvex/` | rule table loader (`rules.py`) and GDS layer map (`layers.py`), which every package uses |
 | `tuvex/layout/` | row template, devices and cell drawing scripts |
-| `tuvex/views/` | LEF abstract (`abstract.py`) and site LEF (`techlef.py`) writers |
+| `tuvex/views/` | LEF abstract (`abstract.py`), site LEF (`techlef.py`), Liberty (`liberty.py`) and Verilog (`verilog.py`) writers |
 | `tuvex/spice/` | corner model includes (`corners.py`) and the ngspice log reader (`spicelog.py`) |
+| `tuvex/characterise/` | the characteriser (`python -m tuvex.characterise`): decks, measurements and the process pool |
 | `tuvex/study/` | figures of the sizing decks, the design review cases and the tie cell's recovery |
 | `tuvex/proof/` | implant continuity arrays and their placement lists |
 
