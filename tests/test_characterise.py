@@ -197,7 +197,7 @@ def test_largest_of_no_state_fails():
 # ------------------------------------------------------------------------------
 
 def test_inverter_log_of_a_real_run():
-    figures = measure.results(inverter(), TT, (CASES / "inv_tt_025C_3v30.log").read_text())
+    figures = measure.results(inverter(), TT, (CASES / "inv_tt_025C_3v30.out").read_text())
     arc = figures["arcs"][0]
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert all(0 < value < 2e-9 for line in arc[name] for value in line), name
@@ -209,7 +209,7 @@ def test_inverter_log_of_a_real_run():
 
 
 def test_tie_log_of_a_real_run():
-    figures = measure.results(tie(), TT, (CASES / "tie_tt_025C_3v30.log").read_text())
+    figures = measure.results(tie(), TT, (CASES / "tie_tt_025C_3v30.out").read_text())
     assert figures["arcs"] == []
     assert list(figures["leakage"]) == [""]
 
