@@ -362,11 +362,12 @@ arcs are characterised.
 4.3 Run time
 ------------
 
-``make lib`` took 11.5 s on two cores (``taskset -c 0,1 make lib`` on this
-machine, extraction included), of which the characterisation took 8.8 s. The
-budget for the whole library at two corners is 15 min on two cores. The
-inverter takes about 9 s at each corner, and the tap and tie under 0.5 s
-each. CI prints the time of ``make lib`` and the core count on every run.
+``make lib`` took 12.4 s on two cores, extraction included, of which the
+characterisation took 9.6 s (``taskset -c 0,1 make lib`` in a clean clone of
+commit 9824b66 on this machine). The budget for the whole library at two corners
+is 15 min on two cores. The inverter takes about 8 s at each corner, and the
+tap and tie under 0.5 s each. CI prints the time of ``make lib`` and the core
+count on every run.
 
 5. Sign-off
 ===========

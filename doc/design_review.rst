@@ -91,7 +91,7 @@ later work that will.
        3 by 3 constraint tables, warm-started bisection.
      - ``test_deck_writes_out_the_corner_and_has_no_lib`` and
        ``test_deck_refuses_a_lib_of_the_combined_models``; CI prints the
-       time of ``make lib`` against 15 min on two cores (11.5 s for the
+       time of ``make lib`` against 15 min on two cores (12.4 s for the
        inverter, tap and tie at both corners on two cores, datasheet
        section 4.3). The constraint tables and their bisection are not
        built yet and come with the flip-flop's sequential arcs.
