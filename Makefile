@@ -66,7 +66,8 @@ build/extracted/done: $(LIB_CELLS:%=build/gds/%.gds) $(LIB_CELLS:%=netlists/%.cd
 lib: build/characterise/done
 
 build/characterise/done: build/extracted/done $(wildcard tuvex/characterise/*.py) tuvex/views/liberty.py \
-                         tuvex/spice/corners.py signoff/tuvex.limits.toml | $(VENV)/installed
+                         tuvex/views/abstract.py tuvex/spice/corners.py tuvex/spice/spicelog.py \
+                         signoff/tuvex.limits.toml | $(VENV)/installed
 	$(PYTHON) -m tuvex.characterise --runs build/characterise --lib build/lib $(LIB_CELLS)
 	touch $@
 
