@@ -327,10 +327,14 @@ junction carries about 3 pA, as much as an off nfet, and the inverter's
 largest state at tt reads 22.7 pW instead of 11.8 pW (``signoff run``
 arcs, which reads leakage at both values).
 
-A failed simulation, a measurement that does not trigger, an output that
-holds the wrong level or a search that does not bracket stops ``make lib``
-with a message that names the cell, the corner, the arc and the table point.
-Nothing is written in its place.
+The characteriser prints a line as each process ends, in the order they
+end, with its count, cell, corner, job (the table deck, or the search and
+its edge) and seconds. A failed simulation, a measurement that does not
+trigger, an output that holds the wrong level or a search that does not
+bracket stops ``make lib`` with a message that names the cell, the corner,
+the arc and the table point. Processes already running finish and are
+printed, the rest do not start, and nothing is written in place of the
+Liberty files.
 
 4.2 Flip-flop
 -------------
@@ -494,14 +498,14 @@ cores. CI prints the time of ``make lib`` and the core count on every run.
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
 original, lock, logic, liberty, arcs, rebuilt and faults on the four cells.
-OpenSTA reads both Liberty files with no complaint, Yosys reads them with no
-warning (``test_yosys_reads_the_built_library_without_warning``), and the arcs
-items compare a delay and a slew of each edge, the pin capacitances, the
-leakage states and the internal energy with fresh ngspice runs, within 5 % or
-2 ps and within a factor of 1.35. For the flip-flop they also check at one
-table point of each corner that the cell works at its setup, hold and pulse
-widths and is disturbed 30 % short of them. The flip-flop's study bench, the
-remaining cells and the routed block are listed with their reasons in
+Its liberty item is what reads the Liberty files with OpenSTA and Yosys, and
+no test of the project repeats that read. The arcs items compare a delay and
+a slew of each edge, the pin capacitances, the leakage states and the
+internal energy with fresh ngspice runs, within 5 % or 2 ps and within a
+factor of 1.35. For the flip-flop they also check at one table point of each
+corner that the cell works at its setup, hold and pulse widths and is
+disturbed 30 % short of them. The flip-flop's study bench, the remaining
+cells and the routed block are listed with their reasons in
 ``signoff/pending``.
 
 The planted exchange of the D and CLK labels in the flip-flop's drawing

@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import copy
-import subprocess
-from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -16,8 +14,6 @@ from tuvex.views.liberty import LibertyError
 NS, PJ, FF, FJ, PW = 1e-9, 1e-12, 1e-15, 1e-15, 1e-12
 
 CORNER = Corner("tt_025C_3v30", "tt", 3.3, 25.0)
-
-BUILT = Path(__file__).resolve().parents[1] / "build" / "lib"
 
 SLEWS_NS = [0.05, 0.15, 0.4, 0.8, 1.5]
 LOADS_FF = [1.0, 5.0, 15.0, 30.0, 60.0]
@@ -467,38 +463,3 @@ def test_flop_garbled_figure_fails(tmp_path, change):
     with pytest.raises(LibertyError):
         liberty.write(CORNER, [figures], tmp_path / "tvx.lib")
 
-
-def test_yosys_reads_a_written_flop(tmp_path):
-    liberty.write(CORNER, [flop(), inverter()], tmp_path / "tvx.lib")
-    assert yosys_complaints(tmp_path / "tvx.lib") == []
-
-
-# ------------------------------------------------------------------------------
-# Yosys on the built files
-# ------------------------------------------------------------------------------
-
-def yosys_complaints(path):
-    """Warning and error lines of Yosys reading a Liberty file, or its exit."""
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    lines = [line for line in (result.stdout + result.stderr).splitlines()
-             if line.lower().startswith(("warning", "error"))]
-    if result.returncode != 0:
-        lines.append(f"yosys exited {result.returncode}")
-    return lines
-
-
-@pytest.mark.parametrize("corner", ["tt_025C_3v30", "ss_100C_3v00"])
-def test_yosys_reads_the_built_library_without_warning(corner):
-    path = BUILT / f"tuvex__{corner}.lib"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing, run make lib")
-    assert yosys_complaints(path) == []
-
-
-def test_yosys_complaint_on_a_pin_without_direction(tmp_path):
-    figures = inverter()
-    liberty.write(CORNER, [figures], tmp_path / "tvx.lib")
-    text = (tmp_path / "tvx.lib").read_text().replace("direction : input;", "", 1)
-    (tmp_path / "bad.lib").write_text(text)
-    assert yosys_complaints(tmp_path / "tvx.lib") == []
-    assert yosys_complaints(tmp_path / "bad.lib")

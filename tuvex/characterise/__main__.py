@@ -7,8 +7,9 @@ import json
 import os
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from tuvex.characterise import cells, deck, measure, search
@@ -28,9 +29,8 @@ def models(cell, corner):
 
 
 def tables(cell, corner, folder, extracted):
-    """The table deck of one cell at one corner in its own folder, as (log, seconds)."""
+    """The table deck of one cell at one corner in its own folder, as its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    begin = time.monotonic()
     (folder / "deck.sp").write_text(deck.deck(cell, corner, models(cell, corner), extracted.resolve()))
 
     with open(folder / "deck.log", "w") as log:
@@ -39,13 +39,85 @@ def tables(cell, corner, folder, extracted):
     text = (folder / "deck.log").read_text(errors="replace")
     if status != 0:
         raise RunError(f"{cell.name} at {corner.name}: ngspice exited {status}, see {folder / 'deck.log'}")
-    return text, time.monotonic() - begin
+    return text
 
 
 def constraint(cell, corner, kind, edge, folder, extracted):
-    """One bisection session, as (table, seconds)."""
-    table, _, seconds = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve())
-    return table, seconds
+    """One bisection session, as its table."""
+    table, _, _ = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve())
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Process pool
+# ------------------------------------------------------------------------------
+
+FAILURES = (RunError, deck.DeckError, search.SearchError, OSError)
+
+
+def job_name(key):
+    _, _, kind, edge = key
+    return kind if kind == "tables" else f"{kind} {edge}"
+
+
+def progress(count, total, key, seconds):
+    """One line for a finished job: count, cell, corner, job and seconds, or failed."""
+    corner, cell, _, _ = key
+    width = len(str(total))
+    took = "failed" if seconds is None else f"{seconds:6.1f} s"
+    return f"[{count:>{width}}/{total}] {cell:<20} {corner:<14} {job_name(key):<20} {took}"
+
+
+class Skipped(Exception):
+    pass
+
+
+def timed(stop, function, *args):
+    """A job as (result, seconds), or Skipped once another has failed."""
+    if stop.is_set():
+        raise Skipped
+    begin = time.monotonic()
+    try:
+        result = function(*args)
+    except BaseException:
+        stop.set()
+        raise
+    return result, time.monotonic() - begin
+
+
+def run_jobs(jobs, workers):
+    """Run {key: (function, args)} in a pool and print a line as each job ends.
+
+    Returns {key: (result, seconds)}, or None once a job has failed.
+    """
+    stop = threading.Event()
+    done = {}
+    failed = False
+    finished = skipped = 0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(timed, stop, function, *args): key for key, (function, args) in jobs.items()}
+        for future in as_completed(futures):
+            key = futures[future]
+            try:
+                done[key] = future.result()
+            except Skipped:
+                skipped += 1
+                continue
+            except FAILURES as error:
+                finished += 1
+                print(progress(finished, len(futures), key, None), flush=True)
+                print(f"tuvex.characterise: {error}", file=sys.stderr, flush=True)
+                failed = True
+                continue
+            finished += 1
+            print(progress(finished, len(futures), key, done[key][1]), flush=True)
+
+    if failed:
+        if skipped:
+            print(f"tuvex.characterise: {skipped} of {len(futures)} jobs not run after the failure",
+                  file=sys.stderr, flush=True)
+        return None
+    return {key: done[key] for key in jobs}
 
 
 def main(argv=None):
@@ -67,31 +139,30 @@ def main(argv=None):
         print(f"tuvex.characterise: {error}", file=sys.stderr)
         return 1
 
-    # one process per cell and corner, and per constraint of a flip-flop, longest first
+    # one process per cell and corner, and per constraint of a flip-flop
     jobs = {}
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for corner in corner_list:
-            for cell in sorted(library, key=lambda item: item.flop is None):
-                folder = Path(args.runs) / corner.name / cell.name
-                extracted = Path(args.extracted) / f"{cell.name}.spice"
-                if cell.flop:
-                    for kind, edges in search.KINDS.items():
-                        for edge in edges:
-                            jobs[corner.name, cell.name, kind, edge] = pool.submit(
-                                constraint, cell, corner, kind, edge, folder / f"{kind}_{edge}", extracted)
-                jobs[corner.name, cell.name, "tables", ""] = pool.submit(tables, cell, corner, folder, extracted)
+    for corner in corner_list:
+        for cell in library:
+            folder = Path(args.runs) / corner.name / cell.name
+            extracted = Path(args.extracted) / f"{cell.name}.spice"
+            jobs[corner.name, cell.name, "tables", ""] = (tables, (cell, corner, folder, extracted))
+            if cell.flop:
+                for kind, edges in search.KINDS.items():
+                    for edge in edges:
+                        jobs[corner.name, cell.name, kind, edge] = (
+                            constraint, (cell, corner, kind, edge, folder / f"{kind}_{edge}", extracted))
 
-    failed = False
-    done = {}
-    for key, job in jobs.items():
-        try:
-            done[key] = job.result()
-        except (RunError, deck.DeckError, search.SearchError, OSError) as error:
-            print(f"tuvex.characterise: {error}", file=sys.stderr)
-            failed = True
-    if failed:
+    # longest first: a flip-flop's table deck, then its searches, then the other cells
+    flops = {cell.name for cell in library if cell.flop}
+    jobs = dict(sorted(jobs.items(), key=lambda item: (item[0][1] not in flops, item[0][2] != "tables")))
+
+    print(f"tuvex.characterise: {len(jobs)} jobs, {len(library)} cells at {len(corner_list)} corners, "
+          f"{args.jobs} at a time", flush=True)
+    done = run_jobs(jobs, args.jobs)
+    if done is None:
         return 1
 
+    failed = False
     results = {}
     for corner in corner_list:
         for cell in library:

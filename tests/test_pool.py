@@ -1,0 +1,144 @@
+# ==============================================================================
+# test_pool.py  the characteriser's process pool and its progress lines
+# ==============================================================================
+
+import threading
+
+import pytest
+
+from tuvex.characterise import __main__ as pool
+from tuvex.characterise.__main__ import RunError, progress, run_jobs
+from tuvex.characterise.search import SearchError
+
+SETUP = ("ss_100C_3v00", "tuvex__dff_tg_1", "setup_rising", "rise")
+TABLES = ("tt_025C_3v30", "tuvex__inv_1", "tables", "")
+WAIT = 10
+
+
+def key(cell):
+    return ("tt_025C_3v30", cell, "tables", "")
+
+
+def lines(text):
+    return [line for line in text.splitlines() if line]
+
+
+def after(*events):
+    """A job that ends once every event is set."""
+    def job():
+        for event in events:
+            assert event.wait(WAIT)
+        return "table"
+    return job
+
+
+@pytest.fixture
+def printed(monkeypatch):
+    """An event per cell, set once that cell's progress line is being written."""
+    events = {}
+
+    def watched(count, total, key, seconds):
+        events.setdefault(key[1], threading.Event()).set()
+        return progress(count, total, key, seconds)
+
+    monkeypatch.setattr(pool, "progress", watched)
+    return lambda cell: events.setdefault(cell, threading.Event())
+
+
+# ------------------------------------------------------------------------------
+# Progress line
+# ------------------------------------------------------------------------------
+
+def test_progress_line_of_a_search():
+    assert progress(3, 20, SETUP, 12.34) == \
+        "[ 3/20] tuvex__dff_tg_1      ss_100C_3v00   setup_rising rise      12.3 s"
+
+
+def test_progress_line_of_a_table_deck():
+    assert progress(1, 9, TABLES, 0.04) == \
+        "[1/9] tuvex__inv_1         tt_025C_3v30   tables                  0.0 s"
+
+
+def test_progress_line_of_a_failed_job():
+    assert progress(12, 20, SETUP, None) == \
+        "[12/20] tuvex__dff_tg_1      ss_100C_3v00   setup_rising rise    failed"
+
+
+# ------------------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------------------
+
+def test_a_line_per_job_in_the_order_they_finish(capsys, printed):
+    jobs = {key("late"): (after(printed("early")), ()), key("early"): (lambda: "early table", ())}
+    done = run_jobs(jobs, 2)
+    out = lines(capsys.readouterr().out)
+    assert [line.split()[:2] for line in out] == [["[1/2]", "early"], ["[2/2]", "late"]]
+    assert set(done) == set(jobs)
+    assert done[key("late")][0] == "table" and done[key("early")][0] == "early table"
+    assert all(seconds >= 0 for _, seconds in done.values())
+
+
+def test_failed_message_comes_out_after_the_others_have_finished(capsys, printed):
+    one, two = printed("one"), printed("two")
+
+    def failing():
+        assert one.wait(WAIT) and two.wait(WAIT)
+        raise SearchError("tuvex__dff_tg_1 at ss_100C_3v00, setup_rising rise at 0.05 ns: "
+                          "the search does not bracket")
+
+    jobs = {key("failing"): (failing, ()), key("one"): (after(), ()), key("two"): (after(), ())}
+    assert run_jobs(jobs, 3) is None
+    captured = capsys.readouterr()
+    out = lines(captured.out)
+    assert len(out) == 3
+    assert out[2].startswith("[3/3] failing") and out[2].endswith("failed")
+    assert lines(captured.err) == ["tuvex.characterise: tuvex__dff_tg_1 at ss_100C_3v00, "
+                                   "setup_rising rise at 0.05 ns: the search does not bracket"]
+
+
+def test_failure_stops_jobs_that_have_not_started(capsys):
+    started = []
+
+    def failing():
+        raise RunError("tuvex__inv_1 at tt_025C_3v30: ngspice exited 1")
+
+    def later():
+        started.append(True)
+        return "table"
+
+    jobs = {key("failing"): (failing, ()), key("second"): (later, ()), key("third"): (later, ())}
+    assert run_jobs(jobs, 1) is None
+    captured = capsys.readouterr()
+    assert started == []
+    assert lines(captured.out) == [progress(1, 3, key("failing"), None)]
+    assert lines(captured.err) == ["tuvex.characterise: tuvex__inv_1 at tt_025C_3v30: ngspice exited 1",
+                                   "tuvex.characterise: 2 of 3 jobs not run after the failure"]
+
+
+def test_every_failure_that_ran_is_reported(capsys):
+    both = threading.Barrier(2, timeout=WAIT)
+
+    def failing(name):
+        def job():
+            both.wait()
+            raise RunError(f"{name} at tt_025C_3v30: ngspice exited 1")
+        return job
+
+    jobs = {key("first"): (failing("first"), ()), key("second"): (failing("second"), ())}
+    assert run_jobs(jobs, 2) is None
+    err = sorted(lines(capsys.readouterr().err))
+    assert err == ["tuvex.characterise: first at tt_025C_3v30: ngspice exited 1",
+                   "tuvex.characterise: second at tt_025C_3v30: ngspice exited 1"]
+
+
+def test_an_unexpected_error_is_raised_and_stops_the_rest():
+    started = []
+
+    def broken():
+        raise KeyError("Q")
+
+    jobs = {key("broken"): (broken, ()), key("later"): (lambda: started.append(True), ())}
+    with pytest.raises(KeyError):
+        run_jobs(jobs, 1)
+    assert started == []
+

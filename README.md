@@ -50,7 +50,7 @@ installs into `.venv` from `requirements.txt`.
 | `signoff` | sign-off of every view: DRC, LVS, LEF, abutment, extraction, models and specification rows |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and the kit's DRC |
 | ngspice | characterisation and benches |
-| OpenROAD, OpenSTA, Yosys | the routed block, and reading the Liberty files and Verilog models in the tests |
+| OpenROAD, OpenSTA, Yosys | the routed block, the Liberty reads of the `liberty` item of `signoff run`, and Yosys reading the Verilog models in the tests |
 | Icarus Verilog (`iverilog`, `vvp`) | reading and simulating the generated Verilog models in the tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
@@ -69,12 +69,13 @@ Two commands set up a fresh machine and do all the work:
 
 `PYTHON_EXE` names the Python that the virtual environment is made from
 (default `python3`). `make lib` runs `signoff extract` on the characterised
-cells and then the characteriser, which writes the Liberty files into
-`build/lib/`. `make verilog` writes the Verilog models into `build/verilog/`.
-The committed copies in `lib/`, `verilog/` and `lef/` must equal the
-rebuilt ones, so a change to a cell or to a writer is committed together
-with the files copied from `build/`. CI runs `.ci/run`, which installs what
-is missing, times `make lib` and calls `make test`.
+cells and then the characteriser, which prints a line as each ngspice
+process ends and writes the Liberty files into `build/lib/`. `make verilog`
+writes the Verilog models into `build/verilog/`. The committed copies in
+`lib/`, `verilog/` and `lef/` must equal the rebuilt ones, so a change to a
+cell or to a writer is committed together with the files copied from
+`build/`. CI runs `.ci/run`, which installs what is missing, times
+`make lib` and calls `make test`.
 
 ## 4. Sources
 
