@@ -493,6 +493,14 @@ tap and tie under 0.5 s each. On all eight cores the characterisation took
 171 s. The budget for the whole library at two corners is 15 min on two
 cores. CI prints the time of ``make lib`` and the core count on every run.
 
+The pool starts the flip-flop's table decks first, then its searches, then
+the other cells, so that no long process starts near the end. In a clean
+clone of commit 665f4d9, ``taskset -c 0,1 python -m tuvex.characterise`` on
+the four cells took 453 s with no other job on the machine. Its processes
+took 901 s in all, so both cores were busy to the end. The flip-flop took
+428 s of process time at tt and 452 s at ss, the longest process 154 s. The
+Liberty files of that run equal the committed ones.
+
 5. Sign-off
 ===========
 
