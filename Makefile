@@ -6,12 +6,14 @@ PYTHON_EXE ?= python3
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
 
-CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1
-LIB_CELLS := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1
+FILLS   := tuvex__fill_1 tuvex__fill_2 tuvex__fill_4 tuvex__fill_8
+CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1 tuvex__buf_1 tuvex__clkbuf_1 $(FILLS)
+LIB_CELLS := $(CELLS)
 CONFIGS := signoff/tuvex.toml signoff/arrays.toml
 ARRAY_LISTS := $(wildcard tests/cases/arrays/*.toml)
 
 LEF_CLASS_tuvex__tap_1 := CORE WELLTAP
+$(foreach fill,$(FILLS),$(eval LEF_CLASS_$(fill) := CORE SPACER))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/tuvex_site.lef

@@ -247,6 +247,93 @@ On the older library CLK to Q at ss is about 15 % longer, 6 ps under the
 are judged on the combined library and stand. A user who simulates the
 cell on the older library should expect CLK to Q at ss right at the limit.
 
+2.5 tuvex__buf_1 and tuvex__clkbuf_1
+------------------------------------
+
+X = A through two inverters, five sites (2.40 um) and four transistors each.
+Both cells come from one drawing script and differ only in their device
+widths. Their ports are given in the following table.
+
+======  =========  ===================================
+port    direction  description
+======  =========  ===================================
+A       input      li1, over met1 tracks 5 and 6
+X       output     li1, right edge, met1 tracks 3 to 9
+VPWR    inout      met1 rail
+VGND    inout      met1 rail
+VPB     inout      N-well
+VNB     inout      substrate
+======  =========  ===================================
+
+Each diffusion strip holds the input stage on the left and the output stage
+on the right, with the rail contacts between them shared. The inner net N1
+runs on met1 track 4 from the first stage's drains to the second stage's
+gate contact, under the A pin's tracks, and is an obstruction in the LEF.
+The plan's estimate of four sites does not hold, because three contact
+columns and two 0.5 um gates take 1.85 um of diffusion, and with the 0.15 um
+side clearances that needs 2.15 um. The device widths are given in the
+following table.
+
+============================  ===========  ===========  ===========  ===========
+stage                         buf_1 NMOS   buf_1 PMOS   clkbuf_1     clkbuf_1
+                              (um)         (um)         NMOS (um)    PMOS (um)
+============================  ===========  ===========  ===========  ===========
+input stage, gate A           0.42         0.42         0.42         1.26
+output stage, gate N1         0.75         1.26         0.52         1.26
+============================  ===========  ===========  ===========  ===========
+
+The buffer's output stage is the inverter's, and its input stage is the
+smallest device pair. Its X falls later than it rises, by 143 ps at 0.4 ns
+and 15 fF at tt.
+
+The clock buffer balances each stage on its own. Both PMOS fill the PMOS
+window, and the NMOS are narrowed until a stage pulls up as fast as it pulls
+down, so that rise and fall stay close over the whole table and not only at
+one point. A design that balanced the two paths against each other instead
+(input stage 0.42 and 0.63 um, output stage 0.80 and 1.26 um) was drawn
+first. It met the skew limits at 0.1 ns and 20 fF as well, but a trial
+characterisation of that layout alone (``python -m tuvex.characterise``,
+output not kept) read rise and fall up to 312 ps apart at tt and 240 ps at
+ss, at 1.5 ns input slew. The balanced stages cost 0.9 fF more on A. The largest difference between
+cell_rise and cell_fall over the 5 by 5 tables is 80 ps at tt and 37 ps at
+ss, both at 1.5 ns input slew.
+
+The bench ``benches/clkbuf/skew.sp`` drives A with straight 0.1 ns ramps
+from rail to rail and loads X with 20 fF, on the extracted netlist. It
+writes the waveforms, and ``python3 -m tuvex.study.skew`` reads the delays
+from A at 50 % to X at 50 % of the supply and prints their difference,
+skew_ps. Its figures from ``signoff sim signoff/tuvex.toml clkbuf`` and the
+same point interpolated in the Liberty tables (20 to 80 % input slew of
+0.06 ns, 0.020 pF) are given in the following table.
+
+=================================  ===========  ===========  ========
+figure                             tt, 25 C     ss, 100 C    limit
+=================================  ===========  ===========  ========
+rise delay, bench (ps)             317.98       437.79
+fall delay, bench (ps)             315.21       434.63
+skew, bench (ps)                   2.77         3.17         15, 25
+rise delay, Liberty (ps)           318.10       438.00
+fall delay, Liberty (ps)           315.05       434.59
+rise minus fall, Liberty (ps)      3.05         3.42
+=================================  ===========  ===========  ========
+
+``tests/test_clkbuf.py`` runs the same deck with ngspice at both corners and
+holds each delay within 1 % of the table and rise minus fall within 2 ps.
+The signed difference is compared, because the absolute skew cannot tell a
+swapped cell_rise and cell_fall apart.
+
+2.6 Fill cells
+--------------
+
+tuvex__fill_1, _2, _4 and _8 are the frame alone: rails, N-well, HVI,
+HVNTM and implant bands, 1, 2, 4 and 8 sites wide, with no device. Their
+ports are VPWR, VGND, VPB and VNB, and their LEF class is CORE SPACER. The
+HVNTM band of tuvex__fill_1 is 0.48 um wide, under the 0.70 um of hvntm.1,
+so the cell is clean only beside another cell whose band continues it.
+``signoff`` judges every row cell between taps. The fill
+cells have no logic and no arcs, and the configuration lists each with that
+reason. Liberty holds their area and supply pins, and a leakage of zero.
+
 3. Simulation conditions
 ========================
 
@@ -271,7 +358,7 @@ as that section gives.
 4.1 Characterisation
 --------------------
 
-``make lib`` runs ``signoff extract`` on the four cells and then
+``make lib`` runs ``signoff extract`` on every cell and then
 ``python -m tuvex.characterise``, which simulates each cell at each corner of
 the locked limits (tt_025C_3v30 and ss_100C_3v00) on the extracted netlist
 that ``signoff`` itself simulates, with the kit's combined model library (see
@@ -420,7 +507,24 @@ The tie cell has no arcs, and no device between its rails is off. Its
 static power is within ngspice's resolution of zero, and Liberty holds the
 value that the simulation gave (4.6e-8 nW at tt, -4.2e-8 nW at ss). The tap
 cell holds no device. It is in both files with its area and supply pins,
-and no pin or arc.
+and no pin or arc. The fill cells are the same.
+
+The buffers' figures are given in the following table, at the same point as
+the inverter's.
+
+====================================  ==========  ==========  ==========  ==========
+figure                                buf_1       buf_1       clkbuf_1    clkbuf_1
+                                      tt, 25 C    ss, 100 C   tt, 25 C    ss, 100 C
+====================================  ==========  ==========  ==========  ==========
+delay A to X, X rising (ns)           0.318       0.448       0.341       0.466
+delay A to X, X falling (ns)          0.461       0.597       0.355       0.466
+slew of X rising (ns)                 0.221       0.301       0.219       0.298
+slew of X falling (ns)                0.173       0.246       0.206       0.294
+internal energy, rise plus fall (fJ)  96.8        75.5        104.8       79.0
+A capacitance (fF)                    2.26        2.22        3.49        3.42
+leakage, A low (pW)                   11.8        120.2       11.8        120.2
+leakage, A high (pW)                  11.9        158.2       11.3        128.7
+====================================  ==========  ==========  ==========  ==========
 
 The flip-flop's figures are given in the following table. Delays, slews and
 Q's energy are at 0.4 ns CLK slew and 15 fF, setup and hold at 0.4 ns on
@@ -501,24 +605,50 @@ took 901 s in all, so both cores were busy to the end. The flip-flop took
 428 s of process time at tt and 452 s at ss, the longest process 154 s. The
 Liberty files of that run equal the committed ones.
 
+The buffer and the clock buffer take 12 to 15 s each at each corner, and the
+fill cells under 1 s, about 55 s of process time in all, in the ``make lib``
+of the change that added them (153.6 s on eight cores). The two-core run
+was not repeated with them. At about 955 s of process time it would take
+about 480 s.
+
 5. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
-original, lock, logic, liberty, arcs, rebuilt and faults on the four cells.
-Its liberty item is what reads the Liberty files with OpenSTA and Yosys, and
-no test of the project repeats that read. The arcs items compare a delay and
-a slew of each edge, the pin capacitances, the leakage states and the
+original, lock, logic, liberty, arcs, rebuilt and faults on the ten cells,
+and the specification rows of the tie cell and the clock buffer. Its
+liberty item is what reads the Liberty files with OpenSTA and Yosys, and no
+test of the project repeats that read. The arcs items compare a delay and a
+slew of each edge, the pin capacitances, the leakage states and the
 internal energy with fresh ngspice runs, within 5 % or 2 ps and within a
 factor of 1.35. For the flip-flop they also check at one table point of each
 corner that the cell works at its setup, hold and pulse widths and is
-disturbed 30 % short of them. The flip-flop's study bench, the remaining
-cells and the routed block are listed with their reasons in
-``signoff/pending``.
+disturbed 30 % short of them. The tap and fill cells have no logic and no
+arcs, and the configuration gives that reason for each. The flip-flop's
+study bench, the two other flip-flops and the routed block are listed with
+their reasons in ``signoff/pending``.
 
 The planted exchange of the D and CLK labels in the flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails
-``logic`` against the model (18 of 23 steps differ at tt). The inverter,
-tap and tie measure 5.8608 um2 each and the flip-flop 52.747 um2. These
-figures are from ``build/signoff/tuvex/report.json`` of a whole
-``signoff run signoff/tuvex.toml`` on this machine, after ``make``.
+``logic`` against the model (18 of 23 steps differ at tt). The areas are
+given in the following table.
+
+===========================  ==========  ===========
+cell                         sites       area (um2)
+===========================  ==========  ===========
+tuvex__inv_1                 3           5.8608
+tuvex__tap_1                 3           5.8608
+tuvex__tie_1                 3           5.8608
+tuvex__buf_1                 5           9.768
+tuvex__clkbuf_1              5           9.768
+tuvex__fill_1                1           1.9536
+tuvex__fill_2                2           3.9072
+tuvex__fill_4                4           7.8144
+tuvex__fill_8                8           15.629
+tuvex__dff_tg_1              27          52.747
+===========================  ==========  ===========
+
+These figures are from ``build/signoff/tuvex/report.json`` of a whole
+``signoff run signoff/tuvex.toml`` on this machine, after ``make``, on the
+working tree of the change that added the buffers and fill cells. It ended
+SIGNOFF OPEN, with routed and the flip-flops' specification rows open.

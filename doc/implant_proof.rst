@@ -28,27 +28,32 @@ rows that do not meet, a file name that is not a valid subcircuit name, or a
 cell with a point 15 um or more from the contact of the nearest tap of its row
 (LU.2 and LU.3 of Magic's rules, in the rule table). Magic measures that reach
 from the tap's contact, which sits in the middle of the tap cell. The lists of
-the arrays isolated and pair are not filled blocks. Each says so with its
-reason, and there the builder asks only for a tap in each row.
+the arrays isolated_0 to isolated_3 and pair are not filled blocks. Each says
+so with its reason, and there the builder asks only for a tap in each row.
 ``tests/test_arrays.py`` holds a bad list for each of these faults, and a
 three-row list whose width (5.76 um) and instance count (11) it checks.
 
 ``python -m tuvex.proof.array_lists`` writes every list but pair's, which is
 not generated:
 
-- The order of cells in the long arrays is a de Bruijn sequence of the
-  eight variants (tap, inverter, tie and flip-flop, each as drawn and
-  mirrored), so that 65 places hold all 64 ordered pairs.
+- The order of cells in the long arrays is a de Bruijn sequence of 16
+  variants, so that 257 places hold all 256 ordered pairs. The variants
+  are the tap, inverter, tie, flip-flop, buffer and clock buffer, each as
+  drawn and mirrored, and the four fill cells as drawn.
+- A fill cell's drawn layers equal its mirror image, and only its pins and
+  labels move, so a mirrored fill would repeat every pair. The fills are
+  placed as drawn, and a junction keys a fill as unmirrored whichever way
+  it meets. ``tests/test_arrays.py`` compares each fill's drawing layers
+  with their mirror image.
 - Wherever the contacts of two taps in a row would be 30 um or more apart,
   so that a point in between would be 15 um from both, a column of taps
   goes in. The column before it is placed again after it, so that no pair
-  is lost.
+  is lost. In the spaced array a column is a ``tuvex__fill_1`` and the cell
+  after it, and both are placed again.
 
-A filled block here means rows with no gap and a tap at both ends. The
-tap-stub arrays start each row 1 to 4 sites right or left of the row below,
-so their ends are ragged. Every cell drawn so far is a multiple of three sites
-wide, and the fill cells that could square them off are not drawn yet. The
-pending row of ``tuvex__fill_1`` says so.
+A filled block here means rows with no gap and a tap at both ends. In the
+tap-stub arrays every row spans the same width, with a tap at both ends, and
+fill cells between those taps and the stub square the block off.
 
 2. What was placed
 ==================
@@ -69,24 +74,34 @@ across VPWR and row 1 meets row 2 across VGND.
    * - abutted
      - the de Bruijn sequence in all three rows, the middle one flipped
      - 3
-     - 264
-     - 345.60
+     - 996
+     - 1061.76
    * - catecorner
      - the sequence in row 0, and in rows 1 and 2 with each variant turned
        once and twice into another of its width (tap to inverter to tie to
-       tap, flip-flop to its mirror image). Column edges line up, so that
-       two taps meet at a corner with logic cells in the other two quarters
+       tap, buffer to clock buffer and back, flip-flop to its mirror image,
+       each fill to itself, as no other cell has its width). Column edges
+       line up, so that two taps meet at a corner with logic cells in the
+       other two quarters
      - 3
-     - 279
-     - 352.80
-   * - isolated
-     - a staircase of rows of three cells (a variant, a tap, a variant),
-       each row ending where the next one starts, so that every ordered pair
-       of variants meets only at a corner, with no cell in the other two
-       quarters
-     - 129
-     - 387
-     - 1294.56
+     - 1023
+     - 1074.72
+   * - spaced
+     - the de Bruijn sequence with a ``tuvex__fill_1`` ahead of every
+       variant, in all three rows, the middle one flipped, so that every
+       ordered pair stands one site apart with the fill between
+     - 3
+     - 1914
+     - 1170.72
+   * - isolated_0 to isolated_3
+     - four staircases of rows of three cells (a variant, a tap, a variant),
+       each row ending where the next one starts, so that an ordered pair of
+       variants meets only at a corner, with no cell in the other two
+       quarters. Each staircase holds 64 of the 256 ordered pairs, and every
+       pair is in exactly one of them
+     - 129 each
+     - 387 each
+     - 1010.40 each
    * - pair
      - two inverters that meet only at a corner across VPWR, and two across
        VGND, with no cell in the other two quarters (DR1)
@@ -94,17 +109,39 @@ across VPWR and row 1 meets row 2 across VGND.
      - 6
      - 5.76
    * - tapstub_0 to tapstub_4, tapstub_minus_1 to tapstub_minus_4
-     - tap, inverter, tie and tap in each row, each row K sites right of the
-       row below (K = -4 to 4)
+     - a stub of tap, inverter, tie and tap in each row, K sites right of
+       the stub below (K = -4 to 4), with a tap at both row ends and fill
+       between them and the stub (none at K = 0), so that all rows span the
+       same width
      - 3
-     - 12
-     - 5.76 + 0.96 abs(K)
+     - 18 (K = 0), 26 (K = 3 and -3), 22 (other K)
+     - 8.64 + 0.96 abs(K)
    * - beside
      - every non-tap variant between taps in one row, so that no cell meets
        another at a corner
      - 1
-     - 13
-     - 41.76
+     - 29
+     - 70.08
+
+The spaced array is kept apart from the abutted one, so that every pair
+still abuts directly in abutted, and a failure of drc or lvs names which of
+the two placements broke. The fill widths come from ``tuvex__fill_8``,
+``_4``, ``_2`` and ``_1``, the widest first. In the isolated staircases a
+fill also stands at a row end, with a neighbour on one side only.
+
+The ordered pairs (lower, upper) of the isolated staircases are shared out
+by the places of the two variants in the order tap, inverter, tie,
+flip-flop, buffer and clock buffer, each as drawn and then mirrored, and
+then ``tuvex__fill_1``, ``_2``, ``_4`` and ``_8``. Counted from 0, the pair
+goes to isolated_N where N is the sum of the two places modulo 4. Every
+variant is then the lower cell of 4 pairs and the upper cell of 4 in each
+staircase, so the four have one width. Each pair adds two rows, one for
+the corner across VPWR and one for the corner across VGND, and a tap starts
+the first row and ends the last. One staircase of all 256 pairs was 513
+rows high and 4028.64 um wide, and its width set the bounding box of the
+drc check's flat layout (section 4). ``tests/test_arrays.py`` checks that the
+four staircases together hold every ordered pair across each rail exactly
+once, each meeting only at a corner with the other two quarters empty.
 
 3. Junctions
 ============
@@ -114,7 +151,9 @@ cells with their mirror. A catecorner junction is keyed by the rail and by
 the lower and the upper cell as they meet lower left to upper right. One
 that meets the other way is counted as its mirror image, which the rules
 judge alike. A tap over a tap is keyed by the rail and by the upper tap's
-offset in sites.
+offset in sites. ``make arrays`` prints these counts. The places in the
+spaced array where ``tuvex__fill_1`` stands between two cells are counted
+from its list as ``tests/test_arrays.py`` counts them.
 
 .. list-table::
    :header-rows: 1
@@ -124,32 +163,40 @@ offset in sites.
      - junctions
      - distinct pairs
    * - side by side in N rows, abutted
-     - 174
-     - 64 of 64
+     - 662
+     - 256 of 256
    * - side by side in FS rows, abutted
-     - 87
-     - 64 of 64
+     - 331
+     - 256 of 256
    * - side by side in N rows, catecorner
-     - 184
-     - 64 of 64
+     - 680
+     - 256 of 256
    * - side by side in FS rows, catecorner
-     - 92
-     - 64 of 64
+     - 340
+     - 256 of 256
+   * - one site apart with ``tuvex__fill_1`` between, N rows, spaced
+     - 632
+     - 256 of 256
+   * - one site apart with ``tuvex__fill_1`` between, FS rows, spaced
+     - 316
+     - 256 of 256
    * - catecorner across VPWR, catecorner
-     - 184
-     - 64 of 64
+     - 680
+     - 256 of 256
    * - catecorner across VGND, catecorner
-     - 184
-     - 64 of 64
+     - 680
+     - 256 of 256
    * - catecorner across VPWR and across VGND, abutted
-     - 174 each
-     - 64 of 64 each
-   * - catecorner with nothing around, across VPWR, isolated
-     - 64
-     - 64 of 64
-   * - catecorner with nothing around, across VGND, isolated
-     - 64
-     - 64 of 64
+     - 662 each
+     - 256 of 256 each
+   * - catecorner with nothing around, across VPWR, isolated_0 to
+       isolated_3
+     - 64 in each
+     - 256 of 256, each in exactly one staircase
+   * - catecorner with nothing around, across VGND, isolated_0 to
+       isolated_3
+     - 64 in each
+     - 256 of 256, each in exactly one staircase
    * - catecorner with nothing around, across each rail, pair
      - 1 each
      - 1 each
@@ -172,16 +219,28 @@ the planted gap of section 5 shows.
      - 5 across each rail
    * - catecorner
      - 8 across each rail
-     - 14 across VPWR, 16 across VGND
+     - 22 across VPWR, 18 across VGND
      - none
-   * - isolated
-     - 4 across each rail
+   * - isolated_0, isolated_2
+     - 1 across each rail
+     - none
+     - none
+   * - isolated_1
+     - 2 across each rail
      - none
      - none
    * - tapstub_3, tapstub_minus_3
      - 2 across each rail
+     - 1 across each rail
+     - none
+   * - tapstub_1, _2, _4, tapstub_minus_1, _2, _4
+     - none
+     - 1 across each rail
+     - none
+   * - tapstub_0
      - none
      - none
+     - 2 across each rail
 
 Tap over tap, per offset of the upper tap in sites, is given in the
 following table.
@@ -194,11 +253,14 @@ following table.
      - across VPWR
      - across VGND
    * - -4
-     - 2 (tapstub_minus_4)
-     - 2 (tapstub_minus_4)
+     - 2 (abutted), 5 (spaced), 1 (tapstub_1), 1 (tapstub_minus_1),
+       2 (tapstub_minus_4)
+     - the same as across VPWR
    * - -3
-     - 2 (tapstub_minus_3), 5 (abutted), 11 (catecorner)
-     - 2 (tapstub_minus_3), 5 (abutted), 12 (catecorner)
+     - 5 (abutted), 15 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
+       tapstub_4 each), 2 (tapstub_minus_3)
+     - 5 (abutted), 13 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
+       tapstub_4 each), 2 (tapstub_minus_3)
    * - -2
      - 2 (tapstub_minus_2)
      - 2 (tapstub_minus_2)
@@ -206,8 +268,9 @@ following table.
      - 2 (tapstub_minus_1)
      - 2 (tapstub_minus_1)
    * - 0
-     - 2 (tapstub_0), 29 (abutted), 15 (catecorner)
-     - 2 (tapstub_0), 29 (abutted), 15 (catecorner)
+     - 71 (abutted), 43 (catecorner), 75 (spaced), 4 (tapstub_0), 2 (each
+       other tap-stub array)
+     - the same as across VPWR
    * - 1
      - 2 (tapstub_1)
      - 2 (tapstub_1)
@@ -215,16 +278,25 @@ following table.
      - 2 (tapstub_2)
      - 2 (tapstub_2)
    * - 3
-     - 2 (tapstub_3), 5 (abutted), 11 (catecorner), 4 (isolated)
-     - 2 (tapstub_3), 5 (abutted), 12 (catecorner), 4 (isolated)
+     - 5 (abutted), 15 (catecorner), 1 (isolated_0), 2 (isolated_1),
+       1 (isolated_2), 2 (tapstub_0), 2 (tapstub_3), 1 (tapstub_minus_1 to
+       tapstub_minus_4 each)
+     - 5 (abutted), 13 (catecorner), 1 (isolated_0), 2 (isolated_1),
+       1 (isolated_2), 2 (tapstub_0), 2 (tapstub_3), 1 (tapstub_minus_1 to
+       tapstub_minus_4 each)
    * - 4
-     - 2 (tapstub_4)
-     - 2 (tapstub_4)
+     - 2 (abutted), 2 (isolated_0), 2 (isolated_1), 5 (spaced),
+       1 (tapstub_1), 2 (tapstub_4), 1 (tapstub_minus_1)
+     - the same as across VPWR
+
+The taps at the row ends of the tap-stub arrays stand over each other at an
+offset of 0, and some stand 3 or 4 sites from a stub's tap, so each tap-stub
+array holds offsets other than its own K.
 
 4. Sign-off
 ===========
 
-``signoff/arrays.toml`` (kind analog, kit sky130) lists the 14 arrays as
+``signoff/arrays.toml`` (kind analog, kit sky130) lists the 18 arrays as
 cells, with their CDL as schematics and VGND and VPWR declared joined,
 because rows that share no rail are not connected inside an array. Each
 array has a [[spec]] row that holds its width, the bounding box, to the span
@@ -232,18 +304,70 @@ of its cells in the placement list plus the 0.19 um of N-well and HVI past
 both side edges. ``tests/test_arrays.py`` holds those limits to the lists.
 CI runs the configuration whole.
 
-``signoff run signoff/arrays.toml``, run whole on 2026-12-19 on the tree that
-this report is committed with, ended SIGNOFF OPEN:
+``signoff run signoff/arrays.toml -j 4`` was run whole on 2026-12-20, on the
+working tree of this change, and ended SIGNOFF OPEN:
 
-- drc: 14 of 14 arrays with no violation in the kit's KLayout deck and in
+- drc: 18 of 18 arrays with no violation in the kit's KLayout deck and in
   Magic's full rules. Density and antenna rules were not run.
-- lvs: 14 of 14 arrays match their instance lists, from 6 devices in pair
-  to 1,920 in isolated.
-- spec: the 14 width rows pass. The item ``run`` fails, because the analog
+- lvs: 18 of 18 arrays match their instance lists, from 6 devices in pair
+  to 4,616 in catecorner, with 1,216 in each isolated staircase.
+- spec: the 18 width rows pass. The item ``run`` fails, because the analog
   kind asks for a row that a bench measures and the arrays have no
   electrical figure to bench. It stands in ``signoff/pending`` as a 'tool:'
   row.
 - faults: the planted catecorner gap was caught (section 5).
+
+The run took 5 min 40 s on this machine, which has 8 cores, with the jobs
+of signoff limited to 4. The earlier runs took 1 min 13 s for the 14 arrays
+before the buffers and fills were added, and 9 min 29 s for the 15 arrays
+with a single isolated staircase. The job count of those runs was not
+recorded. The times of the checks, as each run
+printed them, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - check
+     - 14 arrays (s)
+     - 15 arrays, one staircase (s)
+     - 18 arrays, four staircases (s)
+   * - lvs
+     - 17
+     - 65
+     - 69
+   * - pex
+     - 17
+     - 66
+     - 70
+   * - drc
+     - 34
+     - 287
+     - 159
+   * - faults
+     - 38
+     - 280
+     - 180
+   * - whole run
+     - 73
+     - 569
+     - 340
+
+The drc check places all arrays in one flat layout, stacked, and Magic's
+full-rule DRC takes most of its time. That time grows with the bounding box
+of the layout, even where the box is empty. Before this change, Magic took
+90 s on a flat layout of the 14 arrays other than the staircase, in a box of
+1171 x 435 um, and 223 s on the same layout with one small shape added to
+stretch the box to 4029 x 3100 um. That measurement was not repeated for
+this change. The single staircase made the box 4029 x
+3103 um. With four staircases the spaced array sets the width, and the box
+is 1171 x 3298 um. In this run Magic took about 154 s of the drc check's
+159 s, judged by the times at which its command and its log were written. The faults check runs drc again
+on the patched copy, which took 173 s of its 180 s.
+
+The plan's budget for this run in CI is 3 min on 2 cores. This run is not
+within it, because it took 5 min 40 s on 8 cores, and the faults check
+alone took 3 min. No run was timed on 2 cores.
 
 5. The planted catecorner gap
 =============================
@@ -256,14 +380,13 @@ rebuilds the arrays with ``make arrays`` and must fail
 ``drc:tuvex_array_catecorner``. In the run of section 4 it did, with 16
 nsdm.1 markers.
 
-The patch was also applied to a separate copy of the tree, where the arrays
-were rebuilt and judged with ``signoff run ... --only drc``, together with a
-probe list of three lone taps over each other across VPWR and VGND. The
-probe list is not committed, because its array holds no device and lvs
-refuses it. The results are given in the following table. Each failing
-array fails nsdm.1 and nsdm.2 across VPWR and psdm.1 and psdm.2 across
-VGND, with two markers of each rule for every corner where two taps meet
-diagonally with no tap in the other two quarters (section 3).
+The faults check rebuilds the arrays in a patched copy of the project and
+judges every one of them with drc there, and its report gives the result of
+each array. The results of the run of section 4 are given in the following
+table. Each failing array fails nsdm.1 and nsdm.2 across VPWR and psdm.1
+and psdm.2 across VGND, with two markers of each rule for every corner
+where two taps meet diagonally with no tap in the other two quarters
+(section 3).
 
 .. list-table::
    :header-rows: 1
@@ -275,20 +398,31 @@ diagonally with no tap in the other two quarters (section 3).
    * - catecorner
      - fails
      - 16
-   * - isolated
+   * - isolated_1
      - fails
-     - 8
+     - 4
+   * - isolated_0, isolated_2
+     - fails
+     - 2
    * - tapstub_3, tapstub_minus_3
      - fails
      - 4
-   * - abutted, beside, pair, the other tap-stub arrays, lone-tap column
+   * - abutted, spaced, beside, pair, isolated_3, the other tap-stub arrays
      - passes
      - none
 
-So the gap stays clean for a single tap, for a tap beside any cell
-(beside), for a tap over an aligned tap (the column, and tapstub_0), and
-for corners where a third or fourth tap fills the other quarters
-(abutted). On the same copy, ``signoff run signoff/tuvex.toml --only drc``
-passed all four cells, the tap included. ``--only drc,abutment`` also
-failed abutment, with the same four rules, because the array of that check
-sets cells above and below one another and holds such a corner too.
+So the gap stays clean for a tap beside any cell (beside, spaced), for a
+tap over an aligned tap, and for corners where a third or fourth tap fills
+the other quarters (abutted, and every tap-stub array but tapstub_3 and
+tapstub_minus_3). The array isolated_3 holds no corner of two taps, because
+the tap variants stand at places 0 and 1 of the variant order, so a pair of
+two taps adds up to 0, 1 or 2.
+
+An earlier run on a patched copy, before the buffers and fills were added,
+also judged a probe list of three lone taps over each other across VPWR and
+VGND, which passed. The probe list is not committed, because its array
+holds no device and lvs refuses it. On that copy ``signoff run
+signoff/tuvex.toml --only drc`` passed the four cells of that time, the tap
+included, and ``--only drc,abutment`` also failed abutment, with the same
+four rules, because the array of that check sets cells above and below one
+another and holds such a corner too. Neither was run again for this change.

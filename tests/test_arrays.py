@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -261,6 +262,9 @@ def test_tap_over_tap_offsets(widths):
 # The proof's lists, their netlists and the sign-off widths
 # ------------------------------------------------------------------------------
 
+ISOLATED = [f"isolated_{part}" for part in range(array_lists.STAIRCASES)]
+
+
 def proof_lists():
     return sorted(CASES.glob("*.toml"))
 
@@ -269,6 +273,13 @@ def test_generated_lists_are_current(tmp_path):
     assert array_lists.main(["--out", str(tmp_path)]) == 0
     for path in tmp_path.glob("*.toml"):
         assert path.read_text() == (CASES / path.name).read_text(), path.name
+
+
+def test_every_proof_list_but_pair_is_generated(tmp_path):
+    assert array_lists.main(["--out", str(tmp_path)]) == 0
+    generated = {path.name for path in tmp_path.glob("*.toml")}
+    assert generated | {"pair.toml"} == {path.name for path in proof_lists()}
+    assert "isolated.toml" not in generated
 
 
 def test_committed_netlists_are_current(widths):
@@ -311,9 +322,9 @@ def test_proof_covers_every_pair_and_offset(widths):
     for k in array_lists.OFFSETS:
         _, _, stacked = found[f"tapstub_{k}" if k >= 0 else f"tapstub_minus_{-k}"]
         assert stacked[("VPWR", k)] and stacked[("VGND", k)]
-    _, corner, _ = found["isolated"]
     for rail in ("VPWR", "VGND"):
-        assert len({key for key in corner if key[0] == rail}) == variants ** 2
+        pairs = [key for stem in ISOLATED for key in found[stem][1] if key[0] == rail]
+        assert len(pairs) == len(set(pairs)) == variants ** 2
     side, corner, stacked = found["pair"]
     assert corner == {("VPWR", "tuvex__inv_1:N", "tuvex__inv_1:N"): 1,
                       ("VGND", "tuvex__inv_1:FN", "tuvex__inv_1:FN"): 1}
@@ -349,3 +360,201 @@ def test_tap_corner_with_an_empty_quarter():
     p = arrays.Placed
     rows = [[p(arrays.TAP, 0, "N", 1440)], [p(arrays.TAP, 1440, "FS", 1440)]]
     assert arrays.tap_corners(arrays.Array("a", "", rows, False, "unit")) == {("VPWR", 2): 1}
+
+
+# ------------------------------------------------------------------------------
+# New cells and fill in the proof's lists
+# ------------------------------------------------------------------------------
+
+def variant_key(variant):
+    cell, mirror = variant
+    return f"{cell}:{'FN' if mirror else 'N'}"
+
+
+def test_de_bruijn_of_all_variants():
+    count = len(array_lists.VARIANTS)
+    order = array_lists.de_bruijn(count)
+    cyclic = order + order[:1]
+    assert count == 16
+    assert len(set(zip(cyclic, cyclic[1:]))) == count ** 2 == len(order)
+
+
+def test_every_cell_has_its_variants():
+    cells = {cell for cell, _ in array_lists.VARIANTS}
+    assert cells == set(CELLS)
+    for cell in CELLS:
+        flips = {mirror for name, mirror in array_lists.VARIANTS if name == cell}
+        assert flips == ({False} if cell in arrays.MIRROR_ALIKE else {False, True}), cell
+
+
+def drawn_difference(layout, name, width):
+    """Drawing layers on which the cell differs from its own mirror image."""
+    cell = layout.cell(name)
+    out = []
+    for layer in (layers.NWELL, layers.DIFF, layers.TAP, layers.POLY, layers.LICON, layers.LI1,
+                  layers.MCON, layers.MET1, layers.VIA, layers.MET2, layers.NSDM, layers.PSDM,
+                  layers.NPC, layers.HVI, layers.HVNTM, layers.AREAID_SC, layers.BOUNDARY):
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        if not (region ^ region.transformed(db.Trans(2, True, width, 0))).is_empty():
+            out.append(layer)
+    return out
+
+
+def test_fills_are_their_own_mirror_image(library):
+    layout, widths = library
+    for fill in arrays.FILLS:
+        assert drawn_difference(layout, fill, widths[fill]) == [], fill
+    assert drawn_difference(layout, "tuvex__inv_1", widths["tuvex__inv_1"])
+
+
+def test_a_fill_keys_unmirrored():
+    p = arrays.Placed
+    assert p("tuvex__fill_2", 0, "FN", 960).variant() == "tuvex__fill_2:N"
+    assert p("tuvex__fill_2", 0, "N", 960).variant(True) == "tuvex__fill_2:N"
+    assert p("tuvex__buf_1", 0, "N", 2400).variant(True) == "tuvex__buf_1:FN"
+
+
+def test_turned_keeps_width_and_moves_every_tap(widths):
+    variants = array_lists.VARIANTS
+    once = [array_lists.turned(v) for v in variants]
+    assert sorted(once) == sorted(variants)
+    for variant, other in zip(variants, once):
+        assert widths[variant[0]] == widths[other[0]], variant
+    for variant in variants:
+        if variant[0] == arrays.TAP:
+            assert array_lists.turned(variant)[0] != arrays.TAP
+            assert array_lists.turned(array_lists.turned(variant))[0] != arrays.TAP
+
+
+@pytest.mark.parametrize("count, expected", [
+    (0, []),
+    (1, ["tuvex__fill_1"]),
+    (3, ["tuvex__fill_2", "tuvex__fill_1"]),
+    (7, ["tuvex__fill_4", "tuvex__fill_2", "tuvex__fill_1"]),
+    (8, ["tuvex__fill_8"]),
+    (9, ["tuvex__fill_8", "tuvex__fill_1"]),
+])
+def test_filler_takes_the_widest_first(widths, count, expected):
+    sites = {name: width // SITE for name, width in widths.items()}
+    assert [cell for cell, _ in array_lists.filler(count, sites)] == expected
+
+
+def test_a_tap_column_keeps_the_run_before_it(widths):
+    sites = {name: width // SITE for name, width in widths.items()}
+    gap = (array_lists.FILL_1, False)
+    run = 2 * min(RULES.nm("LU.2"), RULES.nm("LU.3")) / SITE
+    cells = [array_lists.INV, array_lists.DFF, array_lists.DFF, array_lists.BUF, array_lists.DFF,
+             array_lists.DFF, array_lists.TIE]
+    columns = array_lists.framed([((gap, (cell, False)),) for cell in cells], run, sites)
+    row = [cell for cell, _ in array_lists.row_of(columns, 0)]
+    assert row[0] == row[-1] == arrays.TAP and row.count(arrays.TAP) > 2
+    for left, right in zip(cells, cells[1:]):
+        assert any(row[k:k + 3] == [left, array_lists.FILL_1, right] for k in range(len(row)))
+    stretch = 0
+    for cell in row:
+        stretch = 0 if cell == arrays.TAP else stretch + sites[cell]
+        assert stretch + sites[arrays.TAP] < run
+
+
+def proof_array(widths, stem):
+    return arrays.read_list(CASES / f"{stem}.toml", widths, RULES)
+
+
+def test_every_pair_with_fill_1_between(widths):
+    array = proof_array(widths, "spaced")
+    expected = {(variant_key(a), variant_key(b))
+                for a in array_lists.VARIANTS for b in array_lists.VARIANTS}
+    for orient, rows in (("N", array.rows[0::2]), ("FS", array.rows[1::2])):
+        found = set()
+        for row in rows:
+            for left, middle, right in zip(row, row[1:], row[2:]):
+                if middle.cell == array_lists.FILL_1:
+                    found.add((left.variant(), right.variant()))
+        assert expected <= found, orient
+
+
+def test_every_pair_of_new_cells_with_fill_1_between(widths):
+    array = proof_array(widths, "spaced")
+    new = [v for v in array_lists.VARIANTS if v[0] in (array_lists.BUF, array_lists.CLKBUF)
+           or v[0] in arrays.FILLS]
+    row = [(cell.cell, cell.mirrored) for cell in array.rows[0]]
+    triples = set(zip(row, row[1:], row[2:]))
+    for a in new:
+        for b in new:
+            assert (a, (array_lists.FILL_1, False), b) in triples, (a, b)
+
+
+@pytest.mark.parametrize("stem", ["abutted", "catecorner", *ISOLATED, "beside", "spaced"])
+def test_every_variant_is_placed(widths, stem):
+    array = proof_array(widths, stem)
+    placed = {(cell.cell, cell.mirrored) for row in array.rows for cell in row}
+    assert set(array_lists.VARIANTS) <= placed
+
+
+def test_beside_puts_every_cell_between_taps(widths):
+    row = proof_array(widths, "beside").rows[0]
+    others = {(cell.cell, cell.mirrored) for cell in row if cell.cell != arrays.TAP}
+    assert others == {v for v in array_lists.VARIANTS if v[0] != arrays.TAP}
+    for left, cell, right in zip(row, row[1:], row[2:]):
+        if cell.cell != arrays.TAP:
+            assert left.cell == right.cell == arrays.TAP
+
+
+@pytest.mark.parametrize("k", array_lists.OFFSETS)
+def test_tapstub_arrays_are_filled_rectangles(widths, k):
+    array = proof_array(widths, f"tapstub_{k}" if k >= 0 else f"tapstub_minus_{-k}")
+    assert array.filled
+    assert {(row[0].x, row[-1].end) for row in array.rows} == {(0, array.width)}
+    assert array.width == (18 + 2 * abs(k)) * SITE
+    _, _, stacked = arrays.junctions(array, SITE)
+    assert stacked[("VPWR", k)] >= 1 and stacked[("VGND", k)] >= 1
+    # the stub's first tap in each row stands k sites right of the one below
+    stubs = [next(cell.x for cell in row if cell.cell == "tuvex__inv_1") - 3 * SITE
+             for row in array.rows]
+    assert [b - a for a, b in zip(stubs, stubs[1:])] == [k * SITE, k * SITE]
+
+
+# ------------------------------------------------------------------------------
+# Isolated staircases
+# ------------------------------------------------------------------------------
+
+def test_staircases_share_out_every_pair_once():
+    variants = array_lists.VARIANTS
+    parts = [array_lists.staircase_pairs(part) for part in range(array_lists.STAIRCASES)]
+    everything = [pair for part in parts for pair in part]
+    assert sorted(everything) == sorted((a, b) for a in variants for b in variants)
+    assert len(set(everything)) == len(everything)
+    for part in parts:
+        assert len(part) == len(variants) ** 2 // array_lists.STAIRCASES
+        for side in (0, 1):
+            count = Counter(pair[side] for pair in part)
+            assert set(count) == set(variants)
+            assert set(count.values()) == {len(variants) // array_lists.STAIRCASES}
+
+
+def test_every_pair_meets_only_at_a_corner_in_one_staircase(widths):
+    found = Counter()
+    for stem in ISOLATED:
+        array = proof_array(widths, stem)
+        assert array.rows[0][0].cell == array.rows[-1][-1].cell == arrays.TAP
+        for row in array.rows:
+            assert len(row) == 3 and row[1].cell == arrays.TAP, stem
+        for lower, upper in zip(array.rows, array.rows[1:]):
+            assert upper[0].x == lower[-1].end, stem
+            meetings = [quarters for _, *quarters in arrays.corners(lower, upper)
+                        if (quarters[0] and quarters[3]) or (quarters[1] and quarters[2])]
+            # lower left and upper right only, the other two quarters empty
+            assert len(meetings) == 1, stem
+            lower_left, lower_right, upper_left, upper_right = meetings[0]
+            assert lower_right is None and upper_left is None, stem
+            found[(arrays.rail_above(lower), lower_left.variant(), upper_right.variant())] += 1
+    variants = [variant_key(v) for v in array_lists.VARIANTS]
+    assert set(found) == {(rail, a, b) for rail in ("VPWR", "VGND")
+                          for a in variants for b in variants}
+    assert set(found.values()) == {1}
+
+
+def test_staircases_are_of_one_width_near_1000_um(widths):
+    spans = [proof_array(widths, stem).width for stem in ISOLATED]
+    assert len(set(spans)) == 1
+    assert 900_000 < spans[0] < 1_100_000

@@ -382,11 +382,18 @@ def test_extracted_nets_and_a_foreign_element(tmp_path):
     path.write_text(".subckt c A VGND VPWR Y\nX0 Y A VGND VGND nfet w=1 l=0.5\nX1 n1 A VPWR VPWR pfet\n"
                     "Cw0 n1 Y 1e-16\n.ends c\n")
     assert cells.extracted_nets(path, "c") == (["A", "VGND", "VPWR", "Y"], ["n1"])
-    path.write_text(".subckt c A Y\nR0 A Y 10\n.ends c\n")
-    with pytest.raises(CellError, match="neither a device nor a capacitor"):
+    path.write_text(".subckt c A Y\nL0 A Y 1n\n.ends c\n")
+    with pytest.raises(CellError, match="neither a device, a capacitor nor a resistor"):
         cells.extracted_nets(path, "c")
     with pytest.raises(CellError, match="run signoff extract"):
         cells.extracted_nets(tmp_path / "absent.spice", "c")
+
+
+def test_extracted_fill_with_floating_wells(tmp_path):
+    path = tmp_path / "fill.spice"
+    path.write_text(".subckt f VGND VNB VPB VPWR\nCw0 VGND vnb_ 1.2e-16\nCw1 VPWR vpb_ 3.5e-17\n"
+                    "Rfloat0 vnb_ 0 1e15\nRfloat1 vpb_ 0 1e15\n.ends f\n")
+    assert cells.extracted_nets(path, "f") == (["VGND", "VNB", "VPB", "VPWR"], ["vnb_", "vpb_"])
 
 
 @pytest.mark.parametrize("function", ["A&B", "!B", "X"])

@@ -6,7 +6,13 @@
 * The rails of all rows are VGND and VPWR; the wells are tied to them by
 * the tap cells. Cell pins other than rails and wells stay unconnected.
 
+.INCLUDE ../tuvex__buf_1.cdl
+.INCLUDE ../tuvex__clkbuf_1.cdl
 .INCLUDE ../tuvex__dff_tg_1.cdl
+.INCLUDE ../tuvex__fill_1.cdl
+.INCLUDE ../tuvex__fill_2.cdl
+.INCLUDE ../tuvex__fill_4.cdl
+.INCLUDE ../tuvex__fill_8.cdl
 .INCLUDE ../tuvex__inv_1.cdl
 .INCLUDE ../tuvex__tap_1.cdl
 .INCLUDE ../tuvex__tie_1.cdl
@@ -25,4 +31,20 @@ Xr0c9 Xr0c9_CLK Xr0c9_D Xr0c9_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c10 VGND VPWR tuvex__tap_1
 Xr0c11 Xr0c11_CLK Xr0c11_D Xr0c11_Q VGND VGND VPWR VPWR tuvex__dff_tg_1
 Xr0c12 VGND VPWR tuvex__tap_1
+Xr0c13 Xr0c13_A VGND VGND VPWR VPWR Xr0c13_X tuvex__buf_1
+Xr0c14 VGND VPWR tuvex__tap_1
+Xr0c15 Xr0c15_A VGND VGND VPWR VPWR Xr0c15_X tuvex__buf_1
+Xr0c16 VGND VPWR tuvex__tap_1
+Xr0c17 Xr0c17_A VGND VGND VPWR VPWR Xr0c17_X tuvex__clkbuf_1
+Xr0c18 VGND VPWR tuvex__tap_1
+Xr0c19 Xr0c19_A VGND VGND VPWR VPWR Xr0c19_X tuvex__clkbuf_1
+Xr0c20 VGND VPWR tuvex__tap_1
+Xr0c21 VGND VGND VPWR VPWR tuvex__fill_1
+Xr0c22 VGND VPWR tuvex__tap_1
+Xr0c23 VGND VGND VPWR VPWR tuvex__fill_2
+Xr0c24 VGND VPWR tuvex__tap_1
+Xr0c25 VGND VGND VPWR VPWR tuvex__fill_4
+Xr0c26 VGND VPWR tuvex__tap_1
+Xr0c27 VGND VGND VPWR VPWR tuvex__fill_8
+Xr0c28 VGND VPWR tuvex__tap_1
 .ENDS tuvex_array_beside

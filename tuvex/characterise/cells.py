@@ -30,8 +30,14 @@ LOADS_FF = (1.0, 5.0, 15.0, 30.0, 60.0)
 # are handled, which covers every combinational cell of the first release.
 FUNCTIONS = {
     "tuvex__inv_1":    {"Y": "!A"},
+    "tuvex__buf_1":    {"X": "A"},
+    "tuvex__clkbuf_1": {"X": "A"},
     "tuvex__tie_1":    {"HI": "1", "LO": "0"},
     "tuvex__tap_1":    {},
+    "tuvex__fill_1":   {},
+    "tuvex__fill_2":   {},
+    "tuvex__fill_4":   {},
+    "tuvex__fill_8":   {},
     "tuvex__dff_tg_1": {"Q": "IQ"},
 }
 
@@ -203,11 +209,13 @@ def extracted_nets(path, cell):
         kind = keyword[0]
         if kind == "x":
             terminals = words[1:5]
-        elif kind == "c":
+        elif kind in "cr":
             terminals = words[1:3]
         else:
-            raise CellError(f"{path}:{number}: element '{words[0]}' is neither a device nor a capacitor")
-        nets += [net for net in terminals if net not in nets]
+            raise CellError(f"{path}:{number}: element '{words[0]}' is neither a device, "
+                            "a capacitor nor a resistor")
+        # Magic ties a floating well to the global ground through Rfloat
+        nets += [net for net in terminals if net not in nets and net != "0"]
     if ports is None:
         raise CellError(f"{path}: no .subckt {cell}")
     return ports, [net for net in nets if net not in ports]

@@ -4,7 +4,7 @@
 
 from tuvex import layers
 from tuvex.layout.devices import diffusion_contacts, npc_band, poly_contact, to_rail, transistor
-from tuvex.layout.flops import dff_tg_1
+from tuvex.layout.flops import RAIL, Chain, Gate, dff_tg_1, draw_chain, middle_contact, place, route
 from tuvex.layout.template import Drawing
 
 
@@ -157,8 +157,85 @@ def tie_1(layout, rules):
     return d.cell
 
 
+# ------------------------------------------------------------------------------
+# tuvex__buf_1 and tuvex__clkbuf_1
+# ------------------------------------------------------------------------------
+
+# device widths in nm, (NMOS, PMOS), of the input and the output stage
+BUF_WIDTHS = {"in": (420, 420), "out": (750, 1260)}
+
+# The clock buffer's stages are sized so that X rises as late as it falls
+# at a 0.1 ns input ramp and a 20 fF load, at both corners.
+CLKBUF_WIDTHS = {"in": (420, 1260), "out": (520, 1260)}
+
+# met1 track of the inner net N1, under the A pin's tracks
+N1_TRACK = 4
+
+
+def _buffer(layout, rules, name, widths):
+    """X = A in two inverters: A's stage on the left, X's on the right.
+
+    The stages share the rail column between them. N1 runs from the first
+    stage's drains to the second stage's gate on met1 over the A pin."""
+    t = rules.template
+    size, gap = rules.nm("licon.1"), rules.nm("licon.11")
+    length, end = rules.nm("poly.13"), rules.nm("licon.5c")
+    stages = Chain(["N1", RAIL, "X"], [Gate("in", "A", "A", *widths["in"]),
+                                       Gate("out", "N1", "N1", *widths["out"])])
+
+    # A's gate on a site centre
+    first = t.diff_inset + end
+    first += (t.site_width // 2 - first - size - gap - length // 2) % t.site_width
+    right = place(rules, stages, first)
+    sites = -(-(right + t.diff_inset) // t.site_width)
+
+    d = Drawing(layout, name, sites, rules)
+    strips = {}
+    draw_chain(d, stages, strips)
+    gates = {gate.name: gate for gate in stages.gates}
+    pads = {name: middle_contact(d, gate) for name, gate in gates.items()}
+    npc_band(d)
+
+    route(d, N1_TRACK, [strips["N1"], pads["out"]])
+    for strip in (strips["N1"], pads["out"]):
+        d.box(layers.LI1, *strip.box())
+
+    a = pads["in"]
+    a.take(*d.track_span(5, 6))
+    d.pin("A", [a.box()], ((a.x1 + a.x2) // 2, t.tracks[5]))
+    x = strips["X"]
+    d.pin("X", [x.box(), (x.x1, x.y1, d.width - t.li_inset, x.y2)], (d.site_centres()[-1], t.tracks[4]))
+    return d.cell
+
+
+def buf_1(layout, rules):
+    return _buffer(layout, rules, "tuvex__buf_1", BUF_WIDTHS)
+
+
+def clkbuf_1(layout, rules):
+    return _buffer(layout, rules, "tuvex__clkbuf_1", CLKBUF_WIDTHS)
+
+
+# ------------------------------------------------------------------------------
+# tuvex__fill_1, _2, _4 and _8
+# ------------------------------------------------------------------------------
+
+def _fill(sites):
+    """The frame alone: rails, N-well, HVI, HVNTM and implant bands."""
+    def fill(layout, rules):
+        return Drawing(layout, f"tuvex__fill_{sites}", sites, rules).cell
+    fill.__name__ = f"fill_{sites}"
+    return fill
+
+
 CELLS = {
+    "tuvex__buf_1": buf_1,
+    "tuvex__clkbuf_1": clkbuf_1,
     "tuvex__dff_tg_1": dff_tg_1,
+    "tuvex__fill_1": _fill(1),
+    "tuvex__fill_2": _fill(2),
+    "tuvex__fill_4": _fill(4),
+    "tuvex__fill_8": _fill(8),
     "tuvex__inv_1": inv_1,
     "tuvex__tap_1": tap_1,
     "tuvex__tie_1": tie_1,

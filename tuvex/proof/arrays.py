@@ -40,6 +40,11 @@ from tuvex.layout.cells import CELLS
 from tuvex.views import abstract
 
 TAP = "tuvex__tap_1"
+FILLS = ("tuvex__fill_1", "tuvex__fill_2", "tuvex__fill_4", "tuvex__fill_8")
+
+# Cells whose drawn layers equal their mirror image; only their pins and
+# labels move. A junction keys them unmirrored, whichever way they meet.
+MIRROR_ALIKE = frozenset(FILLS)
 PREFIX = "tuvex_array_"
 ORIENTS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (True, True)}
 RAIL_OF = {"VGND": "VGND", "VNB": "VGND", "VPWR": "VPWR", "VPB": "VPWR"}
@@ -73,7 +78,8 @@ class Placed:
 
     def variant(self, mirror=False):
         """The cell and whether it is mirrored in x, as the other side sees it."""
-        return f"{self.cell}:{'FN' if self.mirrored != mirror else 'N'}"
+        mirrored = self.mirrored != mirror and self.cell not in MIRROR_ALIKE
+        return f"{self.cell}:{'FN' if mirrored else 'N'}"
 
 
 @dataclass

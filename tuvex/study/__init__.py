@@ -1,3 +1,3 @@
 # ==============================================================================
-# tuvex/study/__init__.py  figures of the sizing, review and tie benches
+# tuvex/study/__init__.py  figures of the sizing, review, tie and clock buffer benches
 # ==============================================================================

@@ -12,7 +12,7 @@ row of 0.48 um sites (`tuvex_site`) with a 0.37 um met1 pitch.
 The cells built so far are listed in the following table. Each has a
 drawing script in `tuvex/layout/cells.py` or `tuvex/layout/flops.py`, a CDL
 schematic in `netlists/` kept as source, a Verilog model in `verilog/` and a
-LEF abstract in `lef/` written from the drawn GDS. All four are
+LEF abstract in `lef/` written from the drawn GDS. All of them are
 characterised into the Liberty files `lib/tuvex__tt_025C_3v30.lib` and
 `lib/tuvex__ss_100C_3v00.lib`, the flip-flop with CLK to Q, setup, hold and
 pulse width tables, and their Verilog models are written from the typical
@@ -21,12 +21,15 @@ one with specify delays and, for the flip-flop, setup and hold checks.
 | cell | function | sites | transistors |
 |---|---|---|---|
 | tuvex__inv_1 | Y = !A | 3 | 2 |
+| tuvex__buf_1 | X = A | 5 | 4 |
+| tuvex__clkbuf_1 | X = A, rise and fall delay equal | 5 | 4 |
 | tuvex__tap_1 | ties the N-well to VPWR and the substrate to VGND | 3 | 0 |
 | tuvex__tie_1 | HI = 1, LO = 0, each through a device channel | 3 | 2 |
+| tuvex__fill_1, _2, _4, _8 | fill, rails and wells only | 1, 2, 4, 8 | 0 |
 | tuvex__dff_tg_1 | Q = D at CLK rise, transmission gates | 27 | 26 |
 
-The rest of the first release (the C2MOS and TSPC flip-flops, buffer, fill
-and clock buffer) is listed in `signoff/pending`. The datasheet is in
+The rest of the first release (the C2MOS and TSPC flip-flops) is listed in
+`signoff/pending`. The datasheet is in
 `doc/datasheet.rst`. The flip-flop's device widths were chosen with the
 ngspice decks in `benches/sizing/` on its extracted netlist
 (`bash benches/sizing/run.sh`), which are not part of CI.
@@ -35,7 +38,8 @@ decks in `benches/review/`, and it is not part of `make test` because those
 decks are schematic-level records of the plan's review, while the cells' own
 benches on extracted netlists are what `signoff` judges.
 The tie cell's power-up and its recovery from the wrong state are judged by
-the bench `benches/tie/startup.sp`, which `signoff` runs at both corners.
+the bench `benches/tie/startup.sp`, and the clock buffer's skew by the bench
+`clkbuf` in `benches/clkbuf/`, both of which `signoff` runs at both corners.
 
 ## 2. Tools
 
