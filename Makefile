@@ -116,10 +116,10 @@ $(BLOCK_RESULTS)/6_final.gds: $(BLOCK_SOURCES) build/flow/tuvex_cells.lef $(GDS)
 
 # The checks of the finished flow write their own stamp, so that a failed
 # check fails again on the next make instead of finding the GDS up to date.
-$(BLOCK_DIR)/checked: $(BLOCK_RESULTS)/6_final.gds tuvex/block.py | $(VENV)/installed
+$(BLOCK_DIR)/checked: $(BLOCK_RESULTS)/6_final.gds tuvex/proof/block.py | $(VENV)/installed
 	rm -f $@
 	@$(MAKE) --no-print-directory flow-home-check STAMP=$(BLOCK_DIR)/started
-	$(PYTHON) -m tuvex.block --verilog flow/block/tuvex_block.v --def $(BLOCK_RESULTS)/6_final.def
+	$(PYTHON) -m tuvex.proof.block --verilog flow/block/tuvex_block.v --def $(BLOCK_RESULTS)/6_final.def
 	touch $@
 
 # The flow must write nothing under $FLOW_HOME: no file there may be newer

@@ -88,8 +88,9 @@ ports are VPWR and VGND, as for the kit's tapvpwrvgnd cell. Each tap is a
 0.43 by 0.18 um stub off its rail (0.077 um2, above the 0.07011 um2 tap
 area), inside an implant island that keeps 0.38 um from both side edges and
 0.19 um from the rail line. Islands of tap cells in rows that share a rail
-are then at least 0.38 um apart at any offset. Blocks place a tap every
-14 um and at both ends of every row, because a logic cell is clean in
+are then at least 0.38 um apart at any offset. Blocks place a tap at both
+ends of every row and, between them, every 14.4 um in the first and last
+rows and every 28.8 um in the others, because a logic cell is clean in
 Magic's full rules (nwell.4, LU.2, LU.3) only between taps.
 
 2.3 tuvex__tie_1

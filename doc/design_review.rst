@@ -91,7 +91,7 @@ later work that will.
      - ``signoff run`` routed, which holds that the block uses every row
        cell as now drawn. That item alone would still pass without
        dont_touch, because the flow's port buffers are tuvex__buf_1 too, so
-       ``make block`` also runs ``tuvex.block``, which fails when a
+       ``make block`` also runs ``tuvex.proof.block``, which fails when a
        structural instance is missing or has another cell. The planted
        ``block_no_dont_touch.patch`` in
        ``test_block_without_dont_touch_loses_buffers`` runs the flow to
@@ -407,7 +407,7 @@ two cores with seed 1. The failing cases are listed in the following table.
      - fix
      - covered by
    * - RB1
-     - ``tuvex.block`` ran in the recipe of the final GDS, after the GDS
+     - ``tuvex.proof.block`` ran in the recipe of the final GDS, after the GDS
        was written. With dont_touch left out, the first ``make block``
        failed on the seven lost buffers and tie0, and a second one found
        the GDS up to date and passed. ``signoff`` routed then passed 13 of
@@ -418,15 +418,36 @@ two cores with seed 1. The failing cases are listed in the following table.
        ``make block`` depends on, so a failed check fails again.
      - The ``block`` target in the Makefile.
    * - RB2
-     - In the first and last rows tapcell places taps about 13 um apart
-       (at 4.32, 17.28 and 30.24 um in the test block), which leaves gaps
-       of 24 sites, and the transmission-gate flip-flop is 27 sites wide.
-       A block of ten flip-flops at 55 % core utilisation failed detailed
-       placement (DPL-0036) with two flip-flops unplaced.
+     - In the first and last rows tapcell placed taps 12.96 um apart, and
+       the transmission-gate flip-flop is 27 sites wide. Tapcell rounds its
+       pitch down to whole tap widths (1.44 um), so a distance of 14 um
+       gave 12.96 um in those rows and 27.36 um in the others. A block of
+       ten flip-flops at 55 % core utilization and density 0.70 had 8 rows
+       of 72 sites and failed detailed placement (DPL-0036, tie_ff_hi
+       unplaced). Its first and last rows had gaps of 24 sites and held no
+       flip-flop. Of the other rows, three had their tap at 13.68 um and
+       held one flip-flop in a gap of 38 sites, and three had it at
+       27.36 um and held two in a gap of 54 sites. That is 9 places for 10
+       flip-flops, so the cause is the pitch in the first and last rows,
+       the stagger of the other rows and the short rows together. With
+       distance 14 the block routed at 40 % and failed at 45 and 50 %.
+       Tapcell runs place_endcaps and place_tapcells in OpenROAD's source,
+       which is why those two gave the same failure.
      - M
-     - None yet. The test block runs at 25 % and places. The C2MOS and
-       TSPC flip-flops, planned at 16 to 24 sites, fit those gaps.
-     - Not covered. The limit is given in ``doc/routed_block.rst``.
+     - ``tapcell.tcl`` uses a distance of 14.4 um. The first and last rows
+       get a tap every 14.4 um (gaps of 27 sites) and the others every
+       28.8 um, staggered (gaps of 57 sites), so every row can hold the
+       widest cell. Every diffusion stays within 14.4 um of a tap contact
+       in its own row and within 7.2 um in its well band. The C2MOS and
+       TSPC flip-flops, planned at 22 to 24 and 16 to 20 sites, fit the
+       same gaps. The test block runs at 55 % and density 0.70, and the
+       same platform routes up to 64 % and fails at 65 %
+       (``doc/routed_block.rst``, section 3.1).
+     - ``make block`` at 55 %, where DPL-0036 fails the flow if a
+       flip-flop cannot be placed, and ``signoff run`` routed, whose
+       Magic full rules judge LU.2 and LU.3 on the routed block. The
+       utilization runs of section 3.1 were run once and are not part of
+       CI.
    * - RB3
      - The flip-flops are not dont_touch, so the resizer may exchange one
        for another of the same function. With a stand-in second flip-flop
@@ -438,7 +459,7 @@ two cores with seed 1. The failing cases are listed in the following table.
      - The block makes every flip-flop dont_use, and ``dont_touch.tcl``
        applies DONT_USE_CELLS before the floorplan's timing repair, which
        the flow runs without it. The same stand-in case then kept all 10.
-     - ``tuvex.block`` in ``make block`` fails on an instance with another
+     - ``tuvex.proof.block`` in ``make block`` fails on an instance with another
        cell. The stand-in case was run once and is not part of CI.
 
 The reviewer's runs also showed these parts to hold. All 32 structural

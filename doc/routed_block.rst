@@ -34,15 +34,22 @@ met5     horizontal    3.33        1.60        1.60
 
 Li1 carries the cells' pins only, and the router starts on met1. The power
 grid has met1 follow-pins on the 0.48 um rails, met4 straps 1.6 um wide
-every 26.88 um and met5 straps 1.6 um wide every 26.64 um. ``tapcell.tcl``
-places tuvex__tap_1 at both ends of every row and in a checkerboard with a
-distance of 14 um. The taps of one row are then 28 um apart and those of
-the next row sit halfway between, so every point of a row is within 14 um of
-a tap in its own row, inside the 15 um of LU.2 and LU.3. The first and last rows
-get taps about 13 um apart, and their gaps of 24 sites cannot hold the
-27-site transmission-gate flip-flop, so a block must leave room for its
-flip-flops in the other rows (design review RB2). Fill cells close
-every gap, the widest first. ``setRC.tcl`` takes the wire resistance and the
+every 26.88 um and met5 straps 1.6 um wide every 26.64 um.
+
+``tapcell.tcl`` places tuvex__tap_1 at both ends of every row and, with a
+distance of 14.4 um, every 14.4 um in the first and last rows and every
+28.8 um in the other rows, staggered by 14.4 um from row to row. Tapcell
+rounds its pitch down to whole tap widths of 1.44 um, so the distance is a
+multiple of it. Every diffusion is then within 14.4 um of a tap contact in
+its own row and within 7.2 um of one in the well band that it shares with
+the next row, inside the 15 um of LU.2 and LU.3. The gaps between taps are
+27 sites in the first and last rows and 57 sites in the others, so the
+widest cell (tuvex__dff_tg_1, 27 sites) fits between taps in every row. A
+wider cell needs a distance of 15.84 um or more. The taps of one row would
+then be 31.68 um apart, and only the staggered taps of the next row would
+keep the diffusions in between within 15 um.
+
+Fill cells close every gap, the widest first. ``setRC.tcl`` takes the wire resistance and the
 capacitance to the substrate at minimum width from the nominal extraction
 values of Magic's technology file sky130A. It has no coupling term, so the
 flow's wire delays are estimates.
@@ -68,54 +75,89 @@ onto the tree, so the flip-flops are made dont_use instead, which keeps the
 resizer from exchanging one for another of the same function (design review
 RB3). The flow applies DONT_USE_CELLS from global placement on, and the
 same script applies it before the floorplan's timing repair. After the
-flow, ``tuvex.block`` fails when an instance of
-``tuvex_block.v`` is missing from the final DEF or has another cell.
+flow, ``tuvex.proof.block`` fails when an instance of ``tuvex_block.v``
+is missing from the final DEF or has another cell.
+
+The block is floorplanned at a core utilization of 55 % with a placement
+density of 0.70, as ``flow/block/config.mk`` sets them.
 
 3. Results
 ==========
 
 The figures below are from ``make block`` on this machine, on the working
-tree of the change that added the platform, and the cell counts and die
-size are what ``tuvex.block`` printed from ``6_final.def``. The die is
-60.295 by 60.295 um, with a core of 51.84 by 48.84 um in 12 rows. The
-placed cells other than fill take 1021.7 um2, 40 % of the core. The cells
-of the block are counted in the following table.
+tree of the change that set the tap distance to 14.4 um and the core
+utilization to 55 %, and the cell counts and die size are what
+``tuvex.proof.block`` printed from ``6_final.def``. The die is 43.26 by
+43.26 um, with a core of 34.56 by 32.56 um in 8 rows of 72 sites. The
+placed cells other than fill take 904.5 um2, 80 % of the core, and 752.1 um2
+(67 %) without the taps. The cells of the block are counted in the
+following table.
 
 =================  =====  ==============================================
 cell               count  placed by
 =================  =====  ==============================================
 tuvex__dff_tg_1    10     the Verilog
 tuvex__buf_1       11     the Verilog (7) and port buffering (4)
-tuvex__inv_1       15     the Verilog (14) and clock tree synthesis (1)
+tuvex__inv_1       14     the Verilog
 tuvex__tie_1       1      the Verilog
 tuvex__clkbuf_1    3      clock tree synthesis
-tuvex__tap_1       45     tapcell.tcl
-tuvex__fill_8      82     filler placement
-tuvex__fill_4      14     filler placement
-tuvex__fill_2      17     filler placement
-tuvex__fill_1      27     filler placement
+tuvex__tap_1       26     tapcell.tcl (16 end caps, 10 taps)
+tuvex__fill_8      3      filler placement
+tuvex__fill_4      10     filler placement
+tuvex__fill_2      15     filler placement
+tuvex__fill_1      19     filler placement
 =================  =====  ==============================================
 
-The inverter that clock tree synthesis added (clkload0) is a dummy load
-that balances the tree. The detailed router ended with no violation, with
-386 um of wire and 154 vias. At ss the worst setup slack is 5.99 ns and the
-worst hold slack 1.44 ns. On the path from tg_ff3 to tg_ff4 the flip-flop's
-CLK to Q is 0.87 ns at a 0.33 ns clock slew and about 2 fF, against 0.868 ns
-at 10 fF in the flip-flop's table of the datasheet, and the buffer and the
-two inverters add 0.25, 0.11 and 0.11 ns.
+The detailed router ended with no violation, with 380 um of wire and 158
+vias. At ss the worst setup slack is 6.09 ns and the worst hold slack
+1.44 ns. On the worst setup path, from tie_ff_lo to the output q_lo, the
+flip-flop's CLK to Q is 0.88 ns at a 0.30 ns clock slew.
 
-The flow took 55 s under ``taskset -c 0,1`` on two cores, against a budget
-of 10 min on two cores, and 51 s on eight cores in the CI run of the first
-version of this change on a clean clone. CI prints the time of
+The flow took 42 s under ``taskset -c 0,1`` on two cores, against a budget
+of 10 min on two cores, and 45 s on eight cores. CI prints the time of
 ``make block`` on each run.
+
+3.1 Core utilization
+--------------------
+
+The same block was run with the committed platform and only
+``CORE_UTILIZATION`` and ``PLACE_DENSITY`` changed, each run in a folder of
+its own under ``/tmp`` on one core with seed 1. Those runs are given in the
+following table. A run routes when the flow ends with an empty
+``5_route_drc.rpt``.
+
+===========  =======  ==========  ===============================================
+utilization  density  rows        result
+===========  =======  ==========  ===============================================
+50           0.70     9 x 76      routes, also at densities 0.80 and 0.90
+56 to 59     0.70     8 x 72 to   routes
+                      8 x 70
+60           0.70     8 x 69      routes, also at densities 0.80 and 0.90
+61 to 64     0.70     8 x 69 to   routes
+                      8 x 67
+65           0.70     7 x 66      DPL-0036 in clock tree synthesis, tg_ff0 and
+                                  tg_ff1 unplaced
+65           0.80     7 x 66      the same, tg_ff2 and tg_ff3 unplaced
+65           0.90     7 x 66      the same, tg_ff4 unplaced
+70 to 80     0.70     7 x 64 to   DPL-0036 in detailed placement, one to three
+                      7 x 60      flip-flops unplaced
+===========  =======  ==========  ===============================================
+
+The highest utilization that routes is 64 %, and the first that fails is
+65 %, where the floorplan drops to 7 rows. A flip-flop needs a free run of
+27 sites between two taps. In the 65 % run at density 0.70 the free sites
+left by clock tree synthesis added up to 54, the width of the two
+flip-flops, but global placement had spread the small cells over the gaps,
+so the longest free run in any gap was 16 sites. Detailed placement does
+not move placed cells aside to open a longer one.
 
 4. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml --only routed`` judged the final odb and
-GDS of that run and passed 13 of 13 items: each of the ten row cells is
-used as now drawn, Magic's full rules and the kit's KLayout deck report no
-violation, and LVS matched 348 devices. The same item passed in a whole
-``signoff run signoff/tuvex.toml`` on the same tree. ``signoff`` does not
-check the block's timing, antennas or density, and neither does the
+GDS of the run of section 3 and passed 13 of 13 items: each of the ten row
+cells is used as now drawn, Magic's full rules (LU.2 and LU.3 among them)
+and the kit's KLayout deck report no violation, and LVS matched 346
+devices. The runs of section 3.1 were not judged by ``signoff``, which does
+not check the block's timing, antennas or density, and neither does the
 project.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from tuvex import block
+from tuvex.proof import block
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "block"
@@ -172,7 +172,7 @@ def test_flow_home_without_stamp_fails(tmp_path):
 
 def test_block_without_dont_touch_loses_buffers(tmp_path):
     """The flow's remove_buffers deletes the structural buffers once the block
-    drops dont_touch, and tuvex.block reports them. Runs the flow to placement
+    drops dont_touch, and tuvex.proof.block reports them. Runs the flow to placement
     only, on a copy with the patch applied."""
     for needed in (ROOT / "build" / "flow" / "tuvex_cells.lef", ROOT / "build" / "gds" / "tuvex__buf_1.gds"):
         assert needed.is_file(), f"{needed} is missing: run make cells first"

@@ -18,9 +18,9 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 # one flip-flop for another of the same function.
 export DONT_USE_CELLS = tuvex__dff_*
 
-export CORE_UTILIZATION = 25
+export CORE_UTILIZATION = 55
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.45
+export PLACE_DENSITY    = 0.70
 
 # one seed, so that every run places the block alike
 export OR_SEED = 1

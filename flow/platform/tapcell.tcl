@@ -3,11 +3,18 @@
 # ==============================================================================
 
 # The library is tapless, so tuvex__tap_1 ties the N-well and the substrate
-# at both ends of every row and in a checkerboard. A distance of 14 um puts
-# the taps of a row 28 um apart and those of the next row halfway between,
-# which keeps every point of a row within 14 um of a tap in that row, inside
-# the 15 um of LU.2 and LU.3.
+# at both ends of every row and at a fixed pitch in between. Tapcell rounds
+# the pitch down to whole tap widths (1.44 um). With a distance of 14.4 um the
+# first and last rows get a tap every 14.4 um, which leaves 27 sites between
+# taps, the width of the widest cell (tuvex__dff_tg_1). A wider cell needs a
+# new distance. The other rows get a tap every 28.8 um, staggered by 14.4 um
+# against the rows beside them.
+#
+# Every diffusion then lies within 14.4 um of a tap contact in its own row
+# and within 7.2 um of one in its well band, which rows that share a rail
+# have in common. That is inside the 15 um of LU.2 and LU.3, which Magic's
+# full rules judge on the routed block.
 tapcell \
-  -distance 14 \
+  -distance 14.4 \
   -tapcell_master "$::env(TAP_CELL_NAME)" \
   -endcap_master "$::env(TAP_CELL_NAME)"

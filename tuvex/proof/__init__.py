@@ -1,3 +1,3 @@
 # ==============================================================================
-# tuvex/proof/__init__.py  implant continuity arrays
+# tuvex/proof/__init__.py  implant arrays and the routed block check
 # ==============================================================================

@@ -96,7 +96,7 @@ def report(size, placed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.block")
+    parser = argparse.ArgumentParser(prog="python -m tuvex.proof.block")
     parser.add_argument("--verilog", required=True, help="the block's structural Verilog")
     parser.add_argument("--def", dest="def_path", required=True, help="the flow's placed or routed DEF")
     args = parser.parse_args(argv)
@@ -104,14 +104,14 @@ def main(argv=None):
         source = source_instances(args.verilog)
         size, placed = def_components(args.def_path)
     except BlockError as error:
-        print(f"tuvex.block: {error}", file=sys.stderr)
+        print(f"tuvex.proof.block: {error}", file=sys.stderr)
         return 1
 
     for line in report(size, placed):
         print(line)
     problems = lost(source, placed)
     for problem in problems:
-        print(f"tuvex.block: structural instance {problem}", file=sys.stderr)
+        print(f"tuvex.proof.block: structural instance {problem}", file=sys.stderr)
     if problems:
         return 1
     print(f"block: all {len(source)} structural instances kept")

@@ -95,13 +95,13 @@ with a command line runs as `python -m tuvex.PACKAGE.MODULE`.
 
 | package | contents |
 |---|---|
-| `tuvex/` | rule table loader (`rules.py`) and GDS layer map (`layers.py`), which every package uses, and the routed block's instance check and cell counts (`block.py`) |
+| `tuvex/` | rule table loader (`rules.py`) and GDS layer map (`layers.py`), which every package uses |
 | `tuvex/layout/` | row template, devices and cell drawing scripts |
 | `tuvex/views/` | LEF abstract (`abstract.py`), technology LEF (`techlef.py`), Liberty (`liberty.py`) and Verilog (`verilog.py`) writers |
 | `tuvex/spice/` | corner model includes (`corners.py`) and the ngspice log reader (`spicelog.py`) |
 | `tuvex/characterise/` | the characteriser (`python -m tuvex.characterise`): decks, measurements, setup, hold and pulse width searches (`search.py`) and the process pool |
 | `tuvex/study/` | figures of the sizing decks, the design review cases and the tie cell's recovery |
-| `tuvex/proof/` | implant continuity arrays and their placement lists |
+| `tuvex/proof/` | implant continuity arrays and their placement lists, and the routed block's instance check and cell counts (`block.py`) |
 
 The OpenROAD-flow-scripts platform is in `flow/platform/` (`config.mk`,
 `make_tracks.tcl`, `pdn.tcl`, `tapcell.tcl`, `setRC.tcl` and the KLayout
