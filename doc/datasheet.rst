@@ -227,29 +227,73 @@ the narrow gate poly keeps 0.17 um from the contact columns instead of
 0.055 um, and the input inverter sits ahead of the clock inverters so that
 the clock runs start next to the latches.
 
-The figures of the extracted cell from the sizing decks
-(``bash benches/sizing/run.sh``, described in ``benches/sizing/README.md``)
-are given in the following table. They are not signed off. The
-specification's rows for the flip-flop stay open until the bench
-``flop_tg`` runs under ``signoff``. The last figure column comes from the
-same decks on the kit's older model library (section 3), run as
+The specification's figures of the flip-flop are measured by the bench
+``flop_tg`` (``python3 -m tuvex.study.flop tuvex__dff_tg_1``), which
+``signoff run`` runs at both corners on the netlist that ``signoff extract``
+writes, with the kit's combined model library. The clock has a 0.1 ns ramp
+and a 10 ns period, Q drives 10 fF, and D moves at mid-cycle, with the
+clock's fall. The figures are defined in the following table.
+
+======================  =====================================================
+figure                  definition
+======================  =====================================================
+clk_to_q_ns             CLK rise at 50 % to Q at 50 %, the larger of Q rising
+                        and Q falling, with D toggling
+clk_cap_ff              charge into CLK from 1 ns before an edge to 4 ns
+                        after it, over the supply, mean of both edges, the
+                        larger of D low and D high
+clk_energy_fj           energy from VPWR and VPB over one cycle plus VDD times
+                        the charge into CLK on its rising edge, less leakage,
+                        mean of D low and D high
+clk_energy_active_fj    the same with D toggling every cycle
+leakage_nw              the largest static power of the eight states of D,
+                        CLK and the stored bit
+======================  =====================================================
+
+Each leakage state is written by a 100 ns transient and held as an
+operating point seeded from its end, as in the characteriser (section 4.1).
+The bench stops with an error when Q or a storage net of any state is more
+than 10 % of the supply from the level of the state, and when Q does not
+hold or toggle as D asks in the other runs. The figures of a whole
+``signoff run signoff/tuvex.toml`` on the working tree of the change that
+added the bench are given in the following table, beside the Liberty
+figures of the same corner (section 4.3). CLK to Q is read from the Liberty
+tables at the bench's clock slew of 0.06 ns (20 to 80 % of the ramp) and
+10 fF.
+
+=====================================  ========  ========  ========  ========  ==========
+figure                                 tt bench  tt lib    ss bench  ss lib    limit
+=====================================  ========  ========  ========  ========  ==========
+CLK to Q, Q rising (ns)                0.594     0.593     0.851     0.849
+CLK to Q, Q falling (ns)               0.606     0.604     0.868     0.865
+clk_to_q_ns                            0.606     0.604     0.868     0.865     0.65, 1.00
+clk_cap_ff                             2.346     2.35      2.310     2.31      2.5
+clk_energy_fj                          202.7               166.5               220
+clk_energy_active_fj                   501.8               410.4
+leakage_nw                             0.082     0.082     0.926     0.926     1.0
+=====================================  ========  ========  ========  ========  ==========
+
+All five rows of the specification are met at both corners. The two goals
+of the library at tt are not met. clk_energy_fj is 202.7 fJ against the
+goal of 60 fJ, and clk_cap_ff is 2.346 fF against 1.5 fF. Both are stretch
+rows, which ``signoff`` prints as missed and which gate nothing. The
+Liberty file holds no figure of the same definition as the clock energy,
+because its CLK internal power leaves out the charge that the pin draws. In
+both files the largest leakage state is CLK&!D&Q, with the stored bit
+opposite to D, and the bench reads the same state. With D toggling, Q
+charges and discharges its 10 fF every cycle, and the cell's own data path
+switches, so clk_energy_active_fj is about 2.5 times clk_energy_fj.
+
+The same figures, within 0.1 %, came from the sizing decks of
+``benches/sizing/`` on the same layout. Those decks were also run on the
+kit's older model library (section 3) as
 ``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
-benches/sizing/run.sh``.
-
-====================================  ===========  ===========  =============  ===========
-figure                                tt, 25 C     ss, 100 C    ss, 100 C,     limit
-                                                                older library
-====================================  ===========  ===========  =============  ===========
-CLK to Q, 10 fF (ns)                  0.606        0.868        0.994          0.65, 1.00
-clock energy per cycle (fJ)           202.7        166.5        166.2          220
-CLK pin capacitance (fF)              2.346                                    2.5
-largest static power (nW)             0.082        0.926        0.402          1.0
-====================================  ===========  ===========  =============  ===========
-
-On the older library CLK to Q at ss is about 15 % longer, 6 ps under the
-1.00 ns limit, and the largest static power is less than half. The limits
-are judged on the combined library and stand. A user who simulates the
-cell on the older library should expect CLK to Q at ss right at the limit.
+benches/sizing/run.sh``. At ss, 100 C they gave CLK to Q of 0.994 ns, a
+clock energy of 166.2 fJ and a largest static power of 0.402 nW. CLK to Q
+at ss is about 15 % longer there, 6 ps under the 1.00 ns limit, and the
+largest static power is less than half. The limits are judged on the
+combined library and stand. A user who simulates the cell on the older
+library should expect CLK to Q at ss right at the limit.
 
 2.5 tuvex__buf_1 and tuvex__clkbuf_1
 ------------------------------------
@@ -344,7 +388,7 @@ reason. Liberty holds their area and supply pins, and a leakage of zero.
 Every figure in this datasheet, in the benches' READMEs and in the design
 review comes from ngspice with the kit's combined model library
 (``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``), except the
-column of section 2.4 that names the older library. ``signoff`` supplies the
+figures of section 2.4 that name the older library. ``signoff`` supplies the
 combined library to every bench that it runs, so the project's own figures
 and the sign-off agree. The decks include the lines of one corner section,
 written out by ``python -m tuvex.spice.corners``, because ``.lib`` on the
@@ -588,6 +632,40 @@ sweeps and the gate and wiring capacitance of each node, by
 the band of 1.05 to 1.35. Because the two delays are within 1 % of each
 other, the test also compares Q's slews, which tell the edges apart.
 
+The bench ``flop_tg`` is compared with a second method for each kind of
+figure by ``tests/test_flop_bench_methods.py``, which runs the bench's code
+on the extracted netlist outside ``signoff``. The comparisons of its run in
+``make test`` on the working tree of the change that added the bench are
+given in the following table.
+
+=====================  ===================================  ==========  ==========  ==========
+figure                 second method                        bench       second      bound
+=====================  ===================================  ==========  ==========  ==========
+clk_cap_ff, tt         AC admittance of CLK, mean of both   2.346 fF    1.790 fF    1.4 times
+                       rails
+clk_energy_fj, tt      VDD squared times the pin, gate,     202.7 fJ    185.9 fJ    30 %
+                       junction and wiring capacitance of
+                       CLK, CLKB and CLKI
+leakage_nw, ss         the largest state held by a 20 us    0.9259 nW   0.9259 nW   10 %
+                       transient
+CLK to Q, tt           the Liberty table at 0.06 ns and     0.594 ns,   0.593 ns,   5 %
+                       10 fF, Q rising and Q falling        0.606 ns    0.604 ns
+=====================  ===================================  ==========  ==========  ==========
+
+The hand figure of the clock energy takes the gate capacitance as the
+model's oxide (toxe) times the drawn area, the junctions as the zero-bias
+cjs and cjsws of the model times the extracted areas and perimeters, and the
+wiring as the extracted capacitors on each net. CLKB carries 4.34 fF of
+gate, 0.45 fF of junction and 3.60 fF of wiring, and CLKI 2.49 fF, 0.62 fF
+and 3.22 fF. It leaves out the crowbar current of the clock inverters and
+the small swings of the latch nodes on each edge, so it reads 0.92 of the
+bench. Each test also holds that twice and half the bench's figure fall
+outside its bound. The energy's clock term is taken from the rising edge, and
+a unit test of the bench's arithmetic holds that the falling edge's charge
+does not enter. The two Q edges of CLK to Q differ by 2 %, so a swap of them
+would pass the 5 % bound. The 20 us transient integrates with gear, because
+trapezoidal steps of 200 ns ring in the supply currents and read 2.5 uW.
+
 4.5 Run time
 ------------
 
@@ -615,6 +693,12 @@ of the change that added them (153.6 s on eight cores). The two-core run
 was not repeated with them. At about 955 s of process time it would take
 about 480 s.
 
+The bench ``flop_tg`` runs inside ``signoff run``. Under
+``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
+tree of the change that added it, its two corners ran side by side and took
+26 s (tt) and 25 s (ss), and the whole spec item, with the tie and clock
+buffer benches, took 31 s.
+
 5. Sign-off
 ===========
 
@@ -628,9 +712,10 @@ internal energy with fresh ngspice runs, within 5 % or 2 ps and within a
 factor of 1.35. For the flip-flop they also check at one table point of each
 corner that the cell works at its setup, hold and pulse widths and is
 disturbed 30 % short of them. The tap and fill cells have no logic and no
-arcs, and the configuration gives that reason for each. The flip-flop's
-study bench and the two other flip-flops are listed with their reasons in
-``signoff/pending``. A whole run on the working tree of the change that
+arcs, and the configuration gives that reason for each. The bench
+``flop_tg`` holds the transmission-gate flip-flop to the five rows of the
+specification at both corners (section 2.4). The two other flip-flops and
+their benches are listed with their reasons in ``signoff/pending``. A whole run on the working tree of the change that
 added the OpenROAD platform ended SIGNOFF OPEN with only the flip-flops'
 specification rows open, and its routed item passed on the test block of
 ``doc/routed_block.rst``, which uses every row cell.

@@ -68,7 +68,11 @@ later work that will.
      - S
      - clk_energy_fj adds VDD times the charge drawn into CLK on its rising
        edge.
-     - Not covered yet. Comes with the flip-flop benches and the study.
+     - The bench ``flop_tg`` under ``signoff run``;
+       ``test_energy_takes_the_clock_charge_of_the_rise_only`` on its
+       arithmetic; ``test_clk_energy_matches_hand_figure``, 202.7 fJ
+       against 185.9 fJ at tt (datasheet section 4.4). The TSPC case comes
+       with the TSPC cell.
    * - DR5
      - Leakage over four states of D and CLK misses the stored bit opposite
        to D (TG, ss, 100 C: 0.72 nW against 0.48 nW,
@@ -78,8 +82,10 @@ later work that will.
      - ``test_largest_of_eight_states_in_both_orders`` on the
        characteriser, and ``signoff run`` arcs leakage items of the
        flip-flop. Its largest state is CLK&!D&Q, with the stored bit
-       opposite to D, at 0.926 nW at ss (datasheet section 4.3). The study
-       bench that prints all eight comes with the study.
+       opposite to D, at 0.926 nW at ss (datasheet section 4.3). The bench
+       ``flop_tg`` prints all eight, and its ``leakage_nw`` row reads the
+       same state at the same power under ``signoff run``;
+       ``test_largest_of_eight_states_in_either_order`` on the bench.
    * - DR6
      - OpenROAD-flow-scripts removed a structural buffer before placement
        (RSZ-0026), so the block no longer used every row cell.
@@ -114,7 +120,9 @@ later work that will.
      - S
      - Hand figure from pin, gate, junction and wiring capacitance, within
        30 %.
-     - Not covered yet. Comes with the study.
+     - ``test_clk_energy_matches_hand_figure``: 185.9 fJ by hand against
+       202.7 fJ from the bench at tt, and twice or half the bench's figure
+       fails (datasheet section 4.4).
    * - DR9
      - A bare ``.op`` lands on a latch's metastable point (101 uW at ss,
        100 C, ``tgff24_op_bare_ss``). The review also read a transient
@@ -263,8 +271,12 @@ case is a row of ``signoff/pending`` until the part and its test exist.
        (``tspc13k_hold_high_ss``, ``tspc13k_hold_low_ss``) and cost
        0.16 ns of CLK-to-Q at tt (``tspc13k_ckq_tt`` against
        ``tspc11_ckq_tt``).
-     - Not built yet. Rows ``project:review:leakage_state_check`` and
-       ``project:review:tspc_hold`` in ``signoff/pending``.
+     - The bench ``flop_tg`` checks Q and the six storage nets of every
+       state at both corners and stops on a mismatch
+       (``test_state_whose_q_disagrees_fails``,
+       ``test_state_whose_master_holds_the_old_bit_fails``). The keepers
+       are not built yet, row ``project:review:tspc_hold`` in
+       ``signoff/pending``.
    * - DR14
      - The 11-transistor TSPC puts four gates on the CLK pin. Its pin
        capacitance, integrated until the nodes settle, is 2.30 fF with D

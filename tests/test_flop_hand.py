@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from flop_liberty import CELL, flop_cell
+from flop_liberty import CELL, clk_to_q_arc
 
 from tuvex.characterise import cells
 from tuvex.spice import corners, spicelog
@@ -279,19 +279,12 @@ def index(table, library, name, value):
 
 def table_point(text, source):
     """Delays and transitions of CLK to Q at the table point, in s."""
-    library, cell = flop_cell(text, source)
-    pins = cell.get_groups("pin", "Q")
-    arcs = [timing for pin in pins for timing in pin.get_groups("timing")
-            if str(timing.get("related_pin")).strip('"') == "CLK"
-            and str(timing.get("timing_type")).strip('"') == "rising_edge"]
-    if len(arcs) != 1:
-        pytest.fail(f"{source}: {CELL} has {len(arcs)} rising_edge arcs from CLK to Q")
-
+    library, arc = clk_to_q_arc(text, source)
     point = {}
     for edge in ("rise", "fall"):
         point[edge] = {}
         for figure, group in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
-            tables = arcs[0].get_groups(group)
+            tables = arc.get_groups(group)
             if len(tables) != 1:
                 pytest.fail(f"{source}: CLK to Q has {len(tables)} {group} tables")
             row = index(tables[0], library, "index_1", SLEW * 1e9)

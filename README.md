@@ -39,6 +39,10 @@ ngspice decks in `benches/sizing/` on its extracted netlist
 decks in `benches/review/`, and it is not part of `make test` because those
 decks are schematic-level records of the plan's review, while the cells' own
 benches on extracted netlists are what `signoff` judges.
+The flip-flop's CLK to Q, CLK pin capacitance, clock energy and leakage,
+which the specification limits, are measured by the bench `flop_tg`
+(`python3 -m tuvex.study.flop tuvex__dff_tg_1`), which `signoff` runs at
+both corners on the extracted netlist.
 The tie cell's power-up and its recovery from the wrong state are judged by
 the bench `benches/tie/startup.sp`, and the clock buffer's skew by the bench
 `clkbuf` in `benches/clkbuf/`, both of which `signoff` runs at both corners.
@@ -100,7 +104,7 @@ with a command line runs as `python -m tuvex.PACKAGE.MODULE`.
 | `tuvex/views/` | LEF abstract (`abstract.py`), technology LEF (`techlef.py`), Liberty (`liberty.py`) and Verilog (`verilog.py`) writers |
 | `tuvex/spice/` | corner model includes (`corners.py`) and the ngspice log reader (`spicelog.py`) |
 | `tuvex/characterise/` | the characteriser (`python -m tuvex.characterise`): decks, measurements, setup, hold and pulse width searches (`search.py`) and the process pool |
-| `tuvex/study/` | figures of the sizing decks, the design review cases and the tie cell's recovery |
+| `tuvex/study/` | the flip-flop bench (`flop.py`), figures of the sizing decks, the design review cases and the tie cell's recovery |
 | `tuvex/proof/` | implant continuity arrays and their placement lists, and the routed block's instance check and cell counts (`block.py`) |
 
 The OpenROAD-flow-scripts platform is in `flow/platform/` (`config.mk`,

@@ -4,8 +4,8 @@ These ngspice decks were used to choose the device widths of the
 transmission-gate flip-flop. They run on the netlist that `signoff extract`
 writes from the drawn cell, so wiring and junction capacitance are those of
 the layout. They are not part of CI and judge nothing. The flip-flop's
-figures are signed off by the study bench `flop_tg`, which is not written
-yet.
+figures are signed off by the bench `flop_tg` (`tuvex/study/flop.py`), which
+`signoff` runs.
 
 ## 1. Running
 
