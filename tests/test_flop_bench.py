@@ -32,7 +32,7 @@ def static_values(data, rise=8e-15, fall=7e-15, supply=60e-15):
 
 
 def toggle_values(rise=0.6e-9, fall=0.62e-9):
-    return {"clk_to_q_rise": rise, "clk_to_q_fall": fall, "clk_rise": -8e-15, "clk_fall": -8.2e-15,
+    return {"clk_to_q_rise": rise, "clk_to_q_fall": fall, "clk_charge_rise": -8e-15, "clk_charge_fall": -8.2e-15,
             "q_before_rise": 0.0, "q_after_rise": VDD, "q_before_fall": VDD, "q_after_fall": 0.0,
             "cycles_vpwr": -300e-15, "cycles_vpb": -2e-16}
 

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tuvex.characterise.cells import FLOPS
+from tuvex.characterise.cells import FLOPS, read_corners
 from tuvex.characterise.measure import ERROR_LINE
 from tuvex.spice import corners
 from tuvex.spice.spicelog import LogError, values
@@ -33,7 +33,7 @@ AFTER  = 4e-9
 # Static runs measure the third clock cycle (rise at 25 ns). The toggle run
 # writes a new bit every cycle and measures the edges at 35 ns (Q rises) and
 # 45 ns (Q falls), and the energy of those two cycles.
-STATIC_EDGE = FIRST_EDGE + 2 * PERIOD
+STATIC_EDGE  = FIRST_EDGE + 2 * PERIOD
 TOGGLE_EDGES = {"rise": FIRST_EDGE + 3 * PERIOD, "fall": FIRST_EDGE + 4 * PERIOD}
 
 # Steady steps can land a rounding error short of a stop on whole
@@ -42,8 +42,8 @@ OFF_GRID = 0.5e-12
 
 # A leakage state is written by a transient of WRITE_TIME, then held as an
 # operating point seeded from the transient's last values.
-WRITE_TIME = 100e-9
-WRITE_STEP = 0.1e-9
+WRITE_TIME  = 100e-9
+WRITE_STEP  = 0.1e-9
 WRITE_CLOCK = (1e-9, 5e-9)
 WRITE_DATA  = 9e-9
 
@@ -166,7 +166,7 @@ def toggle_deck(cell, header, netlist, vdd):
     for edge, at in TOGGLE_EDGES.items():
         lines += [f"meas tran clk_to_q_{edge} trig v(clk) val={middle} td={number(at - BEFORE)} rise=1 "
                   f"targ v(q) val={middle} td={number(at - BEFORE)} {edge}=1",
-                  f"meas tran clk_{edge} integ i(vclk) from={number(at - BEFORE)} to={number(at + AFTER)}",
+                  f"meas tran clk_charge_{edge} integ i(vclk) from={number(at - BEFORE)} to={number(at + AFTER)}",
                   f"meas tran q_before_{edge} find v(q) at={number(at - BEFORE)}",
                   f"meas tran q_after_{edge} find v(q) at={number(at + AFTER)}"]
     lines += [*supply_charge("cycles", start, end), DONE, ".endc", ".end"]
@@ -254,7 +254,7 @@ def static_figures(text, data, vdd, source):
 def toggle_figures(text, vdd, source):
     """CLK to Q of each Q edge (s) and energy per cycle before leakage (J)."""
     names = [f"{kind}_{edge}" for edge in TOGGLE_EDGES
-             for kind in ("clk_to_q", "clk", "q_before", "q_after")]
+             for kind in ("clk_to_q", "clk_charge", "q_before", "q_after")]
     found = values(text, names + [f"cycles_{supply}" for supply in SUPPLIES], source)
     for edge in TOGGLE_EDGES:
         after = 1 if edge == "rise" else 0
@@ -264,7 +264,7 @@ def toggle_figures(text, vdd, source):
             raise BenchError(f"{source}: CLK to Q of the Q {edge} reads {found[f'clk_to_q_{edge}']:.4g} s")
     delays = {edge: found[f"clk_to_q_{edge}"] for edge in TOGGLE_EDGES}
     supply = -sum(found[f"cycles_{supply}"] for supply in SUPPLIES)
-    clock = -sum(found[f"clk_{edge}"] for edge in TOGGLE_EDGES)
+    clock = -sum(found[f"clk_charge_{edge}"] for edge in TOGGLE_EDGES)
     return delays, vdd * (supply + clock) / 2
 
 
@@ -354,7 +354,6 @@ def run(cell, header, netlist, folder, vdd, jobs):
 def local_header(corner, folder):
     """The models, temperature and supply of a corner of the locked limits,
     written as signoff writes its header, for runs outside signoff."""
-    from tuvex.characterise.cells import read_corners
     found = [entry for entry in read_corners() if entry.name == corner]
     if not found:
         raise BenchError(f"{corner}: not a corner of the locked limits")
