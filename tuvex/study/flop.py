@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tuvex.characterise.cells import FLOPS, read_corners
+from tuvex.characterise.deck import GMIN, LEAKAGE_STEP, LEAKAGE_TIME, OFF_GRID, STEP
 from tuvex.characterise.measure import ERROR_LINE
 from tuvex.spice import corners
 from tuvex.spice.spicelog import LogError, values
@@ -22,8 +23,6 @@ PERIOD     = 10e-9
 RAMP       = 0.1e-9
 FIRST_EDGE = 5e-9
 LOAD       = 10e-15
-STEP       = 2e-12
-GMIN       = 1e-15
 
 # Integration windows open 1 ns before an edge and close 4 ns after it, just
 # ahead of the next edge, by which time the cell has settled.
@@ -36,14 +35,8 @@ AFTER  = 4e-9
 STATIC_EDGE  = FIRST_EDGE + 2 * PERIOD
 TOGGLE_EDGES = {"rise": FIRST_EDGE + 3 * PERIOD, "fall": FIRST_EDGE + 4 * PERIOD}
 
-# Steady steps can land a rounding error short of a stop on whole
-# picoseconds, so every transient stops half a picosecond later.
-OFF_GRID = 0.5e-12
-
-# A leakage state is written by a transient of WRITE_TIME, then held as an
-# operating point seeded from the transient's last values.
-WRITE_TIME  = 100e-9
-WRITE_STEP  = 0.1e-9
+# A leakage state is written by a transient as long as the characteriser's,
+# then held as an operating point seeded from the transient's last values.
 WRITE_CLOCK = (1e-9, 5e-9)
 WRITE_DATA  = 9e-9
 
@@ -189,9 +182,9 @@ def state_deck(cell, header, netlist, vdd, state):
               f"vd d 0 pwl(0 {{d0*vdd}} {number(WRITE_DATA)} {{d0*vdd}} {number(WRITE_DATA + RAMP)} {{d1*vdd}})",
               ".nodeset " + " ".join(f"{probe(net)}={{seed_{net}}}" for net in nets),
               ".control", "set num_threads=1",
-              f"tran {number(WRITE_STEP)} {number(WRITE_TIME)}"]
+              f"tran {number(LEAKAGE_STEP)} {number(LEAKAGE_TIME)}"]
     for net in nets:
-        lines += [f"meas tran end_{net} find {probe(net)} at={number(WRITE_TIME)}",
+        lines += [f"meas tran end_{net} find {probe(net)} at={number(LEAKAGE_TIME)}",
                   f"alterparam seed_{net}=$&end_{net}"]
 
     # the operating point takes every source at time zero
