@@ -689,9 +689,10 @@ Liberty files of that run equal the committed ones.
 
 The buffer and the clock buffer take 12 to 15 s each at each corner, and the
 fill cells under 1 s, about 55 s of process time in all, in the ``make lib``
-of the change that added them (153.6 s on eight cores). The two-core run
-was not repeated with them. At about 955 s of process time it would take
-about 480 s.
+of the change that added them (153.6 s on eight cores). In the CI run of
+commit f5b83cb on a clean clone under ``taskset -c 0,1``, ``make lib`` on
+all ten cells took 477 s, the extraction included, and the whole of
+``.ci/run`` took 1137 s.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
