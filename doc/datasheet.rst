@@ -658,7 +658,7 @@ cjs and cjsws of the model times the extracted areas and perimeters, and the
 wiring as the extracted capacitors on each net. CLKB carries 4.34 fF of
 gate, 0.45 fF of junction and 3.60 fF of wiring, and CLKI 2.49 fF, 0.62 fF
 and 3.22 fF. It leaves out the crowbar current of the clock inverters and
-the small swings of the latch nodes on each edge, so it reads 0.92 of the
+the small swings of the latch nodes on each edge, and it reads 0.92 of the
 bench. Each test also holds that twice and half the bench's figure fall
 outside its bound. The energy's clock term is taken from the rising edge, and
 a unit test of the bench's arithmetic holds that the falling edge's charge

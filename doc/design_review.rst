@@ -273,8 +273,7 @@ case is a row of ``signoff/pending`` until the part and its test exist.
        ``tspc11_ckq_tt``).
      - The bench ``flop_tg`` checks Q and the six storage nets of every
        state at both corners and stops on a mismatch
-       (``test_state_whose_q_disagrees_fails``,
-       ``test_state_whose_master_holds_the_old_bit_fails``). The keepers
+       (``test_state_whose_net_disagrees_fails``). The keepers
        are not built yet, row ``project:review:tspc_hold`` in
        ``signoff/pending``.
    * - DR14

@@ -87,21 +87,14 @@ def test_largest_of_eight_states_in_either_order(worst):
     assert figures[f"leakage_{flop.state_label(worst)}_nw"] == pytest.approx(0.9)
 
 
-def test_state_whose_q_disagrees_fails():
+@pytest.mark.parametrize("state, net", [((1, 0, 0), "q"), ((0, 0, 1), "m2")])
+def test_state_whose_net_disagrees_fails(state, net):
+    """Q holding the wrong bit, and a master that holds the old bit with the clock low."""
     found = logs()
-    values = state_values((1, 0, 0))
-    values["level_q"] = VDD
-    found["d1c0q0"] = log(values)
-    with pytest.raises(flop.BenchError, match="state d1c0q0: q is 3.300 V"):
-        flop.figures(CELL, found, VDD)
-
-
-def test_state_whose_master_holds_the_old_bit_fails():
-    found = logs()
-    values = state_values((0, 0, 1))
-    values["level_m2"] = VDD
-    found["d0c0q1"] = log(values)
-    with pytest.raises(flop.BenchError, match="state d0c0q1: m2"):
+    values = state_values(state)
+    values[f"level_{net}"] = (1 - flop.expected(CELL, state)[net]) * VDD
+    found[flop.state_label(state)] = log(values)
+    with pytest.raises(flop.BenchError, match=f"state {flop.state_label(state)}: {net} is"):
         flop.figures(CELL, found, VDD)
 
 

@@ -28,10 +28,9 @@ SLOW    = CORNERS["ss"]
 # Nets that the clock swings inside the cell, besides CLK itself
 CLOCK_NETS = {"tuvex__dff_tg_1": ("clkb", "clki")}
 
-# The hand figure charges every clock net once per cycle. It reads 0.92 of
-# the bench at tt, because the master's and slave's nets move a little on
-# each edge and the clock inverters pass some crowbar current, neither of
-# which it counts.
+# The hand figure charges every clock net once per cycle and leaves out the
+# clock inverters' crowbar current and the latch nets' small swings on each
+# edge. It reads 0.92 of the bench at tt.
 ENERGY_BAND = (0.7, 1.3)
 
 # A state held for 20 us, against the operating point seeded after 100 ns

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tuvex.characterise.cells import FLOPS, read_corners
-from tuvex.characterise.deck import GMIN, LEAKAGE_STEP, LEAKAGE_TIME, OFF_GRID, STEP
+from tuvex.characterise.deck import GMIN, LEAKAGE_STEP, LEAKAGE_TIME, OFF_GRID, STEP, WRITE_HOLD, WRITE_TIME
 from tuvex.characterise.measure import ERROR_LINE
 from tuvex.spice import corners
 from tuvex.spice.spicelog import LogError, values
@@ -35,10 +35,10 @@ AFTER  = 4e-9
 STATIC_EDGE  = FIRST_EDGE + 2 * PERIOD
 TOGGLE_EDGES = {"rise": FIRST_EDGE + 3 * PERIOD, "fall": FIRST_EDGE + 4 * PERIOD}
 
-# A leakage state is written by a transient as long as the characteriser's,
+# A leakage state is written with the characteriser's clock and data edges,
 # then held as an operating point seeded from the transient's last values.
-WRITE_CLOCK = (1e-9, 5e-9)
-WRITE_DATA  = 9e-9
+WRITE_CLOCK = (WRITE_TIME, WRITE_TIME + WRITE_HOLD)
+WRITE_DATA  = WRITE_TIME + 2 * WRITE_HOLD
 
 # A net holds its level when it lies within this fraction of the supply of
 # the rail that the state puts it at.
