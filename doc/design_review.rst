@@ -436,14 +436,15 @@ two cores with seed 1. The failing cases are listed in the following table.
        ten flip-flops at 55 % core utilization and density 0.70 had 8 rows
        of 72 sites and failed detailed placement (DPL-0036, tie_ff_hi
        unplaced). Its first and last rows had gaps of 24 sites and held no
-       flip-flop. Of the other rows, three had their tap at 13.68 um and
-       held one flip-flop in a gap of 38 sites, and three had it at
-       27.36 um and held two in a gap of 54 sites. That is 9 places for 10
-       flip-flops, so the cause is the pitch in the first and last rows,
-       the stagger of the other rows and the short rows together. With
-       distance 14 the block routed at 40 % and failed at 45 and 50 %.
-       Tapcell runs place_endcaps and place_tapcells in OpenROAD's source,
-       which is why those two gave the same failure.
+       flip-flop. Of the other rows, three had their tap 13.44 um from
+       the row's start and held one flip-flop in a gap of 38 sites, and
+       three had it at 27.36 um and held two in a gap of 54 sites. That is
+       9 places for 10 flip-flops, so the cause is the pitch in the first
+       and last rows, the stagger of the other rows and the short rows
+       together. With distance 14 the block routed at 40 % and failed at
+       45, 50 and 55 %. In OpenROAD's source tapcell runs place_endcaps and
+       then place_tapcells, which fits the same failure with those two
+       commands. That pair was not run again here.
      - M
      - ``tapcell.tcl`` uses a distance of 14.4 um. The first and last rows
        get a tap every 14.4 um (gaps of 27 sites) and the others every

@@ -49,10 +49,10 @@ wider cell needs a distance of 15.84 um or more. The taps of one row would
 then be 31.68 um apart, and only the staggered taps of the next row would
 keep the diffusions in between within 15 um.
 
-Fill cells close every gap, the widest first. ``setRC.tcl`` takes the wire resistance and the
-capacitance to the substrate at minimum width from the nominal extraction
-values of Magic's technology file sky130A. It has no coupling term, so the
-flow's wire delays are estimates.
+Fill cells close every gap, the widest first. ``setRC.tcl`` takes the wire
+resistance and the capacitance to the substrate at minimum width from the
+nominal extraction values of Magic's technology file sky130A. It has no
+coupling term, so the flow's wire delays are estimates.
 
 The flow is timed at ss, 100 C, 3.0 V with ``lib/tuvex__ss_100C_3v00.lib``
 alone. Synthesis ties constants with tuvex__tie_1, the resizer buffers with
@@ -148,8 +148,8 @@ The highest utilization that routes is 64 %, and the first that fails is
 27 sites between two taps. In the 65 % run at density 0.70 the free sites
 left by clock tree synthesis added up to 54, the width of the two
 flip-flops, but global placement had spread the small cells over the gaps,
-so the longest free run in any gap was 16 sites. Detailed placement does
-not move placed cells aside to open a longer one.
+so the longest free run in any gap was 16 sites, and detailed placement
+did not open a longer one.
 
 4. Sign-off
 ===========
