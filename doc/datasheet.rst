@@ -284,8 +284,9 @@ opposite to D, and the bench reads the same state. With D toggling, Q
 charges and discharges its 10 fF every cycle, and the cell's own data path
 switches, so clk_energy_active_fj is about 2.5 times clk_energy_fj.
 
-The same figures, within 0.1 %, came from the sizing decks of
-``benches/sizing/`` on the same layout. Those decks were also run on the
+The sizing decks of ``benches/sizing/`` gave the same figures, within
+0.1 %, in the run that their README records, which was not repeated for
+this table. Those decks were also run on the
 kit's older model library (section 3) as
 ``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
 benches/sizing/run.sh``. At ss, 100 C they gave CLK to Q of 0.994 ns, a
@@ -634,9 +635,9 @@ other, the test also compares Q's slews, which tell the edges apart.
 
 The bench ``flop_tg`` is compared with a second method for each kind of
 figure by ``tests/test_flop_bench_methods.py``, which runs the bench's code
-on the extracted netlist outside ``signoff``. The comparisons of its run in
-``make test`` on the working tree of the change that added the bench are
-given in the following table.
+on the extracted netlist outside ``signoff``. The comparisons that
+``pytest -s tests/test_flop_bench_methods.py`` printed on the working tree
+of the change that added the bench are given in the following table.
 
 =====================  ===================================  ==========  ==========  ==========
 figure                 second method                        bench       second      bound
@@ -705,21 +706,23 @@ buffer benches, took 31 s.
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
 original, lock, logic, liberty, arcs, rebuilt and faults on the ten cells,
-and the specification rows of the tie cell and the clock buffer. Its
-liberty item is what reads the Liberty files with OpenSTA and Yosys, and no
-test of the project repeats that read. The arcs items compare a delay and a
-slew of each edge, the pin capacitances, the leakage states and the
-internal energy with fresh ngspice runs, within 5 % or 2 ps and within a
-factor of 1.35. For the flip-flop they also check at one table point of each
-corner that the cell works at its setup, hold and pulse widths and is
-disturbed 30 % short of them. The tap and fill cells have no logic and no
-arcs, and the configuration gives that reason for each. The bench
-``flop_tg`` holds the transmission-gate flip-flop to the five rows of the
-specification at both corners (section 2.4). The two other flip-flops and
-their benches are listed with their reasons in ``signoff/pending``. A whole run on the working tree of the change that
-added the OpenROAD platform ended SIGNOFF OPEN with only the flip-flops'
-specification rows open, and its routed item passed on the test block of
-``doc/routed_block.rst``, which uses every row cell.
+and the specification rows of the tie cell and the clock buffer. Its liberty
+item is what reads the Liberty files with OpenSTA and Yosys, and no test of
+the project repeats that read. The arcs items compare a delay and a slew of
+each edge, the pin capacitances, the leakage states and the internal energy
+with fresh ngspice runs, within 5 % or 2 ps and within a factor of 1.35. For
+the flip-flop they also check at one table point of each corner that the
+cell works at its setup, hold and pulse widths and is disturbed 30 % short
+of them. The tap and fill cells have no logic and no arcs, and the
+configuration gives that reason for each. The bench ``flop_tg`` holds the
+transmission-gate flip-flop to the five rows of the specification at both
+corners (section 2.4). The two other flip-flops and their benches are listed
+with their reasons in ``signoff/pending``. A whole run on the working tree
+of the change that added the OpenROAD platform ended SIGNOFF OPEN with only
+the flip-flops' specification rows open, and its routed item passed on the
+test block of ``doc/routed_block.rst``, which uses every row cell. A whole
+run on the working tree of the change that added the bench ended SIGNOFF
+OPEN with only the C2MOS and TSPC flip-flops' rows open.
 
 The planted exchange of the D and CLK labels in the flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails
