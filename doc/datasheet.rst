@@ -383,6 +383,119 @@ so the cell is clean only beside another cell whose band continues it.
 cells have no logic and no arcs, and the configuration lists each with that
 reason. Liberty holds their area and supply pins, and a leakage of zero.
 
+2.7 tuvex__dff_c2mos_1
+----------------------
+
+Q takes the value of D at the rising edge of CLK. The cell is 27 sites
+(12.96 um) wide, as wide as tuvex__dff_tg_1, and holds 28 transistors. Its
+ports are given in the following table.
+
+======  =========  ===================================
+port    direction  description
+======  =========  ===================================
+CLK     input      li1, left edge, met1 tracks 6 and 7
+D       input      li1, met1 tracks 6 and 7
+Q       output     li1, right edge, met1 tracks 4 to 7
+VPWR    inout      met1 rail
+VGND    inout      met1 rail
+VPB     inout      N-well
+VNB     inout      substrate
+======  =========  ===================================
+
+Both latches are made of clocked inverters. Two local inverters make CLKB
+and CLKI from CLK, and an input inverter drives DB from D. While CLK is low
+a clocked inverter (NMOS stack on CLKB, PMOS stack on CLKI) drives M1 from
+DB, an inverter drives M2 from M1, and a clocked feedback inverter from M2
+holds M1 while CLK is high. The slave is the same with the clocks
+exchanged: a clocked inverter drives S1 from M1 while CLK is high, and an
+inverter and a clocked feedback inverter through S2 hold S1 while CLK is
+low. The output inverter drives Q from S1. In every stack the clocked
+device sits next to the latch node and the data device next to the rail.
+Each latch is fed by a clocked inverter straight from the one before it, so
+while both local clocks are low only pull-ups conduct in both latches, and
+while both are high only pull-downs, and a change of D cannot pass both in
+one edge. The storage nets and their levels are given to the characteriser
+and the benches as M1 and S1 (the stored bit) and M2 and S2 (its
+inverse).
+
+The plan counted 20 transistors and 22 to 24 sites. Static latches need a
+clocked feedback inverter and a forward inverter each, and the input
+inverter sets the polarity so that Q is one inverter from S1, which keeps a
+stage out of CLK to Q. The device widths are given in the following table.
+Every device has L = 0.5 um.
+
+=========================  ===========  ===========  ===========================
+stage                      NMOS (um)    PMOS (um)    gates
+=========================  ===========  ===========  ===========================
+first clock inverter       0.42         0.42         CLK
+second clock inverter      0.42         0.84         CLKB
+input inverter             0.42         0.42         D
+master input stack         0.42         0.42         DB, then CLKB (N), CLKI (P)
+master forward inverter    0.42         0.42         M1
+master feedback stack      0.42         0.42         M2, then CLKI (N), CLKB (P)
+slave input stack          0.84         0.84         M1, then CLKI (N), CLKB (P)
+slave forward inverter     0.42         0.42         S1
+slave feedback stack       0.42         0.42         S2, then CLKB (N), CLKI (P)
+output inverter            0.84         1.26         S1
+=========================  ===========  ===========================
+
+The devices sit on three diffusion strips: the clock inverters at the left
+edge, the input inverter and both latches, and the master forward
+inverter with the output inverter about one rail. Within a stack the data
+and clocked devices share their diffusion with no contact between them, so
+their gates stand 0.21 um apart (poly.2). The two clocked devices about
+each latch node are a crossed pair, as in tuvex__dff_tg_1. Where the slave
+stack's NMOS is 0.84 um wide, the pair's middle poly contact sits 0.12 um
+above the usual row to keep poly.2 to the NMOS end cap. The chains are
+packed with no gap for site alignment, and each pin is widened on li1
+until it holds an mcon on a site centre. Internal met1 runs on tracks 1, 2,
+3, 5, 6, 7, 8 and 9 and is an obstruction in the LEF.
+
+The sizes were chosen at schematic level with wiring estimated from the
+extraction of tuvex__dff_tg_1, and checked on extractions of drafts of the
+layout. The first clock inverter is at the minimum, as in tuvex__dff_tg_1,
+for the CLK pin. CLK to Q at ss is set by the slave input stack, which
+pulls S1 after CLKI rises (Q rising) or after CLKB falls (Q falling), and
+by the output stage. An output of one finger (0.84 and 1.26 um) loads S1
+less than two, and was faster at 10 fF in those runs. The slave input
+stack is 0.84 um on both sides. Its PMOS at 0.63 um saved 2.4 fJ of clock
+energy and slowed Q falling at ss from 0.809 ns to 0.931 ns on a draft. The
+other clocked devices are at the minimum, because clock energy is the
+tightest limit. Wiring is about half of it, and the draft's bench read
+113.9 fJ at tt with every extracted capacitor left out. The reasons for
+the clock inverter's width and the clock tracks are in the design review
+(C1).
+
+The figures of the bench ``flop_c2mos`` (``python3 -m tuvex.study.flop
+tuvex__dff_c2mos_1``), defined as for ``flop_tg`` in section 2.4, are
+given in the following table beside the Liberty figures of the same
+corner, read as in section 2.4 at 0.06 ns and 10 fF. They come from
+``signoff run signoff/tuvex.toml`` on the working tree of the change that
+added the cell, with the kit's combined model library.
+
+=====================================  ========  ========  ========  ========  ==========
+figure                                 tt bench  tt lib    ss bench  ss lib    limit
+=====================================  ========  ========  ========  ========  ==========
+CLK to Q, Q rising (ns)                0.593     0.590     0.846     0.841
+CLK to Q, Q falling (ns)               0.559     0.555     0.803     0.798
+clk_to_q_ns                            0.593     0.590     0.846     0.841     0.65, 1.00
+clk_cap_ff                             2.361     2.36      2.325     2.32      2.5
+clk_energy_fj                          217.6               178.9               220
+clk_energy_active_fj                   473.4               388.6
+leakage_nw                             0.069     0.069     0.742     0.742     1.0
+=====================================  ========  ========  ========  ========  ==========
+
+All five rows of the specification are met at both corners, and the two
+goals at tt are missed, as for tuvex__dff_tg_1. The clock energy is 1.1 %
+under its limit, the tightest margin of the cell, and CLK to Q at tt is
+8.8 % under. The largest leakage state is CLK&!D&Q in both the bench and
+the Liberty files, with the stored bit opposite to D. Against
+tuvex__dff_tg_1 the cell is 0.013 ns faster at tt and 0.022 ns at ss,
+costs 14.9 fJ more clock energy at tt, and leaks 20 % less at ss. Its setup
+is longer, because D passes the input inverter and a stack of two devices,
+and its Q slews are longer, because its output has one finger (section
+4.3).
+
 3. Simulation conditions
 ========================
 
@@ -575,42 +688,50 @@ leakage, A low (pW)                   11.8        120.2       11.8        120.2
 leakage, A high (pW)                  11.9        158.2       11.3        128.7
 ====================================  ==========  ==========  ==========  ==========
 
-The flip-flop's figures are given in the following table. Delays, slews and
-Q's energy are at 0.4 ns CLK slew and 15 fF, setup and hold at 0.4 ns on
-both D and CLK, and energies of the inputs at 0.05 ns.
+The flip-flops' figures are given in the following table. Delays, slews
+and Q's energy are at 0.4 ns CLK slew and 15 fF, setup and hold at 0.4 ns
+on both D and CLK, and energies of the inputs at 0.05 ns.
 
-======================================  ==========  ==========
-figure                                  tt, 25 C    ss, 100 C
-======================================  ==========  ==========
-CLK to Q, Q rising (ns)                 0.696       0.981
-CLK to Q, Q falling (ns)                0.705       0.997
-slew of Q rising (ns)                   0.127       0.177
-slew of Q falling (ns)                  0.113       0.160
-setup, D rising (ns)                    0.160       0.230
-setup, D falling (ns)                   0.320       0.425
-hold, D rising (ns)                     -0.135      -0.195
-hold, D falling (ns)                    -0.205      -0.245
-pulse width, CLK high at 0.05 ns (ns)   0.295       0.425
-pulse width, CLK low at 0.05 ns (ns)    0.570       0.855
-CLK capacitance (fF)                    2.35        2.31
-D capacitance (fF)                      2.16        2.12
-CLK energy, rise plus fall (fJ)         177.8       146.3
-D energy, CLK low, rise plus fall (fJ)  196.6       162.3
-Q energy, rise plus fall (fJ)           271.0       219.9
-largest leakage, CLK&!D&Q (pW)          82.4        925.9
-smallest leakage, CLK&!D&!Q (pW)        47.9        533.7
-======================================  ==========  ==========
+======================================  ==========  ==========  ==========  ==========
+figure                                  dff_tg_1    dff_tg_1    dff_c2mos_1 dff_c2mos_1
+                                        tt, 25 C    ss, 100 C   tt, 25 C    ss, 100 C
+======================================  ==========  ==========  ==========  ==========
+CLK to Q, Q rising (ns)                 0.696       0.981       0.715       1.004
+CLK to Q, Q falling (ns)                0.705       0.997       0.681       0.964
+slew of Q rising (ns)                   0.127       0.177       0.231       0.320
+slew of Q falling (ns)                  0.113       0.160       0.209       0.298
+setup, D rising (ns)                    0.160       0.230       0.395       0.640
+setup, D falling (ns)                   0.320       0.425       0.415       0.565
+hold, D rising (ns)                     -0.135      -0.195      -0.155      -0.260
+hold, D falling (ns)                    -0.205      -0.245      -0.380      -0.495
+pulse width, CLK high at 0.05 ns (ns)   0.295       0.425       0.320       0.465
+pulse width, CLK low at 0.05 ns (ns)    0.570       0.855       0.855       1.285
+CLK capacitance (fF)                    2.35        2.31        2.36        2.32
+D capacitance (fF)                      2.16        2.12        2.50        2.47
+CLK energy, rise plus fall (fJ)         177.8       146.3       196.7       162.1
+D energy, CLK low, rise plus fall (fJ)  196.6       162.3       205.1       167.8
+Q energy, rise plus fall (fJ)           271.0       219.9       183.6       149.8
+largest leakage, CLK&!D&Q (pW)          82.4        925.9       69.1        741.7
+smallest leakage (pW)                   47.9        533.7       35.2        406.6
+======================================  ==========  ==========  ==========  ==========
 
-Hold is negative at every table point. The largest leakage state has the
-stored bit opposite to D, which a table over D and CLK alone would miss.
+The smallest leakage state of tuvex__dff_tg_1 is !CLK&!D&!Q at tt and
+CLK&!D&!Q at ss, and that of tuvex__dff_c2mos_1 is CLK&D&!Q at both
+corners. The C2MOS figures come from the ``make lib`` of the change that
+added the cell, and the others are unchanged by it.
+
+Hold is negative at every table point of both flip-flops. The largest
+leakage state has the stored bit opposite to D, which a table over D and CLK
+alone would miss.
 
 The Verilog models are written from the typical file by
 ``python -m tuvex.views.verilog`` in whole picoseconds, because Yosys keeps a
 real specify delay only as a string. Each arc's specify delay is the table
 entry at 0.4 ns and 15 fF (for the inverter 303 ps rising and 218 ps
-falling, for the flip-flop 696 ps and 705 ps). The flip-flop's setup and
-hold for each D edge are the middle entries of their tables. Because its
-holds are negative, each D edge has one ``$setuphold``, which IEEE Std
+falling, for tuvex__dff_tg_1 696 ps and 705 ps, and for tuvex__dff_c2mos_1
+715 ps and 681 ps). A flip-flop's setup and hold for each D edge are the
+middle entries of their tables. Because the holds are negative, each D edge
+has one ``$setuphold``, which IEEE Std
 1364-2005 (Verilog), section 15, allows a negative limit, where ``$hold``
 does not.
 

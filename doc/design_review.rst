@@ -450,10 +450,10 @@ two cores with seed 1. The failing cases are listed in the following table.
        get a tap every 14.4 um (gaps of 27 sites) and the others every
        28.8 um, staggered (gaps of 57 sites), so every row can hold the
        widest cell. Every diffusion stays within 14.4 um of a tap contact
-       in its own row and within 7.2 um in its well band. The C2MOS and
-       TSPC flip-flops, planned at 22 to 24 and 16 to 20 sites, fit the
-       same gaps. The test block runs at 55 % and density 0.70, and the
-       same platform routes up to 64 % and fails at 65 %
+       in its own row and within 7.2 um in its well band. The C2MOS
+       flip-flop, drawn at 27 sites, fits the same gaps, and the TSPC is
+       planned at 16 to 20 sites. The test block runs at 55 % and density
+       0.70, and the same platform routes up to 64 % and fails at 65 %
        (``doc/routed_block.rst``, section 3.1).
      - ``make block`` at 55 %, where DPL-0036 fails the flow if a
        flip-flop cannot be placed, and ``signoff run`` routed, whose
@@ -486,3 +486,83 @@ clean on both blocks. The widths, spacings, areas and via enclosures of the
 technology LEF agree with the kit's rules, and nothing was written under
 ``$FLOW_HOME``. No fast corner was run, because there is no fast Liberty
 file yet, and neither antennas nor density were checked.
+
+6. Review of the C2MOS flip-flop
+================================
+
+The circuit of tuvex__dff_c2mos_1 (``netlists/tuvex__dff_c2mos_1.cdl``) and
+its sizing were reviewed by a reviewer who had only the requirements, the
+plan and the circuit. The layout was drawn while the review ran, and the
+circuit did not change after it. The reviewer had no extracted netlist of
+the cell. It built its own from the CDL, with junction areas from the
+drawn widths and the wiring capacitors of the transmission-gate
+flip-flop's extraction copied net for net (3.5 fF on CLKB, 3.1 fF on CLKI),
+and ran every case at tt, 25 C and ss, 100 C with the kit's combined model
+library and 10 fF on Q. The failing cases are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 4 27 30
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - C1
+     - With the transmission-gate flip-flop's wiring, the clock energy at
+       tt is 213.5 fJ against the limit of 220 fJ, 3 % under. It passes the
+       limit at 6.5 % more clock wiring, and with 8 % more it reads 221.4 fJ.
+       The CLK pin passes 2.5 fF at about 17 % more wiring.
+     - M
+     - The layout keeps CLKB at least three met1 tracks from both CLKI
+       runs, with data nets between them, which hold still while D is
+       static. The extraction carries 3.5 fF of wiring on CLKB and 3.8 fF
+       on CLKI, and the bench reads 217.6 fJ at tt, 1.1 % under the limit.
+       A draft with the clock inverters between the latches read 215.7 fJ
+       but needed 29 sites, more than the gap between taps in the first
+       and last rows of the routed block, so the 27-site layout was kept.
+       The second clock inverter's PMOS stays at 0.84 um, which
+       the reviewer proposed to cut to 0.63 um if the extraction came out
+       over the limit. On an extraction of an earlier draft that cut saved
+       5.4 fJ and took CLK to Q at tt from 0.594 ns to 0.639 ns against
+       0.65 ns, which trades one narrow margin for another.
+     - The bench ``flop_c2mos`` under ``signoff run`` holds the row
+       c2mos_clk_energy at both corners (datasheet section 2.7).
+   * - C2
+     - The plan gives the cell 20 transistors and 22 to 24 sites. The
+       circuit has 28. The local clock adds 4, the input inverter 2 and
+       the output inverter 2, and the transmission-gate flip-flop with 26
+       devices needed 27 sites. This was found by reading the files.
+     - M
+     - The cell is 27 sites wide, the gap between taps in the first and
+       last rows of the routed block. The datasheet gives the count and the
+       reason (section 2.7).
+     - ``signoff run`` routed on the test block, which holds C2MOS
+       flip-flops in rows of every kind.
+
+The reviewer's runs also showed these parts to hold.
+
+1. A CLK ramp of 1.5 ns and one of 2.5 ns (1.5 ns from 20 to 80 %) gave no
+   race through both latches. D moved in 50 ps steps from 0.7 ns before to
+   0.3 ns after CLK at 50 %, and the last change captured came 0.35 to
+   0.55 ns before the edge at ss and 0.25 to 0.35 ns before it at tt. D
+   moved around the falling edge moved Q by at most 3 mV, and two
+   flip-flops in a chain shifted correctly with the 2.5 ns ramp at both
+   corners.
+2. Charge sharing left no upset. D toggled every 0.5 ns while the master was
+   closed, after 2 ns at the opposite level, which leaves the inner stack
+   nodes at the wrong rail. Every edge was correct, and Q moved by at most
+   12 mV (tt, 0.1 ns ramp).
+3. With the clock stopped high and low for 1 ms, each bit, and D equal and
+   opposite to it, Q, M1, M2, S1 and S2 ended at their rails. The largest
+   supply power at the end was 0.744 nW at ss and 0.069 nW at tt, against
+   1.0 nW.
+4. CLK to Q was 0.816 ns at ss and 0.572 ns at tt, against 1.00 ns and
+   0.65 ns, and with 30 % more wiring on every net 0.892 ns and 0.624 ns.
+
+The reviewer's decks and runs were kept in the build folder and are not
+part of the project. The bench ``flop_hold`` repeats case 3 on the extracted
+netlist under ``signoff run``, and the characteriser's setup and hold
+searches repeat case 1 at their table points.

@@ -26,7 +26,7 @@ TYPICAL = CORNERS["tt"]
 SLOW    = CORNERS["ss"]
 
 # Nets that the clock swings inside the cell, besides CLK itself
-CLOCK_NETS = {"tuvex__dff_tg_1": ("clkb", "clki")}
+CLOCK_NETS = {"tuvex__dff_tg_1": ("clkb", "clki"), "tuvex__dff_c2mos_1": ("clkb", "clki")}
 
 # The hand figure charges every clock net once per cycle and leaves out the
 # clock inverters' crowbar current and the latch nets' small swings on each

@@ -219,3 +219,126 @@ def test_on_centre(x, offset, moved):
     result = flops._on_centre(T, x, offset)
     assert result == moved
     assert (result + offset - 240) % 480 == 0
+
+
+# ------------------------------------------------------------------------------
+# Uncontacted series nodes
+# ------------------------------------------------------------------------------
+
+def stack(first, second):
+    return Chain([RAIL, None, "X"], [Gate("data", "A", "A", *first), Gate("clock", "B", "C", *second)])
+
+
+def test_uncontacted_node_puts_the_gates_poly2_apart():
+    row = stack((420, 420), (420, 420))
+    flops.place(TABLE, row, 200)
+    assert row.columns[1] is None
+    assert row.gates[1].x - row.gates[0].x == 500 + 210
+
+
+def test_uncontacted_diffusion_runs_unbroken():
+    d = drawing()
+    row = stack((840, 840), (840, 840))
+    flops.place(TABLE, row, 200)
+    flops.draw_chain(d, row, {})
+    assert region(d, layers.DIFF).count() == 2
+    assert region(d, layers.LICON).count() == 2 * 2 * 2
+
+
+@pytest.mark.parametrize("first, second", [((420, 420), (420, 840)), ((420, 840), (420, 420))])
+def test_uncontacted_node_between_unequal_widths_stops_the_drawing(first, second):
+    with pytest.raises(ValueError, match="uncontacted"):
+        flops.place(TABLE, stack(first, second), 200)
+
+
+def test_chain_must_end_in_contacts():
+    row = Chain([None, RAIL], [Gate("g", "A", "A", 420, 420)])
+    with pytest.raises(ValueError, match="contact columns"):
+        flops.place(TABLE, row, 200)
+
+
+# ------------------------------------------------------------------------------
+# Z contact over a wide NMOS half
+# ------------------------------------------------------------------------------
+
+def wide_pair(n_width, p_width):
+    d = drawing()
+    pair = Chain(["A", "X", "B"], [Gate("left", "CLKI", "CLKB", n_width, p_width),
+                                   Gate("right", "CLKB", "CLKI", 420, 420)])
+    flops.place(TABLE, pair, 300)
+    return d, pair.gates
+
+
+def test_z_contact_stays_on_the_middle_row_for_a_narrow_nmos():
+    d, (left, right) = wide_pair(420, 420)
+    pads = flops.crossed_pair(d, left, right, False, T.tracks[7])
+    assert pads["z"].y1 == T.poly_contact_bottom - 80
+
+
+def test_z_contact_rises_over_a_wide_nmos_half():
+    d, (left, right) = wide_pair(840, 840)
+    pads = flops.crossed_pair(d, left, right, False, T.tracks[7])
+    licon_bottom = pads["z"].y1 + 80
+    assert licon_bottom > T.poly_contact_bottom
+    assert licon_bottom - 80 >= T.nmos_bottom + 840 + 130 + 210
+    assert T.pmos_top - 840 - (licon_bottom + 170) >= 190
+
+
+def test_z_contact_without_room_under_the_pmos_stops_the_drawing():
+    d, (left, right) = wide_pair(840, 1260)
+    with pytest.raises(ValueError, match="Z contact"):
+        flops.crossed_pair(d, left, right, False, T.tracks[7])
+
+
+# ------------------------------------------------------------------------------
+# Pins widened to a site centre
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x1, centre", [(640, 720), (700, 720), (800, 720), (900, 1200)])
+def test_pin_reaches_the_nearest_site_centre(x1, centre):
+    d = drawing()
+    strip = Strip(x1, 1000, x1 + 170, 2000)
+    assert flops.to_site(d, strip, 0, 5000) == centre
+    assert strip.x1 <= centre - 85 and strip.x2 >= centre + 85
+    assert strip.x2 - strip.x1 == max(170, abs(x1 + 85 - centre) + 170)
+
+
+def test_pin_with_no_site_centre_in_reach_stops_the_drawing():
+    d = drawing()
+    with pytest.raises(ValueError, match="no site centre"):
+        flops.to_site(d, Strip(760, 1000, 930, 2000), 760, 1130)
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_c2mos_1
+# ------------------------------------------------------------------------------
+
+def c2mos():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, flops.dff_c2mos_1(layout, TABLE)
+
+
+def test_dff_c2mos_width_and_devices():
+    layout, cell = c2mos()
+    boundary = cell.bbox_per_layer(layout.layer(*layers.BOUNDARY))
+    assert boundary.width() == 27 * 480
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*layers.POLY))) & \
+        db.Region(cell.begin_shapes_rec(layout.layer(*layers.DIFF)))
+    assert gates.merged().count() == 28
+
+
+def test_dff_c2mos_pins_hold_two_track_crossings_at_a_site_centre():
+    layout, cell = c2mos()
+    pins = db.Region(cell.begin_shapes_rec(layout.layer(*layers.LI1_PIN)))
+    tracks = {"CLK": (6, 7), "D": (6, 7), "Q": (4, 7)}
+    labels = {shape.text.string: shape.text.x for shape in cell.shapes(layout.layer(*layers.LI1_LABEL)).each()
+              if shape.is_text()}
+    assert set(labels) == set(tracks)
+    for name, (low, high) in tracks.items():
+        x = labels[name]
+        assert (x - 240) % 480 == 0
+        for track in (low, high):
+            y = T.tracks[track]
+            mcon = db.Region(db.Box(x - 85, y - 85, x + 85, y + 85))
+            assert (mcon - pins).is_empty(), f"{name} misses track {track} at x {x}"

@@ -29,9 +29,9 @@ def test_every_cell_is_written(tmp_path):
     result, out = build(tmp_path, TABLE)
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in out.iterdir()) == [
-        "tuvex__buf_1.gds", "tuvex__clkbuf_1.gds", "tuvex__dff_tg_1.gds", "tuvex__fill_1.gds",
-        "tuvex__fill_2.gds", "tuvex__fill_4.gds", "tuvex__fill_8.gds", "tuvex__inv_1.gds",
-        "tuvex__tap_1.gds", "tuvex__tie_1.gds"]
+        "tuvex__buf_1.gds", "tuvex__clkbuf_1.gds", "tuvex__dff_c2mos_1.gds", "tuvex__dff_tg_1.gds",
+        "tuvex__fill_1.gds", "tuvex__fill_2.gds", "tuvex__fill_4.gds", "tuvex__fill_8.gds",
+        "tuvex__inv_1.gds", "tuvex__tap_1.gds", "tuvex__tie_1.gds"]
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -39,6 +39,7 @@ FUNCTIONS = {
     "tuvex__fill_4":   {},
     "tuvex__fill_8":   {},
     "tuvex__dff_tg_1": {"Q": "IQ"},
+    "tuvex__dff_c2mos_1": {"Q": "IQ"},
 }
 
 # Levels (0 or 1) that seed the start of every transient. The tie cell has
@@ -64,7 +65,8 @@ class Flop:
 
 
 FLOPS = {
-    "tuvex__dff_tg_1": Flop("CLK", "D", {"M1": 0, "M2": 1, "MF": 0}, {"S1": 1, "S2": 0, "SF": 1}),
+    "tuvex__dff_tg_1":    Flop("CLK", "D", {"M1": 0, "M2": 1, "MF": 0}, {"S1": 1, "S2": 0, "SF": 1}),
+    "tuvex__dff_c2mos_1": Flop("CLK", "D", {"M1": 1, "M2": 0}, {"S1": 0, "S2": 1}),
 }
 
 STATE = "IQ"

@@ -49,7 +49,10 @@ class Strip:
 
 @dataclass
 class Chain:
-    """Diffusion shared by gates, with a contact column between each pair."""
+    """Diffusion shared by gates, with a contact column between each pair.
+
+    A node of None is an uncontacted series node: the two gates beside it
+    stand poly.2 apart on unbroken diffusion, and its column is None."""
 
     nodes: list
     gates: list
@@ -66,12 +69,22 @@ def place(rules, chain, first_column):
     Returns the right edge of the chain's diffusion."""
     size, gap, length = rules.nm("licon.1"), rules.nm("licon.11"), rules.nm("poly.13")
     step_gap = rules.nm("poly.4") + rules.nm("poly.7")
+    if chain.nodes[0] is None or chain.nodes[-1] is None:
+        raise ValueError("a chain must end in contact columns")
+    chain.columns = []
     x = first_column
     for k, gate in enumerate(chain.gates):
-        chain.columns.append(x)
-        gate.x = x + size + gap
-        if k > 0 and _steps(chain.gates[k - 1], gate) == "right":
-            gate.x = max(gate.x, chain.gates[k - 1].x + length + step_gap)
+        if chain.nodes[k] is None:
+            if _steps(chain.gates[k - 1], gate):
+                raise ValueError(f"{chain.gates[k - 1].name} and {gate.name} share an uncontacted "
+                                 "node but differ in width")
+            chain.columns.append(None)
+            gate.x = chain.gates[k - 1].x + length + rules.nm("poly.2")
+        else:
+            chain.columns.append(x)
+            gate.x = x + size + gap
+            if k > 0 and _steps(chain.gates[k - 1], gate) == "right":
+                gate.x = max(gate.x, chain.gates[k - 1].x + length + step_gap)
         following = chain.gates[k + 1] if k + 1 < len(chain.gates) else None
         x = gate.x + length + gap
         if following is not None and _steps(gate, following) == "left":
@@ -102,14 +115,24 @@ def _diffusion(d, chain, k, n_side):
     def width(other):
         return other.n_width if n_side else other.p_width
 
-    left = chain.columns[k] - end
-    if k > 0 and width(chain.gates[k - 1]) < width(gate):
-        left = chain.gates[k - 1].x + length + rules.nm("poly.4")
-    right = chain.columns[k + 1] + size + end
-    if k + 1 < len(chain.gates) and width(chain.gates[k + 1]) < width(gate):
-        right = chain.gates[k + 1].x - rules.nm("poly.4")
+    # an uncontacted node runs the diffusion on to the neighbouring gate
+    edges = []
+    if chain.columns[k] is None:
+        left = chain.gates[k - 1].x + length
+    else:
+        left = chain.columns[k] - end
+        if k > 0 and width(chain.gates[k - 1]) < width(gate):
+            left = chain.gates[k - 1].x + length + rules.nm("poly.4")
+        edges.append(gate.x - left)
+    if chain.columns[k + 1] is None:
+        right = chain.gates[k + 1].x
+    else:
+        right = chain.columns[k + 1] + size + end
+        if k + 1 < len(chain.gates) and width(chain.gates[k + 1]) < width(gate):
+            right = chain.gates[k + 1].x - rules.nm("poly.4")
+        edges.append(right - gate.x - length)
 
-    for edge in (gate.x - left, right - gate.x - length):
+    for edge in edges:
         if edge < rules.nm("poly.7"):
             raise ValueError(f"{d.name}: {gate.name} breaks poly.7")
     if width(gate) < rules.nm("diff/tap.2"):
@@ -139,6 +162,8 @@ def draw_chain(d, chain, strips):
 
     # contacts only where both neighbours have diffusion
     for k, (x, net) in enumerate(zip(chain.columns, chain.nodes)):
+        if net is None:
+            continue
         beside = chain.gates[max(k - 1, 0):k + 1]
         n_top = t.nmos_bottom + min(gate.n_width for gate in beside)
         p_bottom = t.pmos_top - min(gate.p_width for gate in beside)
@@ -237,8 +262,18 @@ def crossed_pair(d, left, right, rising, raised_y):
     neck(d, n_side, t.nmos_bottom + n_side.n_width + cap, bar_top)
     neck(d, p_side, bar_bottom, t.pmos_top - p_side.p_width - cap)
 
-    # the Z's own contact, on the standard middle row
-    z = middle_contact(d, p_side)
+    # The Z's own contact sits on the standard middle row, or higher where
+    # the PMOS column's own NMOS half is too wide to keep poly.2 below it.
+    lowest = max(t.nmos_bottom + p_side.n_width + cap + space, bar_bottom) + enclosure
+    if lowest <= t.poly_contact_bottom:
+        z = middle_contact(d, p_side)
+    else:
+        lowest += -lowest % 5
+        if t.pmos_top - p_side.p_width - (lowest + size) < rules.nm("licon.14"):
+            raise ValueError(f"{d.name}: no room for the Z contact of {p_side.name}")
+        z = contact_pad(d, gate_centre(d, p_side), lowest)
+        npc = rules.nm("licon.15")
+        d.box(layers.NPC, z.x1 - npc, t.npc_bottom, z.x2 + npc, lowest + size + npc)
 
     # the other PMOS half
     bottom = raised_y - size // 2
@@ -396,6 +431,145 @@ def dff_tg_1(layout, rules, widths=None):
         strip.take(*d.track_span(*tracks))
         d.pin(name, [strip.box()], ((strip.x1 + strip.x2) // 2, t.tracks[tracks[0]]))
     return d.cell
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_c2mos_1
+# ------------------------------------------------------------------------------
+
+# device widths in nm, (NMOS, PMOS); both devices of a clocked stack share one
+C2MOS_WIDTHS = {
+    "clock_in":        (420, 420),
+    "clock_out":       (420, 840),
+    "data_in":         (420, 420),
+    "master_stack":    (420, 420),
+    "master_forward":  (420, 420),
+    "master_feedback": (420, 420),
+    "slave_stack":     (840, 840),
+    "slave_forward":   (420, 420),
+    "slave_feedback":  (420, 420),
+    "output":          (840, 1260),
+}
+
+# met1 tracks of the internal nets. CLKB and the two CLKI runs swing in
+# opposite directions, so they are kept three tracks or more apart with
+# data nets between them, which hold still while D is static.
+C2MOS_TRACKS = {
+    "CLKI_N": 1, "M1": 2, "S2": 3, "CLKB": 5, "M2": 6, "S1": 7, "CLKI_P": 8, "DB": 9,
+}
+RAISED_TRACK = 7
+
+
+def dff_c2mos_1(layout, rules, widths=None):
+    widths = {**C2MOS_WIDTHS, **(widths or {})}
+    t = rules.template
+    size = rules.nm("licon.1")
+    spacing = rules.nm("diff/tap.15a")
+    end = rules.nm("licon.5c")
+
+    def gate(name, n_net, p_net, kind):
+        return Gate(name, n_net, p_net, *widths[kind])
+
+    # local clock: CLK to CLKB to CLKI
+    clock = Chain(["CLKB", RAIL, "CLKI"], [
+        gate("clock_in", "CLK", "CLK", "clock_in"),
+        gate("clock_out", "CLKB", "CLKB", "clock_out"),
+    ])
+
+    # Data input, then the master and slave stacks. The clocked devices sit
+    # next to the latch nodes and the data devices next to the rails.
+    latches = Chain(
+        ["DB", RAIL, None, "M1", None, RAIL, None, "S1", None, RAIL, "S2"], [
+            gate("data_in", "D", "D", "data_in"),
+            gate("master_data", "DB", "DB", "master_stack"),
+            gate("master_in", "CLKB", "CLKI", "master_stack"),
+            gate("master_back", "CLKI", "CLKB", "master_feedback"),
+            gate("master_feedback", "M2", "M2", "master_feedback"),
+            gate("slave_data", "M1", "M1", "slave_stack"),
+            gate("slave_in", "CLKI", "CLKB", "slave_stack"),
+            gate("slave_back", "CLKB", "CLKI", "slave_feedback"),
+            gate("slave_feedback", "S2", "S2", "slave_feedback"),
+            gate("slave_forward", "S1", "S1", "slave_forward"),
+        ])
+
+    # master inverter and output about one rail
+    output = Chain(["M2", RAIL, "Q"], [
+        gate("master_forward", "M1", "M1", "master_forward"),
+        gate("output", "S1", "S1", "output"),
+    ])
+
+    # The chains are packed, and each pin is widened instead to reach a site
+    # centre, which keeps the cell at the 27 sites of the taps' gaps.
+    right = place(rules, clock, t.diff_inset + end)
+    right = place(rules, latches, right + spacing + end)
+    right = place(rules, output, right + spacing + end)
+    sites = -(-(right + t.diff_inset) // t.site_width)
+    half = rules.nm("ct.1") // 2
+    if output.columns[-1] + size + rules.nm("li.3") + 2 * half > sites * t.site_width - t.li_inset:
+        sites += 1
+
+    d = Drawing(layout, "tuvex__dff_c2mos_1", sites, rules)
+    strips = {}
+    chains = (clock, latches, output)
+    for chain in chains:
+        draw_chain(d, chain, strips)
+    gates = {gate.name: gate for chain in chains for gate in chain.gates}
+
+    # gate contacts
+    pads = {name: middle_contact(d, gate) for name, gate in gates.items() if not gate.split}
+    raised_y = t.tracks[RAISED_TRACK]
+    master = crossed_pair(d, gates["master_in"], gates["master_back"], True, raised_y)
+    slave = crossed_pair(d, gates["slave_in"], gates["slave_back"], False, raised_y)
+
+    # NPC over both contact rows, and under the NMOS for the bottom contacts
+    npc_band(d)
+    bottom_npc(d, [master["bottom"], slave["bottom"]])
+
+    # clocks: CLKB on the middle row, CLKI above the PMOS contacts and under the NMOS
+    tracks = C2MOS_TRACKS
+    route(d, tracks["CLKB"], [strips["CLKB"], pads["clock_out"], master["z"], slave["z"]])
+    route(d, tracks["CLKI_P"], [strips["CLKI"], master["raised"], slave["raised"]])
+    route(d, tracks["CLKI_N"], [strips["CLKI"], master["bottom"], slave["bottom"]])
+
+    # data nets
+    route(d, tracks["DB"], [strips["DB"], pads["master_data"]])
+    route(d, tracks["M1"], [strips["M1"], pads["slave_data"], pads["master_forward"]])
+    route(d, tracks["M2"], [pads["master_feedback"], strips["M2"]])
+    route(d, tracks["S1"], [strips["S1"], pads["slave_forward"], pads["output"]])
+    route(d, tracks["S2"], [pads["slave_feedback"], strips["S2"]])
+
+    # each pin with the x range that it may grow into, between its
+    # neighbours' li1 and the cell edge
+    space = rules.nm("li.3")
+    clock_pin = (pads.pop("clock_in"), clock.columns[0] + size + space, pads["clock_out"].x1 - space)
+    data_pin = (pads.pop("data_in"), latches.columns[0] + size + space, pads["master_data"].x1 - space)
+    q_pin = (strips.pop("Q"), pads["output"].x2 + space, d.width - t.li_inset)
+
+    pins = {"CLK": clock_pin, "D": data_pin, "Q": q_pin}
+    crossed = [*master.values(), *slave.values()]
+    for strip in [*strips.values(), *pads.values(), *crossed]:
+        d.box(layers.LI1, *strip.box())
+
+    # pins, kept short on the clock to spare its capacitance
+    for name, pin_tracks in (("CLK", (6, 7)), ("D", (6, 7)), ("Q", (4, 7))):
+        strip, low, high = pins[name]
+        strip.take(*d.track_span(*pin_tracks))
+        centre = to_site(d, strip, low, high)
+        d.pin(name, [strip.box()], (centre, t.tracks[pin_tracks[0]]))
+    return d.cell
+
+
+def to_site(d, strip, low, high):
+    """Widen a pin strip in x, within low..high, until it holds an mcon
+    centred on the nearest site centre. Returns that centre."""
+    half = d.rules.nm("ct.1") // 2
+    middle = (strip.x1 + strip.x2) // 2
+    centres = [x for x in d.site_centres() if x - half >= low and x + half <= high]
+    if not centres:
+        raise ValueError(f"{d.name}: no site centre between x {low} and {high} for a pin")
+    centre = min(centres, key=lambda x: abs(x - middle))
+    strip.x1, strip.x2 = min(strip.x1, centre - half), max(strip.x2, centre + half)
+    return centre
 
 
 def _on_centre(t, x, offset):

@@ -2,6 +2,7 @@
 # spicelog.py  figures that ngspice printed into a log
 # ==============================================================================
 
+import math
 import re
 from pathlib import Path
 
@@ -33,3 +34,40 @@ def read(path, names):
     if not path.is_file():
         raise LogError(f"{path}: missing")
     return values(path.read_text(errors="replace"), names, path)
+
+
+def wrdata(path, names, error=LogError):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    as {name: [values]}, with every name in names present and time rising."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise error(f"{path}: empty")
+
+    header = [name.lower() for name in lines[0]]
+    for name in names:
+        if name not in header:
+            raise error(f"{path}: no column {name} in the header")
+
+    columns = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise error(f"{path}:{number}: {len(words)} fields, not {len(header)}")
+        for name, word in zip(header, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise error(f"{path}:{number}: {name} reads '{word}', not a number") from None
+            if not math.isfinite(value):
+                raise error(f"{path}:{number}: {name} reads '{word}', not a number")
+            columns[name].append(value)
+
+    times = columns["time"]
+    if len(times) < 2:
+        raise error(f"{path}: {len(times)} rows, too few for a transient")
+    for number, (earlier, later) in enumerate(zip(times, times[1:]), 3):
+        if later <= earlier:
+            raise error(f"{path}:{number}: time {later:g} s does not follow {earlier:g} s")
+    return columns

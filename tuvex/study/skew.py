@@ -3,10 +3,11 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
+
+from tuvex.spice.spicelog import LogError, wrdata
 
 DATA      = "clkbuf.txt"
 SUPPLY    = "v(vpwr)"
@@ -15,7 +16,7 @@ OUTPUT    = "v(x)"
 THRESHOLD = 0.5
 
 
-class SkewError(Exception):
+class SkewError(LogError):
     pass
 
 
@@ -24,39 +25,8 @@ class SkewError(Exception):
 # ------------------------------------------------------------------------------
 
 def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise SkewError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise SkewError(f"{path}: empty")
-
-    names = [name.lower() for name in lines[0]]
-    for name in ("time", SUPPLY, INPUT, OUTPUT):
-        if name not in names:
-            raise SkewError(f"{path}: no column {name} in the header")
-
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise SkewError(f"{path}:{number}: {len(words)} fields, not {len(names)}")
-        for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise SkewError(f"{path}:{number}: {name} reads '{word}', not a number") from None
-            if not math.isfinite(value):
-                raise SkewError(f"{path}:{number}: {name} reads '{word}', not a number")
-            columns[name].append(value)
-
-    times = columns["time"]
-    if len(times) < 2:
-        raise SkewError(f"{path}: {len(times)} rows, too few for a transient")
-    for number, (earlier, later) in enumerate(zip(times, times[1:]), 3):
-        if later <= earlier:
-            raise SkewError(f"{path}:{number}: time {later:g} s does not follow {earlier:g} s")
-    return columns
+    """Columns of the bench's wrdata file."""
+    return wrdata(path, ("time", SUPPLY, INPUT, OUTPUT), SkewError)
 
 
 # ------------------------------------------------------------------------------
