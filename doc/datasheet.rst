@@ -816,18 +816,65 @@ commit f5b83cb on a clean clone under ``taskset -c 0,1``, ``make lib`` on
 all ten cells took 477 s, the extraction included, and the whole of
 ``.ci/run`` took 1137 s.
 
+With tuvex__dff_c2mos_1 added, ``taskset -c 0,1 make lib`` in a clean
+clone of commit f23e8e8 took 856 s (14 min 16 s) on two cores, the virtual
+environment, the drawing and the extraction included, while other jobs ran
+on the other cores of the machine. The characterisation took 818 s of that,
+44 s inside the budget. The flip-flops took 382 s (tuvex__dff_tg_1) and
+440 s (tuvex__dff_c2mos_1) of process time at tt and 349 s and 400 s at ss,
+the longest process 155 s (the C2MOS table deck at ss). The Liberty files
+of that run equal the committed ones.
+
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
 tree of the change that added it, its two corners ran side by side and took
 26 s (tt) and 25 s (ss), and the whole spec item, with the tie and clock
 buffer benches, took 31 s.
 
+4.6 Clock stopped
+-----------------
+
+Every flip-flop must hold its bit with the clock stopped in either phase
+for any time. The bench ``flop_hold`` (``benches/hold/hold.sp``, written
+from the characteriser's table of flip-flops by ``python -m
+tuvex.study.hold --deck``) places every flip-flop in each of the eight
+states of D, CLK and the stored bit, each instance on a supply of its own
+with 10 fF on Q. CLK rises at 1 ns and stores the bit, falls again at 5 ns
+in the states with CLK low, and D moves to its level at 9 ns. The inputs
+then stand for 1 ms, and the transient integrates with gear in steps of up
+to 10 us. The post script (``python3 -m tuvex.study.hold``) reads the last
+point and prints, for each flip-flop, how far Q or a storage net ends from
+the rail that the state puts it at, in % of the supply, and the largest
+supply power from VPWR and VPB. The rows of ``signoff/tuvex.toml`` hold
+every built flip-flop to 10 % of the supply and to the 1.0 nW leakage limit
+of the specification. The figures of ``signoff run signoff/tuvex.toml`` on
+the working tree of the change that added the bench are given in the
+following table.
+
+=====================================  ==========  ==========  ==========
+figure                                 tt, 25 C    ss, 100 C   limit
+=====================================  ==========  ==========  ==========
+tuvex__dff_tg_1, furthest level (%)    HTG_L_TT    HTG_L_SS    10
+tuvex__dff_tg_1, power (nW)            HTG_P_TT    HTG_P_SS    1.0
+tuvex__dff_c2mos_1, furthest level (%) HC2_L_TT    HC2_L_SS    10
+tuvex__dff_c2mos_1, power (nW)         HC2_P_TT    HC2_P_SS    1.0
+=====================================  ==========  ==========  ==========
+
+Both flip-flops are static, so every net ends at its rail and the power
+after 1 ms is the leakage of the same state. ``tests/test_hold_methods.py``
+runs the deck outside ``signoff`` at ss on the extracted netlists and
+compares it, for each flip-flop, with the seeded operating points of the
+leakage states of ``tuvex.study.flop``. Every state's power must agree
+within 10 % and every net's level within 1 mV, and ``tests/test_hold.py`` holds the arithmetic of the
+level and power figures on written data.
+
 5. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
-original, lock, logic, liberty, arcs, rebuilt and faults on the ten cells,
-and the specification rows of the tie cell and the clock buffer. Its liberty
+original, lock, logic, liberty, arcs, rebuilt and faults on the eleven
+cells, and the specification rows of the tie cell, the clock buffer, the
+two flip-flops and the bench ``flop_hold`` (section 4.6). Its liberty
 item is what reads the Liberty files with OpenSTA and Yosys, and no test of
 the project repeats that read. The arcs items compare a delay and a slew of
 each edge, the pin capacitances, the leakage states and the internal energy
@@ -835,20 +882,23 @@ with fresh ngspice runs, within 5 % or 2 ps and within a factor of 1.35. For
 the flip-flop they also check at one table point of each corner that the
 cell works at its setup, hold and pulse widths and is disturbed 30 % short
 of them. The tap and fill cells have no logic and no arcs, and the
-configuration gives that reason for each. The bench ``flop_tg`` holds the
-transmission-gate flip-flop to the five rows of the specification at both
-corners (section 2.4). The two other flip-flops and their benches are listed
-with their reasons in ``signoff/pending``. A whole run on the working tree
+configuration gives that reason for each. The benches ``flop_tg`` and
+``flop_c2mos`` hold the two flip-flops to the five rows of the specification
+at both corners (sections 2.4 and 2.7). The TSPC flip-flop and its bench
+are listed with their reasons in ``signoff/pending``. A whole run on the working tree
 of the change that added the OpenROAD platform ended SIGNOFF OPEN with only
 the flip-flops' specification rows open, and its routed item passed on the
 test block of ``doc/routed_block.rst``, which uses every row cell. A whole
 run on the working tree of the change that added the bench ended SIGNOFF
 OPEN with only the C2MOS and TSPC flip-flops' rows open.
 
-The planted exchange of the D and CLK labels in the flip-flop's drawing
+The planted exchange of the D and CLK labels in a flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails
-``logic`` against the model (18 of 23 steps differ at tt). The areas are
-given in the following table.
+``logic`` against the model, for each of the two flip-flops (18 of 23 steps
+differ at tt for tuvex__dff_tg_1 and 15 of 23 for tuvex__dff_c2mos_1, in
+``signoff run signoff/tuvex.toml --only faults`` on the working tree of the
+change that added the C2MOS cell). The areas are given in the following
+table.
 
 ===========================  ==========  ===========
 cell                         sites       area (um2)
@@ -863,9 +913,11 @@ tuvex__fill_2                2           3.9072
 tuvex__fill_4                4           7.8144
 tuvex__fill_8                8           15.629
 tuvex__dff_tg_1              27          52.747
+tuvex__dff_c2mos_1           27          52.747
 ===========================  ==========  ===========
 
 These figures are from ``build/signoff/tuvex/report.json`` of a whole
 ``signoff run signoff/tuvex.toml`` on this machine, after ``make``, on the
 working tree of the change that added the buffers and fill cells. It ended
-SIGNOFF OPEN, with routed and the flip-flops' specification rows open.
+SIGNOFF OPEN, with routed and the flip-flops' specification rows open. The
+C2MOS cell's area is from the run of the change that added it.

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -71,3 +72,12 @@ def wrdata(path, names, error=LogError):
         if later <= earlier:
             raise error(f"{path}:{number}: time {later:g} s does not follow {earlier:g} s")
     return columns
+
+
+def bench_data(given, name, error=LogError):
+    """A post script's data file: the one given, else name in $SIGNOFF_DIR."""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    raise error("no data file given and SIGNOFF_DIR is not set")

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from tuvex.characterise.cells import FLOPS, ROOT
 from tuvex.characterise.deck import GMIN
-from tuvex.spice.spicelog import LogError, wrdata
+from tuvex.spice.spicelog import LogError, bench_data, wrdata
 from tuvex.study.flop import (LOAD, RAMP, STATES, WRITE_CLOCK, WRITE_DATA, expected, number,
                               state_label)
 from tuvex.views import abstract
@@ -160,13 +159,7 @@ def main(argv=None):
         return 0
 
     try:
-        if args.data:
-            path = Path(args.data)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / DATA
-        else:
-            raise HoldError("no data file given and SIGNOFF_DIR is not set")
-        found = figures(path)
+        found = figures(bench_data(args.data, DATA, HoldError))
     except (HoldError, abstract.AbstractError) as error:
         print(f"tuvex.study.hold: {error}", file=sys.stderr)
         return 1

@@ -3,11 +3,9 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
-from tuvex.spice.spicelog import LogError, wrdata
+from tuvex.spice.spicelog import LogError, bench_data, wrdata
 
 DATA      = "clkbuf.txt"
 SUPPLY    = "v(vpwr)"
@@ -95,13 +93,7 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help=f"wrdata file of the bench (default: $SIGNOFF_DIR/{DATA})")
     args = parser.parse_args(argv)
     try:
-        if args.data:
-            path = Path(args.data)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / DATA
-        else:
-            raise SkewError("no data file given and SIGNOFF_DIR is not set")
-        found = figures(path)
+        found = figures(bench_data(args.data, DATA, SkewError))
     except SkewError as error:
         print(f"tuvex.study.skew: {error}", file=sys.stderr)
         return 1
