@@ -437,7 +437,7 @@ slave input stack          0.84         0.84         M1, then CLKI (N), CLKB (P)
 slave forward inverter     0.42         0.42         S1
 slave feedback stack       0.42         0.42         S2, then CLKB (N), CLKI (P)
 output inverter            0.84         1.26         S1
-=========================  ===========  ===========================
+=========================  ===========  ===========  ===========================
 
 The devices sit on three diffusion strips: the clock inverters at the left
 edge, the input inverter and both latches, and the master forward
@@ -692,28 +692,28 @@ The flip-flops' figures are given in the following table. Delays, slews
 and Q's energy are at 0.4 ns CLK slew and 15 fF, setup and hold at 0.4 ns
 on both D and CLK, and energies of the inputs at 0.05 ns.
 
-======================================  ==========  ==========  ==========  ==========
-figure                                  dff_tg_1    dff_tg_1    dff_c2mos_1 dff_c2mos_1
-                                        tt, 25 C    ss, 100 C   tt, 25 C    ss, 100 C
-======================================  ==========  ==========  ==========  ==========
-CLK to Q, Q rising (ns)                 0.696       0.981       0.715       1.004
-CLK to Q, Q falling (ns)                0.705       0.997       0.681       0.964
-slew of Q rising (ns)                   0.127       0.177       0.231       0.320
-slew of Q falling (ns)                  0.113       0.160       0.209       0.298
-setup, D rising (ns)                    0.160       0.230       0.395       0.640
-setup, D falling (ns)                   0.320       0.425       0.415       0.565
-hold, D rising (ns)                     -0.135      -0.195      -0.155      -0.260
-hold, D falling (ns)                    -0.205      -0.245      -0.380      -0.495
-pulse width, CLK high at 0.05 ns (ns)   0.295       0.425       0.320       0.465
-pulse width, CLK low at 0.05 ns (ns)    0.570       0.855       0.855       1.285
-CLK capacitance (fF)                    2.35        2.31        2.36        2.32
-D capacitance (fF)                      2.16        2.12        2.50        2.47
-CLK energy, rise plus fall (fJ)         177.8       146.3       196.7       162.1
-D energy, CLK low, rise plus fall (fJ)  196.6       162.3       205.1       167.8
-Q energy, rise plus fall (fJ)           271.0       219.9       183.6       149.8
-largest leakage, CLK&!D&Q (pW)          82.4        925.9       69.1        741.7
-smallest leakage (pW)                   47.9        533.7       35.2        406.6
-======================================  ==========  ==========  ==========  ==========
+======================================  ===========  ===========  ===========  ===========
+figure                                  dff_tg_1     dff_tg_1     dff_c2mos_1  dff_c2mos_1
+                                        tt, 25 C     ss, 100 C    tt, 25 C     ss, 100 C
+======================================  ===========  ===========  ===========  ===========
+CLK to Q, Q rising (ns)                 0.696        0.981        0.715        1.004
+CLK to Q, Q falling (ns)                0.705        0.997        0.681        0.964
+slew of Q rising (ns)                   0.127        0.177        0.231        0.320
+slew of Q falling (ns)                  0.113        0.160        0.209        0.298
+setup, D rising (ns)                    0.160        0.230        0.395        0.640
+setup, D falling (ns)                   0.320        0.425        0.415        0.565
+hold, D rising (ns)                     -0.135       -0.195       -0.155       -0.260
+hold, D falling (ns)                    -0.205       -0.245       -0.380       -0.495
+pulse width, CLK high at 0.05 ns (ns)   0.295        0.425        0.320        0.465
+pulse width, CLK low at 0.05 ns (ns)    0.570        0.855        0.855        1.285
+CLK capacitance (fF)                    2.35         2.31         2.36         2.32
+D capacitance (fF)                      2.16         2.12         2.50         2.47
+CLK energy, rise plus fall (fJ)         177.8        146.3        196.7        162.1
+D energy, CLK low, rise plus fall (fJ)  196.6        162.3        205.1        167.8
+Q energy, rise plus fall (fJ)           271.0        219.9        183.6        149.8
+largest leakage, CLK&!D&Q (pW)          82.4         925.9        69.1         741.7
+smallest leakage (pW)                   47.9         533.7        35.2         406.6
+======================================  ===========  ===========  ===========  ===========
 
 The smallest leakage state of tuvex__dff_tg_1 is !CLK&!D&!Q at tt and
 CLK&!D&!Q at ss, and that of tuvex__dff_c2mos_1 is CLK&D&!Q at both
@@ -851,22 +851,22 @@ of the specification. The figures of ``signoff run signoff/tuvex.toml`` on
 the working tree of the change that added the bench are given in the
 following table.
 
-=====================================  ==========  ==========  ==========
-figure                                 tt, 25 C    ss, 100 C   limit
-=====================================  ==========  ==========  ==========
-tuvex__dff_tg_1, furthest level (%)    HTG_L_TT    HTG_L_SS    10
-tuvex__dff_tg_1, power (nW)            HTG_P_TT    HTG_P_SS    1.0
-tuvex__dff_c2mos_1, furthest level (%) HC2_L_TT    HC2_L_SS    10
-tuvex__dff_c2mos_1, power (nW)         HC2_P_TT    HC2_P_SS    1.0
-=====================================  ==========  ==========  ==========
+========================================  ==========  ==========  ==========
+figure                                    tt, 25 C    ss, 100 C   limit
+========================================  ==========  ==========  ==========
+tuvex__dff_tg_1, furthest level (%)       5.5e-6      1.0e-4      10
+tuvex__dff_tg_1, power (nW)               0.082       0.926       1.0
+tuvex__dff_c2mos_1, furthest level (%)    6.8e-6      1.5e-4      10
+tuvex__dff_c2mos_1, power (nW)            0.069       0.741       1.0
+========================================  ==========  ==========  ==========
 
 Both flip-flops are static, so every net ends at its rail and the power
 after 1 ms is the leakage of the same state. ``tests/test_hold_methods.py``
 runs the deck outside ``signoff`` at ss on the extracted netlists and
 compares it, for each flip-flop, with the seeded operating points of the
 leakage states of ``tuvex.study.flop``. Every state's power must agree
-within 10 % and every net's level within 1 mV, and ``tests/test_hold.py`` holds the arithmetic of the
-level and power figures on written data.
+within 10 % and every net's level within 1 mV, and ``tests/test_hold.py``
+holds the arithmetic of the level and power figures on written data.
 
 5. Sign-off
 ===========

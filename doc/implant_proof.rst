@@ -28,7 +28,7 @@ rows that do not meet, a file name that is not a valid subcircuit name, or a
 cell with a point 15 um or more from the contact of the nearest tap of its row
 (LU.2 and LU.3 of Magic's rules, in the rule table). Magic measures that reach
 from the tap's contact, which sits in the middle of the tap cell. The lists of
-the arrays isolated_0 to isolated_3 and pair are not filled blocks. Each says
+the arrays isolated_0 to isolated_5 and pair are not filled blocks. Each says
 so with its reason, and there the builder asks only for a tap in each row.
 ``tests/test_arrays.py`` holds a bad list for each of these faults, and a
 three-row list whose width (5.76 um) and instance count (11) it checks.
@@ -36,10 +36,10 @@ three-row list whose width (5.76 um) and instance count (11) it checks.
 ``python -m tuvex.proof.array_lists`` writes every list but pair's, which is
 not generated:
 
-- The order of cells in the long arrays is a de Bruijn sequence of 16
-  variants, so that 257 places hold all 256 ordered pairs. The variants
-  are the tap, inverter, tie, flip-flop, buffer and clock buffer, each as
-  drawn and mirrored, and the four fill cells as drawn.
+- The order of cells in the long arrays is a de Bruijn sequence of 18
+  variants, so that 325 places hold all 324 ordered pairs. The variants
+  are the tap, inverter, tie, TG flip-flop, buffer, clock buffer and C2MOS
+  flip-flop, each as drawn and mirrored, and the four fill cells as drawn.
 - A fill cell's drawn layers equal its mirror image, and only its pins and
   labels move, so a mirrored fill would repeat every pair. The fills are
   placed as drawn, and a junction keys a fill as unmirrored whichever way
@@ -74,34 +74,34 @@ across VPWR and row 1 meets row 2 across VGND.
    * - abutted
      - the de Bruijn sequence in all three rows, the middle one flipped
      - 3
-     - 996
-     - 1061.76
+     - 1368
+     - 1886.88
    * - catecorner
      - the sequence in row 0, and in rows 1 and 2 with each variant turned
        once and twice into another of its width (tap to inverter to tie to
-       tap, buffer to clock buffer and back, flip-flop to its mirror image,
-       each fill to itself, as no other cell has its width). Column edges
-       line up, so that two taps meet at a corner with logic cells in the
-       other two quarters
+       tap, buffer to clock buffer and back, TG flip-flop to C2MOS flip-flop
+       and back, each fill to itself, as no other cell has its width). Column
+       edges line up, so that two taps meet at a corner with logic cells in
+       the other two quarters
      - 3
-     - 1023
-     - 1074.72
+     - 1419
+     - 1916.16
    * - spaced
      - the de Bruijn sequence with a ``tuvex__fill_1`` ahead of every
        variant, in all three rows, the middle one flipped, so that every
        ordered pair stands one site apart with the fill between
      - 3
-     - 1914
-     - 1170.72
-   * - isolated_0 to isolated_3
-     - four staircases of rows of three cells (a variant, a tap, a variant),
+     - 2619
+     - 2040.00
+   * - isolated_0 to isolated_5
+     - six staircases of rows of three cells (a variant, a tap, a variant),
        each row ending where the next one starts, so that an ordered pair of
        variants meets only at a corner, with no cell in the other two
-       quarters. Each staircase holds 64 of the 256 ordered pairs, and every
+       quarters. Each staircase holds 54 of the 324 ordered pairs, and every
        pair is in exactly one of them
-     - 129 each
-     - 387 each
-     - 1010.40 each
+     - 109 each
+     - 327 each
+     - 1087.20 each
    * - pair
      - two inverters that meet only at a corner across VPWR, and two across
        VGND, with no cell in the other two quarters (DR1)
@@ -120,8 +120,8 @@ across VPWR and row 1 meets row 2 across VGND.
      - every non-tap variant between taps in one row, so that no cell meets
        another at a corner
      - 1
-     - 29
-     - 70.08
+     - 33
+     - 98.88
 
 The spaced array is kept apart from the abutted one, so that every pair
 still abuts directly in abutted, and a failure of drc or lvs names which of
@@ -130,18 +130,26 @@ the two placements broke. The fill widths come from ``tuvex__fill_8``,
 fill also stands at a row end, with a neighbour on one side only.
 
 The ordered pairs (lower, upper) of the isolated staircases are shared out
-by the places of the two variants in the order tap, inverter, tie,
-flip-flop, buffer and clock buffer, each as drawn and then mirrored, and
-then ``tuvex__fill_1``, ``_2``, ``_4`` and ``_8``. Counted from 0, the pair
-goes to isolated_N where N is the sum of the two places modulo 4. Every
-variant is then the lower cell of 4 pairs and the upper cell of 4 in each
-staircase, so the four have one width. Each pair adds two rows, one for
-the corner across VPWR and one for the corner across VGND, and a tap starts
-the first row and ends the last. One staircase of all 256 pairs was 513
-rows high and 4028.64 um wide, and its width set the bounding box of the
-drc check's flat layout (section 4). ``tests/test_arrays.py`` checks that the
-four staircases together hold every ordered pair across each rail exactly
-once, each meeting only at a corner with the other two quarters empty.
+by the places of the two variants in the order tap, inverter, tie, TG
+flip-flop, buffer, clock buffer and C2MOS flip-flop, each as drawn and then
+mirrored, and then ``tuvex__fill_1``, ``_2``, ``_4`` and ``_8``. Counted
+from 0, the pair goes to isolated_N where N is the sum of the two places
+modulo 6. Every variant is then the lower cell of 3 pairs and the upper
+cell of 3 in each staircase, so the six have one width. Each pair adds two
+rows, one for the corner across VPWR and one for the corner across VGND,
+and a tap starts the first row and ends the last. ``tests/test_arrays.py``
+checks that the six staircases together hold every ordered pair across
+each rail exactly once, each meeting only at a corner with the other two
+quarters empty.
+
+The count of staircases must divide the 18 variants. Six were chosen over
+three because the width of a staircase adds to the bounding box of the drc
+check's flat layout (section 4), while their rows add up to nearly the
+same height either way (654 or 651). The generator gives 1087.20 um for each of six staircases,
+narrower than the spaced array, and 2170.08 um (217 rows) for each of
+three, which would be the widest array. Three staircases were not built or
+run. Earlier, one staircase of the 256 pairs of 16 variants was 513 rows
+high and 4028.64 um wide, and its width set that bounding box.
 
 3. Junctions
 ============
@@ -163,40 +171,40 @@ from its list as ``tests/test_arrays.py`` counts them.
      - junctions
      - distinct pairs
    * - side by side in N rows, abutted
-     - 662
-     - 256 of 256
+     - 910
+     - 324 of 324
    * - side by side in FS rows, abutted
-     - 331
-     - 256 of 256
+     - 455
+     - 324 of 324
    * - side by side in N rows, catecorner
-     - 680
-     - 256 of 256
+     - 944
+     - 324 of 324
    * - side by side in FS rows, catecorner
-     - 340
-     - 256 of 256
+     - 472
+     - 324 of 324
    * - one site apart with ``tuvex__fill_1`` between, N rows, spaced
-     - 632
-     - 256 of 256
+     - 844
+     - 324 of 324
    * - one site apart with ``tuvex__fill_1`` between, FS rows, spaced
-     - 316
-     - 256 of 256
+     - 422
+     - 324 of 324
    * - catecorner across VPWR, catecorner
-     - 680
-     - 256 of 256
+     - 944
+     - 324 of 324
    * - catecorner across VGND, catecorner
-     - 680
-     - 256 of 256
+     - 944
+     - 324 of 324
    * - catecorner across VPWR and across VGND, abutted
-     - 662 each
-     - 256 of 256 each
+     - 910 each
+     - 324 of 324 each
    * - catecorner with nothing around, across VPWR, isolated_0 to
-       isolated_3
-     - 64 in each
-     - 256 of 256, each in exactly one staircase
+       isolated_5
+     - 54 in each
+     - 324 of 324, each in exactly one staircase
    * - catecorner with nothing around, across VGND, isolated_0 to
-       isolated_3
-     - 64 in each
-     - 256 of 256, each in exactly one staircase
+       isolated_5
+     - 54 in each
+     - 324 of 324, each in exactly one staircase
    * - catecorner with nothing around, across each rail, pair
      - 1 each
      - 1 each
@@ -219,7 +227,7 @@ the planted gap of section 5 shows.
      - 5 across each rail
    * - catecorner
      - 8 across each rail
-     - 22 across VPWR, 18 across VGND
+     - 26 across VPWR, 20 across VGND
      - none
    * - isolated_0, isolated_2
      - 1 across each rail
@@ -257,9 +265,9 @@ following table.
        2 (tapstub_minus_4)
      - the same as across VPWR
    * - -3
-     - 5 (abutted), 15 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
+     - 5 (abutted), 17 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
        tapstub_4 each), 2 (tapstub_minus_3)
-     - 5 (abutted), 13 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
+     - 5 (abutted), 14 (catecorner), 2 (tapstub_0), 1 (tapstub_1 to
        tapstub_4 each), 2 (tapstub_minus_3)
    * - -2
      - 2 (tapstub_minus_2)
@@ -268,8 +276,8 @@ following table.
      - 2 (tapstub_minus_1)
      - 2 (tapstub_minus_1)
    * - 0
-     - 71 (abutted), 43 (catecorner), 75 (spaced), 4 (tapstub_0), 2 (each
-       other tap-stub array)
+     - 103 (abutted), 75 (catecorner), 112 (spaced), 4 (tapstub_0), 2
+       (each other tap-stub array)
      - the same as across VPWR
    * - 1
      - 2 (tapstub_1)
@@ -278,14 +286,14 @@ following table.
      - 2 (tapstub_2)
      - 2 (tapstub_2)
    * - 3
-     - 5 (abutted), 15 (catecorner), 1 (isolated_0), 2 (isolated_1),
+     - 5 (abutted), 17 (catecorner), 1 (isolated_0), 2 (isolated_1),
        1 (isolated_2), 2 (tapstub_0), 2 (tapstub_3), 1 (tapstub_minus_1 to
        tapstub_minus_4 each)
-     - 5 (abutted), 13 (catecorner), 1 (isolated_0), 2 (isolated_1),
+     - 5 (abutted), 14 (catecorner), 1 (isolated_0), 2 (isolated_1),
        1 (isolated_2), 2 (tapstub_0), 2 (tapstub_3), 1 (tapstub_minus_1 to
        tapstub_minus_4 each)
    * - 4
-     - 2 (abutted), 2 (isolated_0), 2 (isolated_1), 5 (spaced),
+     - 2 (abutted), 2 (isolated_2), 2 (isolated_3), 5 (spaced),
        1 (tapstub_1), 2 (tapstub_4), 1 (tapstub_minus_1)
      - the same as across VPWR
 
@@ -296,7 +304,7 @@ array holds offsets other than its own K.
 4. Sign-off
 ===========
 
-``signoff/arrays.toml`` (kind analog, kit sky130) lists the 18 arrays as
+``signoff/arrays.toml`` (kind analog, kit sky130) lists the arrays as
 cells, with their CDL as schematics and VGND and VPWR declared joined,
 because rows that share no rail are not connected inside an array. Each
 array has a [[spec]] row that holds its width, the bounding box, to the span
@@ -304,70 +312,87 @@ of its cells in the placement list plus the 0.19 um of N-well and HVI past
 both side edges. ``tests/test_arrays.py`` holds those limits to the lists.
 CI runs the configuration whole.
 
-``signoff run signoff/arrays.toml -j 4`` was run whole on 2026-12-20, on the
-working tree of this change, and ended SIGNOFF OPEN:
+``signoff run -j 4`` was run whole on 2026-12-20 under ``taskset -c
+4,5,6,7``, on the working tree of the change that added tuvex__dff_c2mos_1
+to the arrays. The configuration was a copy of ``signoff/arrays.toml``,
+kept outside the tree, with isolated_4 and isolated_5 added to its cells
+and the widths of section 2 in its [[spec]] rows, because the committed
+file still held the 18 arrays of the 16 variants. The run ended SIGNOFF
+OPEN, with the results of the following list.
 
-- drc: 18 of 18 arrays with no violation in the kit's KLayout deck and in
+- drc: 20 of 20 arrays with no violation in the kit's KLayout deck and in
   Magic's full rules. Density and antenna rules were not run.
-- lvs: 18 of 18 arrays match their instance lists, from 6 devices in pair
-  to 4,616 in catecorner, with 1,216 in each isolated staircase.
-- spec: the 18 width rows pass. The item ``run`` fails, because the analog
+- lvs: 20 of 20 arrays match their instance lists, from 6 devices in pair
+  to 9,380 in catecorner, with 1,584 in each isolated staircase.
+- spec: the 20 width rows pass. The item ``run`` fails, because the analog
   kind asks for a row that a bench measures and the arrays have no
   electrical figure to bench. It stands in ``signoff/pending`` as a 'tool:'
   row.
 - faults: the planted catecorner gap was caught (section 5).
 
-The run took 5 min 40 s on this machine, which has 8 cores, with the jobs
-of signoff limited to 4. The earlier runs took 1 min 13 s for the 14 arrays
-before the buffers and fills were added, and 9 min 29 s for the 15 arrays
-with a single isolated staircase. The job count of those runs was not
-recorded. The times of the checks, as each run
-printed them, are given in the following table.
+The run took 17 min 3 s on four cores, with the jobs of signoff limited to
+4, while other work ran on cores 0 to 3. The earlier runs took 1 min 13 s
+for the 14 arrays before the buffers and fills were added, 9 min 29 s for
+the 15 arrays with a single isolated staircase, and 5 min 40 s for the 18
+arrays with four staircases. That last run was made for commit 50ae5e9 on
+all 8 cores of this machine with 4 jobs, and the job count of the two
+before it was not recorded. The times of the checks, as each run printed
+them, are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 20 20 20 20 20
 
    * - check
      - 14 arrays (s)
      - 15 arrays, one staircase (s)
      - 18 arrays, four staircases (s)
+     - 20 arrays, six staircases (s)
    * - lvs
      - 17
      - 65
      - 69
+     - 275
    * - pex
      - 17
      - 66
      - 70
+     - 276
    * - drc
      - 34
      - 287
      - 159
+     - 541
    * - faults
      - 38
      - 280
      - 180
+     - 480
    * - whole run
      - 73
      - 569
      - 340
+     - 1023
 
 The drc check places all arrays in one flat layout, stacked, and Magic's
 full-rule DRC takes most of its time. That time grows with the bounding box
-of the layout, even where the box is empty. Before this change, Magic took
-90 s on a flat layout of the 14 arrays other than the staircase, in a box of
-1171 x 435 um, and 223 s on the same layout with one small shape added to
-stretch the box to 4029 x 3100 um. That measurement was not repeated for
-this change. The single staircase made the box 4029 x
-3103 um. With four staircases the spaced array sets the width, and the box
-is 1171 x 3298 um. In this run Magic took about 154 s of the drc check's
-159 s, judged by the times at which its command and its log were written. The faults check runs drc again
-on the patched copy, which took 173 s of its 180 s.
+of the layout, even where the box is empty. Before the buffers and fills
+were added, Magic took 90 s on a flat layout of the 14 arrays other than
+the staircase, in a box of 1171 x 435 um, and 223 s on the same layout with
+one small shape added to stretch the box to 4029 x 3100 um. That
+measurement was not repeated later. The single staircase made the box
+4029 x 3103 um, and with four staircases it was 1171 x 3298 um. With six
+staircases the spaced array sets the width, and the box is 2040 x 3981 um,
+about twice the area of the four-staircase box. In the run of this change
+Magic took about 536 s of the drc check's 541 s, judged by the times at
+which its command and its log were written. The faults check runs drc
+again on the patched copy, which took 469 s of its 480 s, 464 s of them in
+Magic.
 
 The plan's budget for this run in CI is 3 min on 2 cores. This run is not
-within it, because it took 5 min 40 s on 8 cores, and the faults check
-alone took 3 min. No run was timed on 2 cores.
+within it, because it took 17 min 3 s on four cores, three times the run
+of the four staircases, and the faults check alone took 8 min. No run was
+timed on 2 cores.
 
 5. The planted catecorner gap
 =============================
@@ -407,16 +432,17 @@ where two taps meet diagonally with no tap in the other two quarters
    * - tapstub_3, tapstub_minus_3
      - fails
      - 4
-   * - abutted, spaced, beside, pair, isolated_3, the other tap-stub arrays
+   * - abutted, spaced, beside, pair, isolated_3 to isolated_5, the other
+       tap-stub arrays
      - passes
      - none
 
 So the gap stays clean for a tap beside any cell (beside, spaced), for a
 tap over an aligned tap, and for corners where a third or fourth tap fills
 the other quarters (abutted, and every tap-stub array but tapstub_3 and
-tapstub_minus_3). The array isolated_3 holds no corner of two taps, because
-the tap variants stand at places 0 and 1 of the variant order, so a pair of
-two taps adds up to 0, 1 or 2.
+tapstub_minus_3). The arrays isolated_3 to isolated_5 hold no corner of
+two taps, because the tap variants stand at places 0 and 1 of the variant
+order, so a pair of two taps adds up to 0, 1 or 2.
 
 An earlier run on a patched copy, before the buffers and fills were added,
 also judged a probe list of three lone taps over each other across VPWR and

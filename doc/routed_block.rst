@@ -44,10 +44,10 @@ multiple of it. Every diffusion is then within 14.4 um of a tap contact in
 its own row and within 7.2 um of one in the well band that it shares with
 the next row, inside the 15 um of LU.2 and LU.3. The gaps between taps are
 27 sites in the first and last rows and 57 sites in the others, so the
-widest cell (tuvex__dff_tg_1, 27 sites) fits between taps in every row. A
-wider cell needs a distance of 15.84 um or more. The taps of one row would
-then be 31.68 um apart, and only the staggered taps of the next row would
-keep the diffusions in between within 15 um.
+widest cells (tuvex__dff_tg_1 and tuvex__dff_c2mos_1, 27 sites) fit between
+taps in every row. A wider cell needs a distance of 15.84 um or more. The
+taps of one row would then be 31.68 um apart, and only the staggered taps of
+the next row would keep the diffusions in between within 15 um.
 
 Fill cells close every gap, the widest first. ``setRC.tcl`` takes the wire
 resistance and the capacitance to the substrate at minimum width from the
@@ -61,22 +61,36 @@ tuvex__buf_1, and clock tree synthesis uses tuvex__clkbuf_1.
 2. Test block
 =============
 
-``flow/block/tuvex_block.v`` is structural Verilog. Eight
-transmission-gate flip-flops form a shift register, with a buffer and two
-inverters between each pair. Two more flip-flops load the HI and LO outputs
-of one tie cell. The clock period is 10 ns.
+``flow/block/tuvex_block.v`` is structural Verilog. Eight transmission-gate
+flip-flops form a shift register, with a buffer and two inverters between
+each pair. Four C2MOS flip-flops form a second shift register with the same
+stages, and its first stage takes the output ``q`` of the TG register, so
+the block holds paths from a TG to a C2MOS flip-flop and from C2MOS to
+C2MOS. Two more TG flip-flops load the HI and LO outputs of one tie cell.
+The clock period is 10 ns. The ports are given in the following table.
+
+=========  =========  ==================================================
+port       direction  use
+=========  =========  ==================================================
+clk        input      clock of every flip-flop
+d          input      data into the TG shift register
+q          output     last TG flip-flop, ``d`` delayed by 8 cycles
+q_c2mos    output     last C2MOS flip-flop, ``d`` delayed by 12 cycles
+q_hi       output     flip-flop loading the tie cell's HI
+q_lo       output     flip-flop loading the tie cell's LO
+=========  =========  ==================================================
 
 Before the floorplan, ``dont_touch.tcl`` joins the supply pins and marks
 every structural instance dont_touch except the flip-flops. Without it the
-flow's buffer removal deletes the seven structural buffers (design review
-DR6). Global connection skips the pins of a dont_touch instance, so the pins
-are joined first. Clock tree synthesis must move the flip-flops' CLK pins
-onto the tree, so the flip-flops are made dont_use instead, which keeps the
-resizer from exchanging one for another of the same function (design review
-RB3). The flow applies DONT_USE_CELLS from global placement on, and the
-same script applies it before the floorplan's timing repair. After the
-flow, ``tuvex.proof.block`` fails when an instance of ``tuvex_block.v``
-is missing from the final DEF or has another cell.
+flow's buffer removal deletes structural buffers (design review DR6). Global
+connection skips the pins of a dont_touch instance, so the pins are joined
+first. Clock tree synthesis must move the flip-flops' CLK pins onto the
+tree, so the flip-flops are made dont_use instead, which keeps the resizer
+from exchanging one for another of the same function, such as a TG flip-flop
+for a C2MOS one (design review RB3). The flow applies DONT_USE_CELLS from
+global placement on, and the same script applies it before the floorplan's
+timing repair. After the flow, ``tuvex.proof.block`` fails when an instance
+of ``tuvex_block.v`` is missing from the final DEF or has another cell.
 
 The block is floorplanned at a core utilization of 55 % with a placement
 density of 0.70, as ``flow/block/config.mk`` sets them.
@@ -85,46 +99,65 @@ density of 0.70, as ``flow/block/config.mk`` sets them.
 ==========
 
 The figures below are from ``make block`` on this machine, on the working
-tree of the change that set the tap distance to 14.4 um and the core
-utilization to 55 %, and the cell counts and die size are what
-``tuvex.proof.block`` printed from ``6_final.def``. The die is 43.26 by
-43.26 um, with a core of 34.56 by 32.56 um in 8 rows of 72 sites. The
-placed cells other than fill take 904.5 um2, 80 % of the core, and 752.1 um2
-(67 %) without the taps. The cells of the block are counted in the
-following table.
+tree of the change that added the C2MOS register, and the cell counts and
+die size are what ``tuvex.proof.block`` printed from ``6_final.def``. The
+die is 50.225 by 50.225 um, with a core of 41.76 by 40.70 um in 10 rows of
+87 sites (1699.6 um2). The placed cells other than fill take 1252.3 um2, 74
+% of the core, and 1064.7 um2 (63 %) without the taps. The cells of the
+block are counted in the following table.
 
-=================  =====  ==============================================
-cell               count  placed by
-=================  =====  ==============================================
-tuvex__dff_tg_1    10     the Verilog
-tuvex__buf_1       11     the Verilog (7) and port buffering (4)
-tuvex__inv_1       14     the Verilog
-tuvex__tie_1       1      the Verilog
-tuvex__clkbuf_1    3      clock tree synthesis
-tuvex__tap_1       26     tapcell.tcl (16 end caps, 10 taps)
-tuvex__fill_8      3      filler placement
-tuvex__fill_4      10     filler placement
-tuvex__fill_2      15     filler placement
-tuvex__fill_1      19     filler placement
-=================  =====  ==============================================
+==================  =====  ==============================================
+cell                count  placed by
+==================  =====  ==============================================
+tuvex__dff_tg_1     10     the Verilog
+tuvex__dff_c2mos_1  4      the Verilog
+tuvex__buf_1        16     the Verilog (11) and port buffering (5)
+tuvex__inv_1        23     the Verilog (22) and clock tree synthesis (1)
+tuvex__tie_1        1      the Verilog
+tuvex__clkbuf_1     3      clock tree synthesis
+tuvex__tap_1        32     tapcell.tcl (20 end caps, 12 taps)
+tuvex__fill_8       15     filler placement
+tuvex__fill_4       11     filler placement
+tuvex__fill_2       21     filler placement
+tuvex__fill_1       23     filler placement
+==================  =====  ==============================================
 
-The detailed router ended with no violation, with 380 um of wire and 158
-vias. At ss the worst setup slack is 6.09 ns and the worst hold slack
-1.44 ns. On the worst setup path, from tie_ff_lo to the output q_lo, the
-flip-flop's CLK to Q is 0.88 ns at a 0.30 ns clock slew.
+The inverter that clock tree synthesis adds (``clkload0``) is a dummy load
+on one branch of the tree, and it drives nothing.
 
-The flow took 42 s under ``taskset -c 0,1`` on two cores, against a budget
-of 10 min on two cores, and 45 s on eight cores. CI prints the time of
-``make block`` on each run.
+The detailed router ended with no violation, with 561 um of wire and 222
+vias. The timing at ss is given in the following table.
+
+==========================  ==========  ============  ============
+check                       slack (ns)  start         end
+==========================  ==========  ============  ============
+setup, worst                5.90        tie_ff_hi     output q_hi
+setup, worst flop to flop   7.97        tg_ff7        c2mos_ff0
+hold, worst                 1.48        input d       tg_ff0
+==========================  ==========  ============  ============
+
+On the worst setup path the flip-flop's CLK to Q is 0.93 ns at a 0.48 ns
+clock slew.
+
+The flow took 69 s under ``taskset -c 0,1,2,3`` on four cores and 214 s
+under ``taskset -c 0,1`` on two cores, and both runs wrote the same final
+DEF. Neither time is clean, because the arrays' sign-off ran on cores 4 to 7
+during both, and the characterisation of a CI run in another working tree
+ran ngspice on cores 0 and 1 during the second. The budget is 10 min on two
+cores. The block before the C2MOS register took 42 s under ``taskset -c
+0,1`` and 45 s on eight cores. CI prints the time of ``make block`` on each
+run.
 
 3.1 Core utilization
 --------------------
 
-The same block was run with the committed platform and only
+The block before the C2MOS register (32 structural instances, 10 TG
+flip-flops) was run with the committed platform and only
 ``CORE_UTILIZATION`` and ``PLACE_DENSITY`` changed, each run in a folder of
 its own under ``/tmp`` on one core with seed 1. Those runs are given in the
-following table. A run routes when the flow ends with an empty
-``5_route_drc.rpt``.
+following table. They were not repeated for the present block, whose
+floorplan at 55 % has 10 rows of 87 sites. A run routes when the flow ends
+with an empty ``5_route_drc.rpt``.
 
 ===========  =======  ==========  ===============================================
 utilization  density  rows        result
@@ -143,21 +176,21 @@ utilization  density  rows        result
                       7 x 60      flip-flops unplaced
 ===========  =======  ==========  ===============================================
 
-The highest utilization that routes is 64 %, and the first that fails is
-65 %, where the floorplan drops to 7 rows. A flip-flop needs a free run of
-27 sites between two taps. In the 65 % run at density 0.70 the free sites
-left by clock tree synthesis added up to 54, the width of the two
+For that block the highest utilization that routes is 64 %, and the first
+that fails is 65 %, where the floorplan drops to 7 rows. A flip-flop needs a
+free run of 27 sites between two taps. In the 65 % run at density 0.70 the
+free sites left by clock tree synthesis added up to 54, the width of the two
 flip-flops, but global placement had spread the small cells over the gaps,
-so the longest free run in any gap was 16 sites, and detailed placement
-did not open a longer one.
+so the longest free run in any gap was 16 sites, and detailed placement did
+not open a longer one.
 
 4. Sign-off
 ===========
 
 ``signoff run signoff/tuvex.toml --only routed`` judged the final odb and
-GDS of the run of section 3 and passed 13 of 13 items: each of the ten row
-cells is used as now drawn, Magic's full rules (LU.2 and LU.3 among them)
-and the kit's KLayout deck report no violation, and LVS matched 346
-devices. The runs of section 3.1 were not judged by ``signoff``, which does
-not check the block's timing, antennas or density, and neither does the
-project.
+GDS of the two-core run of section 3 and passed 14 of 14 items. Each of the
+eleven row cells is used as now drawn, Magic's full rules (LU.2 and LU.3
+among them) and the kit's KLayout deck report no violation, and LVS
+matched 496 devices. The runs of section 3.1 were not judged by
+``signoff``, which does not check the block's timing, antennas or density,
+and neither does the project.

@@ -375,7 +375,7 @@ def test_de_bruijn_of_all_variants():
     count = len(array_lists.VARIANTS)
     order = array_lists.de_bruijn(count)
     cyclic = order + order[:1]
-    assert count == 16
+    assert count == 18
     assert len(set(zip(cyclic, cyclic[1:]))) == count ** 2 == len(order)
 
 
@@ -424,6 +424,9 @@ def test_turned_keeps_width_and_moves_every_tap(widths):
         if variant[0] == arrays.TAP:
             assert array_lists.turned(variant)[0] != arrays.TAP
             assert array_lists.turned(array_lists.turned(variant))[0] != arrays.TAP
+    for mirror in (False, True):
+        assert array_lists.turned((array_lists.DFF, mirror)) == (array_lists.DFF_C2MOS, mirror)
+        assert array_lists.turned((array_lists.DFF_C2MOS, mirror)) == (array_lists.DFF, mirror)
 
 
 @pytest.mark.parametrize("count, expected", [
@@ -475,7 +478,8 @@ def test_every_pair_with_fill_1_between(widths):
 
 def test_every_pair_of_new_cells_with_fill_1_between(widths):
     array = proof_array(widths, "spaced")
-    new = [v for v in array_lists.VARIANTS if v[0] in (array_lists.BUF, array_lists.CLKBUF)
+    new = [v for v in array_lists.VARIANTS
+           if v[0] in (array_lists.BUF, array_lists.CLKBUF, array_lists.DFF_C2MOS)
            or v[0] in arrays.FILLS]
     row = [(cell.cell, cell.mirrored) for cell in array.rows[0]]
     triples = set(zip(row, row[1:], row[2:]))

@@ -16,9 +16,9 @@ drawing script in `tuvex/layout/cells.py` or `tuvex/layout/flops.py`, a CDL
 schematic in `netlists/` kept as source, a Verilog model in `verilog/` and a
 LEF abstract in `lef/` written from the drawn GDS. All of them are
 characterised into the Liberty files `lib/tuvex__tt_025C_3v30.lib` and
-`lib/tuvex__ss_100C_3v00.lib`, the flip-flop with CLK to Q, setup, hold and
+`lib/tuvex__ss_100C_3v00.lib`, the flip-flops with CLK to Q, setup, hold and
 pulse width tables, and their Verilog models are written from the typical
-one with specify delays and, for the flip-flop, setup and hold checks.
+one with specify delays and, for the flip-flops, setup and hold checks.
 
 | cell | function | sites | transistors |
 |---|---|---|---|
@@ -29,20 +29,24 @@ one with specify delays and, for the flip-flop, setup and hold checks.
 | tuvex__tie_1 | HI = 1, LO = 0, each through a device channel | 3 | 2 |
 | tuvex__fill_1, _2, _4, _8 | fill, rails and wells only | 1, 2, 4, 8 | 0 |
 | tuvex__dff_tg_1 | Q = D at CLK rise, transmission gates | 27 | 26 |
+| tuvex__dff_c2mos_1 | Q = D at CLK rise, clocked inverters | 27 | 28 |
 
-The rest of the first release (the C2MOS and TSPC flip-flops) is listed in
+The rest of the first release (the TSPC flip-flop) is listed in
 `signoff/pending`. The datasheet is in
-`doc/datasheet.rst`. The flip-flop's device widths were chosen with the
+`doc/datasheet.rst`. The transmission-gate flip-flop's device widths were chosen with the
 ngspice decks in `benches/sizing/` on its extracted netlist
 (`bash benches/sizing/run.sh`), which are not part of CI.
 `make review` reruns the schematic-level cases of the design review from the
 decks in `benches/review/`, and it is not part of `make test` because those
 decks are schematic-level records of the plan's review, while the cells' own
 benches on extracted netlists are what `signoff` judges.
-The flip-flop's CLK to Q, CLK pin capacitance, clock energy and leakage,
-which the specification limits, are measured by the bench `flop_tg`
-(`python3 -m tuvex.study.flop tuvex__dff_tg_1`), which `signoff` runs at
-both corners on the extracted netlist.
+Each flip-flop's CLK to Q, CLK pin capacitance, clock energy and leakage,
+which the specification limits, are measured by the benches `flop_tg` and
+`flop_c2mos` (`python3 -m tuvex.study.flop CELL`), which `signoff` runs at
+both corners on the extracted netlist. The bench `flop_hold`
+(`benches/hold/hold.sp`, written by `python -m tuvex.study.hold --deck`)
+stops the clock high and low for 1 ms with each bit stored and holds every
+flip-flop to 10 % of the supply and to the leakage limit.
 The tie cell's power-up and its recovery from the wrong state are judged by
 the bench `benches/tie/startup.sp`, and the clock buffer's skew by the bench
 `clkbuf` in `benches/clkbuf/`, both of which `signoff` runs at both corners.
@@ -104,7 +108,7 @@ with a command line runs as `python -m tuvex.PACKAGE.MODULE`.
 | `tuvex/views/` | LEF abstract (`abstract.py`), technology LEF (`techlef.py`), Liberty (`liberty.py`) and Verilog (`verilog.py`) writers |
 | `tuvex/spice/` | corner model includes (`corners.py`) and the ngspice log reader (`spicelog.py`) |
 | `tuvex/characterise/` | the characteriser (`python -m tuvex.characterise`): decks, measurements, setup, hold and pulse width searches (`search.py`) and the process pool |
-| `tuvex/study/` | the flip-flop bench (`flop.py`), figures of the sizing decks, the design review cases and the tie cell's recovery |
+| `tuvex/study/` | the flip-flop bench (`flop.py`), the held-state bench's deck and figures (`hold.py`), figures of the sizing decks, the design review cases and the tie cell's recovery |
 | `tuvex/proof/` | implant continuity arrays and their placement lists, and the routed block's instance check and cell counts (`block.py`) |
 
 The OpenROAD-flow-scripts platform is in `flow/platform/` (`config.mk`,
