@@ -823,7 +823,9 @@ on the other cores of the machine. The characterisation took 818 s of that,
 44 s inside the budget. The flip-flops took 382 s (tuvex__dff_tg_1) and
 440 s (tuvex__dff_c2mos_1) of process time at tt and 349 s and 400 s at ss,
 the longest process 155 s (the C2MOS table deck at ss). The Liberty files
-of that run equal the committed ones.
+of that run equal the committed ones. In the CI run of commit 53975a0 on a
+clean clone under ``taskset -c 0,1``, ``make lib`` took 732 s and the whole
+of ``.ci/run`` 2080 s.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working

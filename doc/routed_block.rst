@@ -144,9 +144,10 @@ under ``taskset -c 0,1`` on two cores, and both runs wrote the same final
 DEF. Neither time is clean, because the arrays' sign-off ran on cores 4 to 7
 during both, and the characterisation of a CI run in another working tree
 ran ngspice on cores 0 and 1 during the second. The budget is 10 min on two
-cores. The block before the C2MOS register took 42 s under ``taskset -c
-0,1`` and 45 s on eight cores. CI prints the time of ``make block`` on each
-run.
+cores. In the CI run of commit 53975a0 on a clean clone under ``taskset -c
+0,1``, with no other job on those cores, ``make block`` took 46 s. The
+block before the C2MOS register took 42 s under ``taskset -c 0,1`` and 45 s
+on eight cores. CI prints the time of ``make block`` on each run.
 
 3.1 Core utilization
 --------------------
