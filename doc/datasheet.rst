@@ -448,7 +448,11 @@ each latch node are a crossed pair, as in tuvex__dff_tg_1. Where the slave
 stack's NMOS is 0.84 um wide, the pair's middle poly contact sits 0.12 um
 above the usual row to keep poly.2 to the NMOS end cap. The chains are
 packed with no gap for site alignment, and each pin is widened on li1
-until it holds an mcon on a site centre. Internal met1 runs on tracks 1, 2,
+until it holds an mcon on a site centre. The devices then fill 12.59 um of
+the 12.96 um. With the gaps for site alignment that tuvex__dff_tg_1 uses,
+the cell needed 28 sites, and with the clock inverters between the latches
+29, more than the 27 sites between taps in the first and last rows of the
+routed block. Internal met1 runs on tracks 1, 2,
 3, 5, 6, 7, 8 and 9 and is an obstruction in the LEF.
 
 The sizes were chosen at schematic level with wiring estimated from the
