@@ -271,11 +271,13 @@ case is a row of ``signoff/pending`` until the part and its test exist.
        (``tspc13k_hold_high_ss``, ``tspc13k_hold_low_ss``) and cost
        0.16 ns of CLK-to-Q at tt (``tspc13k_ckq_tt`` against
        ``tspc11_ckq_tt``).
-     - The bench ``flop_tg`` checks Q and the six storage nets of every
-       state at both corners and stops on a mismatch
-       (``test_state_whose_net_disagrees_fails``). The keepers
-       are not built yet, row ``project:review:tspc_hold`` in
-       ``signoff/pending``.
+     - The benches ``flop_tg`` and ``flop_c2mos`` check Q and the
+       storage nets of every state at both corners and stop on a mismatch
+       (``test_state_whose_net_disagrees_fails``). The bench ``flop_hold``
+       holds both flip-flops for 1 ms with the clock stopped in either
+       phase, under ``signoff run`` at both corners (datasheet section
+       4.6). The keepers are not built yet, row
+       ``project:review:tspc_hold`` in ``signoff/pending``.
    * - DR14
      - The 11-transistor TSPC puts four gates on the CLK pin. Its pin
        capacitance, integrated until the nodes settle, is 2.30 fF with D
