@@ -582,12 +582,13 @@ arcs, which reads leakage at both values).
 
 The characteriser prints a line as each process ends, in the order they
 end, with its count, cell, corner, job (the table deck, or the search and
-its edge) and seconds. A failed simulation, a measurement that does not
-trigger, an output that holds the wrong level or a search that does not
-bracket stops ``make lib`` with a message that names the cell, the corner,
-the arc and the table point. Processes already running finish and are
-printed, the rest do not start, and nothing is written in place of the
-Liberty files.
+its edge) and seconds, and for a search the number of trials. A line per
+cell and corner then gives the process seconds and the search trials in
+all. A failed simulation, a measurement that does not trigger, an output
+that holds the wrong level or a search that does not bracket stops ``make
+lib`` with a message that names the cell, the corner, the arc and the table
+point. Processes already running finish and are printed, the rest do not
+start, and nothing is written in place of the Liberty files.
 
 4.2 Flip-flop
 -------------
@@ -624,20 +625,34 @@ works                    Q ends within 10 % of the supply of the stored
                          level, and CLK to Q is at most 1.10 times that of
                          a trial with D 3 ns ahead of the clock
 resolution               5 ps, the value known to work is given
-first bracket            0.2 ns for setup, 0 for hold, 0.4 ns for a pulse,
-                         each +-0.32 ns
-later brackets           the neighbour's result +-40 ps, in rows that snake
-                         across the table
+first start              0.2 ns for setup, 0 for hold, 0.4 ns for a pulse,
+                         first step 0.32 ns
+three-entry start        the previous entry in the row plus the change of
+                         the row above between the same two columns, first
+                         step 5 ps
+other starts             the entry above for the first of a row, else the
+                         previous entry or pulse search, first step 40 ps
+order                    rows by D slew that snake across the table
 =======================  ==================================================
 
-A bracket end that does not bracket doubles its step, and a search that
-still does not bracket after five doublings stops the run. The pulse width
-is the larger of the widths for Q rising and Q falling. A pulse narrower
-than its ramp never reaches the rail and counts as failing, so each pulse
-search starts at no less than the ramp plus 1 ps. The high pulse at 0.4 ns
-and both pulses at 1.5 ns are that floor (0.668 ns and 2.501 ns), as the
-kit's own Liberty files give the ramp. The low pulse at 0.4 ns needs more,
-0.688 ns at tt and 0.920 ns at ss.
+Each search tries its start, walks away from it in the direction that the
+result points, doubling the step, until the result turns, and then halves
+that bracket until it is 5 ps wide with a working top and a failing bottom.
+A search whose step has reached 1.28 ns without the result turning stops the
+run. The start from three entries is taken for the last two entries of the
+second and third rows, and it assumes that the effects of the D and clock
+slews add. In the tables of section 4.3 it equals 34 of those 64 entries
+and is within 15 ps of every one. A start that misses costs trials, not
+accuracy, because the search still ends with a 5 ps bracket whose top works
+and whose bottom fails. Every entry of the runs of section 4.5 equals the
+one that the earlier starts found.
+
+The pulse width is the larger of the widths for Q rising and Q falling. A
+pulse narrower than its ramp never reaches the rail and counts as failing,
+so each pulse search starts at no less than the ramp plus 1 ps. The high
+pulse at 0.4 ns and both pulses at 1.5 ns are that floor (0.668 ns and
+2.501 ns), as the kit's own Liberty files give the ramp. The low pulse at
+0.4 ns needs more, 0.688 ns at tt and 0.920 ns at ss.
 
 ngspice-45 stopped one search with a time step too small at the end of a
 trial, where steady 2 ps steps from an edge reached the stop a rounding
@@ -830,6 +845,37 @@ the longest process 155 s (the C2MOS table deck at ss). The Liberty files
 of that run equal the committed ones. In the CI run of commit 53975a0 on a
 clean clone under ``taskset -c 0,1``, ``make lib`` took 732 s and the whole
 of ``.ci/run`` 2080 s.
+
+The searches start the last two entries of the second and third rows from
+three found entries (section 4.2). Their trials and process seconds before
+and after that change are given in the following table, from the per-job
+lines of ``taskset -c 2,3 .venv/bin/python -m tuvex.characterise --runs
+build/characterise --lib build/lib tuvex__dff_tg_1 tuvex__dff_c2mos_1`` in
+the working tree of the change, run once with the ``search.py`` of commit
+aad90e7 and once with the new one. Other jobs ran on the other cores of the
+machine, so the seconds are not clean and the trial counts are the measure
+to go by. A ``taskset -c 2,3 make lib`` with each ``search.py`` gave the
+same counts.
+
+==================================  ======  ======  ==========  ==========
+flip-flop and corner                trials  trials  search (s)  search (s)
+                                    before  after   before      after
+==================================  ======  ======  ==========  ==========
+tuvex__dff_tg_1, tt_025C_3v30       325     255     298.8       175.9
+tuvex__dff_c2mos_1, tt_025C_3v30    331     253     342.5       209.7
+tuvex__dff_tg_1, ss_100C_3v00       337     282     259.0       268.6
+tuvex__dff_c2mos_1, ss_100C_3v00    350     281     304.1       280.2
+all                                 1343    1071    1204.4      934.4
+==================================  ======  ======  ==========  ==========
+
+The 64 searches that start from three entries took 166 trials instead of
+413. The other searches took 809 instead of 834, and the 96 reference
+trials are unchanged, so the searches take 20 % fewer trials in all. The
+characterisation of the two flip-flops took 894 s before and 735 s after.
+In ``taskset -c 2,3 make lib`` of the whole library in the same tree, the
+characterisation took 899 s with the old ``search.py`` and 834 s with the
+new one, and both runs wrote Liberty files equal to the committed ones byte
+for byte.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working

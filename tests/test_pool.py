@@ -7,7 +7,7 @@ import threading
 import pytest
 
 from tuvex.characterise import __main__ as pool
-from tuvex.characterise.__main__ import RunError, progress, run_jobs
+from tuvex.characterise.__main__ import RunError, Searched, progress, run_jobs, trial_count
 from tuvex.characterise.search import SearchError
 
 SETUP = ("ss_100C_3v00", "tuvex__dff_tg_1", "setup_rising", "rise")
@@ -59,6 +59,15 @@ def test_progress_line_of_a_table_deck():
         "[1/9] tuvex__inv_1         tt_025C_3v30   tables                  0.0 s"
 
 
+def test_progress_line_of_a_search_counts_its_trials():
+    assert progress(3, 20, SETUP, 12.34) + trial_count(Searched([[1e-10]], 57)) == \
+        "[ 3/20] tuvex__dff_tg_1      ss_100C_3v00   setup_rising rise      12.3 s    57 trials"
+
+
+def test_table_deck_has_no_trial_count():
+    assert trial_count("deck log") == ""
+
+
 def test_progress_line_of_a_failed_job():
     assert progress(12, 20, SETUP, None) == \
         "[12/20] tuvex__dff_tg_1      ss_100C_3v00   setup_rising rise    failed"
@@ -76,6 +85,14 @@ def test_a_line_per_job_in_the_order_they_finish(capsys, printed):
     assert set(done) == set(jobs)
     assert done[key("late")][0] == "table" and done[key("early")][0] == "early table"
     assert all(seconds >= 0 for _, seconds in done.values())
+
+
+def test_search_job_prints_its_trials(capsys):
+    jobs = {SETUP: (lambda: Searched([[1e-10]], 9), ()), TABLES: (lambda: "deck log", ())}
+    done = run_jobs(jobs, 1)
+    out = lines(capsys.readouterr().out)
+    assert [line.endswith("     9 trials") for line in out] == [True, False]
+    assert done[SETUP][0].table == [[1e-10]]
 
 
 def test_failed_message_comes_out_after_the_others_have_finished(capsys, printed):

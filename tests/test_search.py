@@ -195,16 +195,25 @@ class Fake:
         return self.edge(data, clock, bit)
 
 
-def test_constraint_table_snakes_and_starts_from_the_neighbour():
+def test_constraint_table_snakes_and_starts_from_the_entries_found():
     fake = Fake(lambda data, clock, bit: 1e-10 * (1 + 10 * data / 1e-9) + clock / 10)
     table = search.constraint(flop(), None, "setup_rising", "rise", fake)
     slews = [slew * 1e-9 for slew in search.SLEWS_NS]
-    visited = [(data, clock) for data, clock, *_ in fake.calls]
-    assert visited[:4] == [(slews[0], slews[0]), (slews[0], slews[1]), (slews[0], slews[2]), (slews[1], slews[2])]
-    for (previous, current) in zip(fake.calls, fake.calls[1:]):
-        assert current[3] == near(fake.edge(*previous[:3]))
-        assert current[4] == search.WARM_WIDTH
+    index = {slew: k for k, slew in enumerate(slews)}
+    visited = [(index[data], index[clock]) for data, clock, *_ in fake.calls]
+    assert visited == search.order()
     assert fake.calls[0][3:] == (search.GUESS["setup_rising"], search.FIRST_WIDTH)
+
+    # each later start comes from the entries found before it
+    found = [[None] * len(slews) for _ in slews]
+    for (i, j), call in zip(visited, fake.calls):
+        if (i, j) != (0, 0):
+            start, width = search.warm_start(found, i, j)
+            assert call[3:] == (near(start), width)
+        found[i][j] = fake.edge(slews[i], slews[j], 1)
+    short = [(i, j) for (i, j), call in zip(visited, fake.calls) if call[4] == search.SHORT_WIDTH]
+    assert short == [(1, 1), (1, 0), (2, 1), (2, 2)]
+
     # rows by D slew, columns by clock slew
     assert table[2][0] == near(fake.edge(slews[2], slews[0], 1))
     assert table[0][2] == near(fake.edge(slews[0], slews[2], 1))
@@ -267,3 +276,114 @@ def test_session_whose_ngspice_stopped_fails(tmp_path):
             session.send(["tran 10p 5n"])
     finally:
         session.close()
+
+
+# ------------------------------------------------------------------------------
+# Starts from found entries
+# ------------------------------------------------------------------------------
+
+def holds(value, trials):
+    """The value was tried and works, and a value at most the resolution below it failed."""
+    results = dict(trials)
+    return results.get(value) is True and any(
+        not result and value - search.RESOLUTION - 1e-15 <= tried < value for tried, result in trials)
+
+
+@pytest.mark.parametrize("offset, count", [(-4.5e-12, 2), (-5.5e-12, 4), (4.5e-12, 2), (5.5e-12, 4)])
+def test_short_step_around_the_start(offset, count):
+    start = 0.3e-9
+    works, tried = boundary(start + offset)
+    value, trials = search.bisect(works, start, search.SHORT_WIDTH)
+    assert start + offset <= value < start + offset + search.RESOLUTION
+    assert holds(value, trials)
+    assert len(tried) == count
+
+
+@pytest.mark.parametrize("offset", [0.8013e-9, -0.8013e-9, 2.5487e-9, -2.5487e-9])
+def test_short_step_far_from_the_boundary_still_ends_within_the_resolution(offset):
+    works, tried = boundary(0.2e-9 + offset)
+    value, trials = search.bisect(works, 0.2e-9, search.SHORT_WIDTH)
+    assert 0.2e-9 + offset <= value < 0.2e-9 + offset + search.RESOLUTION
+    assert holds(value, trials)
+    assert len(tried) <= 18
+
+
+@pytest.mark.parametrize("offset, message", [(2.6e-9, "nothing works"), (-2.6e-9, "everything works")])
+def test_short_step_that_never_brackets_fails(offset, message):
+    # 5 ps doubled up to 1.28 ns reaches 2.555 ns from the start
+    works, _ = boundary(0.2e-9 + offset)
+    with pytest.raises(SearchError, match=message):
+        search.bisect(works, 0.2e-9, search.SHORT_WIDTH)
+
+
+def empty():
+    return [[None] * 3 for _ in range(3)]
+
+
+@pytest.mark.parametrize("previous, above, diagonal", [(0.30e-9, 0.25e-9, 0.20e-9), (0.20e-9, 0.25e-9, 0.30e-9),
+                                                        (0.25e-9, 0.30e-9, 0.20e-9)])
+def test_start_from_three_entries(previous, above, diagonal):
+    # row 1 runs from right to left, row 2 from left to right
+    table = empty()
+    table[1][2], table[0][1], table[0][2] = previous, above, diagonal
+    assert search.warm_start(table, 1, 1) == (near(previous + above - diagonal), search.SHORT_WIDTH)
+    table = empty()
+    table[2][0], table[1][1], table[1][0] = previous, above, diagonal
+    assert search.warm_start(table, 2, 1) == (near(previous + above - diagonal), search.SHORT_WIDTH)
+
+
+@pytest.mark.parametrize("i, j, known, start", [(0, 1, (0, 0), 0.1e-9), (0, 2, (0, 1), 0.1e-9),
+                                                 (1, 2, (0, 2), 0.1e-9), (2, 0, (1, 0), 0.1e-9)])
+def test_start_from_one_entry_takes_the_warm_step(i, j, known, start):
+    table = empty()
+    table[known[0]][known[1]] = start
+    assert search.warm_start(table, i, j) == (start, search.WARM_WIDTH)
+
+
+def test_start_with_nothing_found_fails():
+    with pytest.raises(SearchError, match="row 1, column 1"):
+        search.warm_start(empty(), 1, 1)
+
+
+class Bisecting(Fake):
+    """A searcher that bisects a plain boundary of the slews and stored bit."""
+
+    def search(self, kind, edge, data, clock, bit, start, width):
+        self.calls.append((data, clock, bit, start, width))
+        works, _ = boundary(self.edge(data, clock, bit))
+        value, trials = search.bisect(works, start, width)
+        assert holds(value, trials)
+        return value
+
+
+def test_table_starts_only_from_entries_already_found():
+    fake = Bisecting(lambda data, clock, bit: 1.013e-10 + 0.3 * data + 0.1 * clock + 0.2 * data * clock / 1e-9)
+    table = search.constraint(flop(), None, "setup_rising", "rise", fake)
+    found = empty()
+    for (i, j), (data, clock, _, start, width) in zip(search.order(), fake.calls):
+        if (i, j) != (0, 0):
+            assert (start, width) == search.warm_start(found, i, j)
+        found[i][j] = table[i][j]
+        assert fake.edge(data, clock, 1) <= table[i][j] < fake.edge(data, clock, 1) + search.RESOLUTION
+    assert [width for *_, width in fake.calls].count(search.SHORT_WIDTH) == 4
+
+
+def test_table_whose_starts_mislead_ends_within_the_resolution():
+    # D slew and clock slew interact, so the starts from three entries miss by
+    # 84 ps to 1.2 ns
+    fake = Bisecting(lambda data, clock, bit: 0.1013e-9 - 0.5 * data * clock / 1e-9 * (1 if clock > data else -1))
+    table = search.constraint(flop(), None, "hold_rising", "rise", fake)
+    misses = [abs(start - fake.edge(data, clock, bit))
+              for data, clock, bit, start, width in fake.calls if width == search.SHORT_WIDTH]
+    assert len(misses) == 4 and min(misses) > 80e-12
+    slews = [slew * 1e-9 for slew in search.SLEWS_NS]
+    for i, data in enumerate(slews):
+        for j, clock in enumerate(slews):
+            edge = fake.edge(data, clock, 0)
+            assert edge <= table[i][j] < edge + search.RESOLUTION
+
+
+def test_table_with_an_entry_that_never_brackets_fails():
+    fake = Bisecting(lambda data, clock, bit: 5e-9 if data > 1e-9 and 0.1e-9 < clock < 1e-9 else 0.2013e-9)
+    with pytest.raises(SearchError, match="nothing works"):
+        search.constraint(flop(), None, "setup_rising", "rise", fake)

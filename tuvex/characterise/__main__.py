@@ -10,6 +10,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 from tuvex.characterise import cells, deck, measure, search
@@ -42,10 +43,16 @@ def tables(cell, corner, folder, extracted):
     return text
 
 
+@dataclass(frozen=True)
+class Searched:
+    table:  list
+    trials: int
+
+
 def constraint(cell, corner, kind, edge, folder, extracted):
-    """One bisection session, as its table."""
-    table, _, _ = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve())
-    return table
+    """One search session, as its table and trial count."""
+    table, trials, _ = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve())
+    return Searched(table, trials)
 
 
 # ------------------------------------------------------------------------------
@@ -66,6 +73,11 @@ def progress(count, total, key, seconds):
     width = len(str(total))
     took = "failed" if seconds is None else f"{seconds:6.1f} s"
     return f"[{count:>{width}}/{total}] {cell:<20} {corner:<14} {job_name(key):<20} {took}"
+
+
+def trial_count(result):
+    """The trials of a search job, to follow its progress line."""
+    return f" {result.trials:5d} trials" if isinstance(result, Searched) else ""
 
 
 class Skipped(Exception):
@@ -110,7 +122,8 @@ def run_jobs(jobs, workers):
                 failed = True
                 continue
             finished += 1
-            print(progress(finished, len(futures), key, done[key][1]), flush=True)
+            result, seconds = done[key]
+            print(progress(finished, len(futures), key, seconds) + trial_count(result), flush=True)
 
     if failed:
         if skipped:
@@ -171,8 +184,8 @@ def main(argv=None):
             constraints = None
             if cell.flop:
                 constraints = {"slews": [slew * 1e-9 for slew in search.SLEWS_NS]}
-                for (kind, edge), (table, _) in parts.items():
-                    constraints.setdefault(kind, {})[edge] = table
+                for (kind, edge), (found, _) in parts.items():
+                    constraints.setdefault(kind, {})[edge] = found.table
             try:
                 figures = measure.results(cell, corner, text, constraints)
             except measure.MeasureError as error:
@@ -183,8 +196,10 @@ def main(argv=None):
             (folder / "results.json").write_text(json.dumps(figures, indent=1) + "\n")
             results.setdefault(corner.name, []).append(figures)
             seconds = [value[1] for key, value in done.items() if key[:2] == (corner.name, cell.name)]
+            trials = sum(found.trials for found, _ in parts.values())
             print(f"{cell.name:<20} {corner.name:<14} {sum(seconds):6.1f} s in {len(seconds)} "
-                  f"{'run' if len(seconds) == 1 else 'runs'}, the longest {max(seconds):.1f} s")
+                  f"{'run' if len(seconds) == 1 else 'runs'}, the longest {max(seconds):.1f} s"
+                  + (f", {trials} search trials" if parts else ""))
     if failed:
         return 1
 

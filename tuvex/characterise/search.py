@@ -23,13 +23,13 @@ PUSH_OUT   = 0.10
 RESOLUTION = 5e-12
 CORRECT    = 0.1
 
-# First guesses and bracket half-widths. Every later search starts from its
-# neighbour's result with the narrow bracket, which doubles up to EXPANSIONS
-# times before the search gives up.
+# First guesses and first steps. A start taken from three found entries is
+# close enough for the short step. No step grows past LONGEST.
 GUESS       = {"setup_rising": 0.2e-9, "hold_rising": 0.0, "min_pulse_width": 0.4e-9}
 FIRST_WIDTH = 0.32e-9
 WARM_WIDTH  = 40e-12
-EXPANSIONS  = 5
+SHORT_WIDTH = 5e-12
+LONGEST     = 1.28e-9
 
 # A reference trial has its data edge this far from the clock edge, or a pulse
 # this wide. Q must settle within the window after the clock edge.
@@ -48,11 +48,12 @@ class SearchError(Exception):
 # Bisection
 # ------------------------------------------------------------------------------
 
-def bisect(works, start, width, resolution=RESOLUTION, expansions=EXPANSIONS):
+def bisect(works, start, width, resolution=RESOLUTION, longest=LONGEST):
     """The least value at which works() holds, within resolution, and the trials.
 
-    works() must fail below some value and hold above it. The bracket around
-    start doubles until it holds at its top and fails at its bottom.
+    works() must fail below some value and hold above it. The search tries
+    start, walks away from it by width, doubling the step up to longest,
+    until the result turns, and then halves the bracket.
     """
     trials = []
 
@@ -62,29 +63,19 @@ def bisect(works, start, width, resolution=RESOLUTION, expansions=EXPANSIONS):
         trials.append((value, result))
         return result
 
-    # top of the bracket
-    low = None
-    high, step = start + width, width
-    for count in range(expansions + 1):
-        if trial(high):
-            break
-        low, step = high, 2 * step
-        high = low + step
-    else:
-        raise SearchError(f"nothing works from {number(start)} s up to {number(low)} s "
-                          f"after {expansions} expansions")
-
-    # bottom of the bracket
-    if low is None:
-        low, step = start - width, width
-        for count in range(expansions + 1):
-            if not trial(low):
-                break
-            high, step = low, 2 * step
-            low = high - step
-        else:
-            raise SearchError(f"everything works from {number(start)} s down to {number(high)} s "
-                              f"after {expansions} expansions")
+    # walk until the result turns
+    start, step = picoseconds(start), width
+    first = trial(start)
+    direction = -1 if first else 1
+    near, far = start, picoseconds(start + direction * step)
+    while trial(far) == first:
+        if step >= longest * (1 - 1e-6):
+            what = "everything works" if first else "nothing works"
+            way = "down" if first else "up"
+            raise SearchError(f"{what} from {number(start)} s {way} to {number(far)} s")
+        near, step = far, 2 * step
+        far = picoseconds(near + direction * step)
+    low, high = (far, near) if first else (near, far)
 
     while high - low > resolution * (1 + 1e-6):
         middle = picoseconds((low + high) / 2)
@@ -323,6 +314,25 @@ class Searcher:
         return value
 
 
+def warm_start(table, i, j):
+    """The start and first step of entry (i, j), from the entries already found.
+
+    With the row's previous entry and the two entries above known, the start
+    is the previous entry moved by as much as the row above moves between the
+    same two columns. Otherwise it is the entry above or the previous entry.
+    """
+    before = j - 1 if i % 2 == 0 else j + 1
+    previous = table[i][before] if 0 <= before < len(table[i]) else None
+    above = table[i - 1] if i > 0 else [None] * len(table[i])
+    if previous is not None and above[j] is not None and above[before] is not None:
+        return previous + above[j] - above[before], SHORT_WIDTH
+    if above[j] is not None:
+        return above[j], WARM_WIDTH
+    if previous is not None:
+        return previous, WARM_WIDTH
+    raise SearchError(f"no entry next to row {i}, column {j} has been found")
+
+
 def constraint(cell, corner, kind, edge, searcher):
     """A 3 by 3 table of D slew by clock slew, or a row by clock slew for a pulse."""
     slews = [slew * 1e-9 for slew in SLEWS_NS]
@@ -332,7 +342,7 @@ def constraint(cell, corner, kind, edge, searcher):
         for clock in slews:
             found = []
 
-            # a pulse narrower than its ramp fails untried, so no bracket starts below it
+            # a pulse narrower than its ramp fails untried, so no search starts below it
             floor = ramp(clock) + 1e-12
             for bit in (1, 0):
                 found.append(searcher.search(kind, edge, slews[0], clock, bit, max(start, floor), width))
@@ -342,8 +352,9 @@ def constraint(cell, corner, kind, edge, searcher):
 
     table = [[None] * len(slews) for _ in slews]
     for i, j in order():
+        if (i, j) != (0, 0):
+            start, width = warm_start(table, i, j)
         table[i][j] = searcher.search(kind, edge, slews[i], slews[j], captured(kind, edge), start, width)
-        start, width = table[i][j], WARM_WIDTH
     return table
 
 
