@@ -807,6 +807,19 @@ does not enter. The two Q edges of CLK to Q differ by 2 %, so a swap of them
 would pass the 5 % bound. The 20 us transient integrates with gear, because
 trapezoidal steps of 200 ns ring in the supply currents and read 2.5 uW.
 
+The same comparisons were run once for tuvex__dff_c2mos_1, with
+``pytest -s tests/test_flop_bench_methods.py -k matches`` on a copy of the
+tests whose cell was set to it, on the working tree of commit f6aba56. The
+hand figure of the clock energy is 205.7 fJ against the bench's 217.6 fJ
+(1.058 times), from 4.96 fF of gate, 0.45 fF of junction and 3.45 fF of
+wiring on CLKB and 3.11 fF, 0.62 fF and 3.93 fF on CLKI. The worst leakage
+state (D = 0, CLK = 1, Q = 1) reads 0.7430 nW after the 20 us transient
+against 0.7417 nW, and CLK to Q reads 0.593 ns and 0.559 ns against the
+Liberty table's 0.590 ns and 0.555 ns. The AC admittance did not run for
+this cell, because that deck reads the transmission-gate flip-flop's net
+MF, so the C2MOS cell's CLK capacitance has no second method yet. These
+runs are not part of CI.
+
 4.5 Run time
 ------------
 
