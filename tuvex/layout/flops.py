@@ -311,6 +311,36 @@ def route(d, track, strips):
 
 
 # ------------------------------------------------------------------------------
+# Local clock and clocked pairs
+# ------------------------------------------------------------------------------
+
+def local_clock(gate):
+    """The two clock inverters, CLK to CLKB to CLKI, as one chain."""
+    return Chain(["CLKB", RAIL, "CLKI"], [
+        gate("clock_in", "CLK", "CLK", "clock_in"),
+        gate("clock_out", "CLKB", "CLKB", "clock_out"),
+    ])
+
+
+def clocked_pairs(d, gates, pads, strips, tracks, raised_y):
+    """Both latches' crossed pairs, their NPC and the three clock runs.
+
+    CLKB takes the Z of each pair, CLKI the raised and the bottom contacts.
+    Returns the pads of the master's and the slave's pair."""
+    master = crossed_pair(d, gates["master_in"], gates["master_back"], True, raised_y)
+    slave = crossed_pair(d, gates["slave_in"], gates["slave_back"], False, raised_y)
+
+    # NPC over both contact rows, and under the NMOS for the bottom contacts
+    npc_band(d)
+    bottom_npc(d, [master["bottom"], slave["bottom"]])
+
+    route(d, tracks["CLKB"], [strips["CLKB"], pads["clock_out"], master["z"], slave["z"]])
+    route(d, tracks["CLKI_P"], [strips["CLKI"], master["raised"], slave["raised"]])
+    route(d, tracks["CLKI_N"], [strips["CLKI"], master["bottom"], slave["bottom"]])
+    return master, slave
+
+
+# ------------------------------------------------------------------------------
 # tuvex__dff_tg_1
 # ------------------------------------------------------------------------------
 
@@ -346,10 +376,7 @@ def dff_tg_1(layout, rules, widths=None):
     data = Chain([RAIL, "DB_IN"], [gate("data_in", "D", "D", "data_in")])
 
     # local clock: CLK to CLKB to CLKI
-    clock = Chain(["CLKB", RAIL, "CLKI"], [
-        gate("clock_in", "CLK", "CLK", "clock_in"),
-        gate("clock_out", "CLKB", "CLKB", "clock_out"),
-    ])
+    clock = local_clock(gate)
 
     # master and slave latches, each pass gate with opposite clocks on NMOS and PMOS
     latches = Chain(
@@ -393,21 +420,12 @@ def dff_tg_1(layout, rules, widths=None):
     # gate contacts; the second output finger takes S2 by a poly bar
     single = [name for name, gate in gates.items() if not gate.split and name != "output_b"]
     pads = {name: middle_contact(d, gates[name]) for name in single}
-    raised_y = t.tracks[TRACKS["CLKI_P"]]
-    master = crossed_pair(d, gates["master_in"], gates["master_back"], True, raised_y)
-    slave = crossed_pair(d, gates["slave_in"], gates["slave_back"], False, raised_y)
     bar = t.nmos_bottom + widths["output"][0] + rules.nm("poly.8")
     d.box(layers.POLY, neck_span(d, gates["output"])[0], bar,
           neck_span(d, gates["output_b"])[1], bar + rules.nm("poly.1a"))
 
-    # NPC over both contact rows, and under the NMOS for the bottom contacts
-    npc_band(d)
-    bottom_npc(d, [master["bottom"], slave["bottom"]])
-
     # clocks: CLKB once under the middle row, CLKI above it and below the NMOS
-    route(d, TRACKS["CLKB"], [strips["CLKB"], pads["clock_out"], master["z"], slave["z"]])
-    route(d, TRACKS["CLKI_P"], [strips["CLKI"], master["raised"], slave["raised"]])
-    route(d, TRACKS["CLKI_N"], [strips["CLKI"], master["bottom"], slave["bottom"]])
+    master, slave = clocked_pairs(d, gates, pads, strips, TRACKS, t.tracks[TRACKS["CLKI_P"]])
 
     # data nets
     route(d, TRACKS["DB"], [strips["DB_IN"], strips["DB"]])
@@ -471,10 +489,7 @@ def dff_c2mos_1(layout, rules, widths=None):
         return Gate(name, n_net, p_net, *widths[kind])
 
     # local clock: CLK to CLKB to CLKI
-    clock = Chain(["CLKB", RAIL, "CLKI"], [
-        gate("clock_in", "CLK", "CLK", "clock_in"),
-        gate("clock_out", "CLKB", "CLKB", "clock_out"),
-    ])
+    clock = local_clock(gate)
 
     # Data input, then the master and slave stacks. The clocked devices sit
     # next to the latch nodes and the data devices next to the rails.
@@ -517,19 +532,10 @@ def dff_c2mos_1(layout, rules, widths=None):
 
     # gate contacts
     pads = {name: middle_contact(d, gate) for name, gate in gates.items() if not gate.split}
-    raised_y = t.tracks[RAISED_TRACK]
-    master = crossed_pair(d, gates["master_in"], gates["master_back"], True, raised_y)
-    slave = crossed_pair(d, gates["slave_in"], gates["slave_back"], False, raised_y)
-
-    # NPC over both contact rows, and under the NMOS for the bottom contacts
-    npc_band(d)
-    bottom_npc(d, [master["bottom"], slave["bottom"]])
 
     # clocks: CLKB on the middle row, CLKI above the PMOS contacts and under the NMOS
     tracks = C2MOS_TRACKS
-    route(d, tracks["CLKB"], [strips["CLKB"], pads["clock_out"], master["z"], slave["z"]])
-    route(d, tracks["CLKI_P"], [strips["CLKI"], master["raised"], slave["raised"]])
-    route(d, tracks["CLKI_N"], [strips["CLKI"], master["bottom"], slave["bottom"]])
+    master, slave = clocked_pairs(d, gates, pads, strips, tracks, t.tracks[RAISED_TRACK])
 
     # data nets
     route(d, tracks["DB"], [strips["DB"], pads["master_data"]])
