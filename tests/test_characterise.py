@@ -134,8 +134,8 @@ def test_flop_operating_point_takes_the_last_input_levels():
 
 
 def test_flop_state_writes_the_bit_before_the_clock_and_d_settle():
-    waves, bit, held = deck.state_waves(flop(), {"CLK": 0, "D": 1, "Q": 0})
-    assert (bit, held) == (0, 0)
+    waves, bit = deck.state_waves(flop(), {"CLK": 0, "D": 1, "Q": 0})
+    assert bit == 0
     assert waves["CLK"].levels == (0, 1, 0)
     assert waves["D"].levels == (0, 1)
     assert waves["D"].times[0] > waves["CLK"].times[-1]
@@ -149,6 +149,34 @@ def test_flop_state_writes_the_bit_before_the_clock_and_d_settle():
 def test_storage_levels_of_a_state(state, levels):
     found = deck.expected_levels(flop(), state)
     assert {net: found[net] for net in levels} == levels
+
+
+TSPC = cells.Flop("CLK", "D", {}, {"QB": 0}, cells.tspc_table())
+
+
+@pytest.mark.parametrize("data, clock, bit, levels", [
+    (0, 0, 1, {"QB": 0, "X": 1, "Y": 1}),
+    (1, 0, 0, {"QB": 1, "X": 0, "Y": 1}),
+    (1, 1, 0, {"QB": 1, "X": 0, "Y": 0}),
+    (0, 1, 1, {"QB": 0, "X": 0, "Y": 1}),
+    (0, 1, 0, {"QB": 1, "Y": 0}),
+])
+def test_dynamic_nets_take_their_level_of_each_state(data, clock, bit, levels):
+    assert TSPC.levels(data, clock, bit) == levels
+
+
+def test_phased_net_of_every_state_but_one_is_checked():
+    assert sorted(TSPC.phased["Y"]) == sorted(f"d{d}c{c}q{q}" for d in (0, 1) for c in (0, 1) for q in (0, 1))
+    assert "d0c1q0" not in TSPC.phased["X"] and len(TSPC.phased["X"]) == 7
+
+
+def test_start_seeds_follow_a_clock_that_starts_high():
+    cell = Cell("tuvex__dff_tspc_1", [("CLK", "I"), ("D", "I"), ("Q", "O"), *SUPPLY_PORTS], {"Q": "IQ"},
+                40.0, ["Q", "qb", "x", "y", "clkb"], {}, TSPC)
+    high = {"CLK": deck.Wave((1, 0)), "D": deck.Wave((1,))}
+    low = {"CLK": deck.Wave((0, 1)), "D": deck.Wave((1,))}
+    assert deck.start_seeds(cell, 0, high) == [(0, 0), (1, 1), (2, 0), (3, 0)]
+    assert deck.start_seeds(cell, 0, low) == [(0, 0), (1, 1), (2, 0), (3, 1)]
 
 
 def test_flop_has_eight_states_named_like_liberty():

@@ -107,7 +107,7 @@ def test_setup_trial_moves_d_value_ahead_of_the_clock(value):
     assert data.levels == (0, 1) and clock.levels == (0, 1)
     assert crossing(clock) - crossing(data) == pytest.approx(value, abs=1.1e-12)
     assert min(clock.times[0], data.times[0]) >= deck.START_TIME - 1e-15
-    assert (run.bit, run.held) == (0, 0)
+    assert run.bit == 0
 
 
 @pytest.mark.parametrize("value", [0.2e-9, -0.1e-9])
@@ -117,7 +117,7 @@ def test_hold_trial_moves_d_value_after_the_clock(value):
     assert data.levels == (0, 1)
     assert crossing(data) - crossing(clock) == pytest.approx(value, abs=1.1e-12)
     assert run.stop >= data.times[0] + data.ramp + search.MARGIN - 1e-12
-    assert (run.bit, run.held) == (1, 0)
+    assert run.bit == 1
 
 
 def test_low_pulse_ends_with_the_storing_edge():
@@ -127,7 +127,7 @@ def test_low_pulse_ends_with_the_storing_edge():
     assert crossing(clock, 1) - crossing(clock, 0) == pytest.approx(0.5e-9, abs=1e-12)
     delay = run.measures["delay", "q"]
     assert clock.times[0] < delay[5] < clock.times[1]
-    assert (run.bit, run.held) == (0, 0)
+    assert run.bit == 0 and run.waves["D"].levels == (1,)
 
 
 def test_pulse_narrower_than_its_ramp_fails_untried():

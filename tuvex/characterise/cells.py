@@ -57,11 +57,44 @@ class Flop:
     Each storage net maps to 1 where it holds its latch's bit and 0 where it
     holds the inverse. The master follows D while the clock is low and holds
     the stored bit while it is high; the slave always holds the stored bit.
+    A dynamic net whose level follows neither rule is given state by state in
+    phased, keyed by the label d<D>c<CLK>q<bit>; a state that it leaves out
+    is one in which the net holds nothing and is neither seeded nor checked.
     """
     clock:  str
     data:   str
     master: dict
     slave:  dict
+    phased: dict = field(default_factory=dict)
+
+    @property
+    def nets(self):
+        return [*self.master, *self.slave, *self.phased]
+
+    def levels(self, data, clock, bit):
+        """Each storage net with the level (0 or 1) that a state puts on it."""
+        held = bit if clock else data
+        levels = {net: bit if polarity else 1 - bit for net, polarity in self.slave.items()}
+        levels.update({net: held if polarity else 1 - held for net, polarity in self.master.items()})
+        label = f"d{data}c{clock}q{bit}"
+        levels.update({net: table[label] for net, table in self.phased.items() if label in table})
+        return levels
+
+
+def tspc_table():
+    """The TSPC flip-flop's dynamic nets. X follows D inverted while the clock
+    is low; while it is high it is low where D or the bit is 1 and holds
+    nothing where both are 0. Y is precharged while the clock is low and
+    holds the bit while it is high."""
+    x, y = {}, {}
+    for data, clock, bit in product((0, 1), repeat=3):
+        label = f"d{data}c{clock}q{bit}"
+        y[label] = bit if clock else 1
+        if not clock:
+            x[label] = 1 - data
+        elif data or bit:
+            x[label] = 0
+    return {"X": x, "Y": y}
 
 
 FLOPS = {
@@ -269,7 +302,7 @@ def check_flop(name, flop, inputs, nets):
     if sorted(inputs) != sorted([flop.clock, flop.data]):
         raise CellError(f"{name}: a flip-flop needs exactly the inputs {flop.clock} and {flop.data}, "
                         f"not {', '.join(inputs) or 'none'}")
-    absent = [net for net in [*flop.master, *flop.slave] if net.lower() not in [item.lower() for item in nets]]
+    absent = [net for net in flop.nets if net.lower() not in [item.lower() for item in nets]]
     if absent:
         raise CellError(f"{name}: storage nets {', '.join(absent)} are not in the extracted netlist")
 

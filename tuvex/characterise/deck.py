@@ -98,7 +98,6 @@ class Run:
     stop:     float
     step:     float = STEP
     bit:      int = 0
-    held:     int = 0
     measures: dict = field(default_factory=dict)
     windows:  dict = field(default_factory=dict)
 
@@ -172,7 +171,7 @@ def clock_run(cell, arc, slew_value, load, step, label):
     waves = {flop.clock: Wave((0, 1, 0, 1, 0), (first, first + half, second, second + half), ramp(slew_value)),
              flop.data: Wave((1, 0), (picoseconds(first + 1.5 * half - data / 2),), data)}
     run = Run(label, f"arc {arc.name} at clock slew {slew_value * 1e9:g} ns and load {load * 1e15:g} fF",
-              waves, load, 2 * START_TIME + 3 * half, step, bit=0, held=1)
+              waves, load, 2 * START_TIME + 3 * half, step, bit=0)
     for edge, start in (("rise", first), ("fall", second)):
         end = start + half
         run.windows[edge] = (start, end)
@@ -198,9 +197,8 @@ def pin_run(cell, pin, slew_value, level, label):
     quiet = flop.data if pin == flop.clock else flop.clock
     bit = level if pin == flop.clock else 0
     waves = {pin: Wave((0, 1, 0), (start, start + half), ramp(slew_value)), quiet: Wave.static(level)}
-    held = bit if pin == flop.clock else 0
     run = Run(label, f"pin {pin} at slew {slew_value * 1e9:g} ns with {quiet} at {level}",
-              waves, load, 2 * START_TIME + 2 * half, STEP, bit=bit, held=held)
+              waves, load, 2 * START_TIME + 2 * half, STEP, bit=bit)
     for edge, begin in (("rise", start), ("fall", start + half)):
         end = begin + half
         run.windows[edge] = (begin, end)
@@ -280,9 +278,10 @@ def wave_values(wave, count, stop):
     return levels, times, rise
 
 
-def start_seeds(cell, bit=0, held=0):
+def start_seeds(cell, bit=0, waves=None):
     """Seeds that start a transient in the cell's start state, or a flip-flop
-    with its slave at bit and its master at held.
+    with bit stored and its storage nets at the levels that the first levels
+    of the clock and D put on them.
 
     Nets are seeded by .nodeset, not forced by .ic, because ngspice also holds
     .ic nodes in a later operating point, where they would override the
@@ -290,9 +289,10 @@ def start_seeds(cell, bit=0, held=0):
     """
     levels = {net.lower(): level for net, level in cell.start.items()}
     if cell.flop:
+        flop = cell.flop
+        clock, data = (waves[pin].levels[0] for pin in (flop.clock, flop.data))
         levels.update({pin.lower(): bit for pin in cell.stored})
-        levels.update({net.lower(): bit if polarity else 1 - bit for net, polarity in cell.flop.slave.items()})
-        levels.update({net.lower(): held if polarity else 1 - held for net, polarity in cell.flop.master.items()})
+        levels.update({net.lower(): level for net, level in flop.levels(data, clock, bit).items()})
     return [(index, levels[net.lower()]) for index, net in enumerate(cell.nets) if net.lower() in levels]
 
 
@@ -387,7 +387,7 @@ def run_lines(cell, corner, run):
     lines += wave_lines(cell, run.waves, run.stop)
     lines.append(f"alterparam load={number(run.load)}")
     lines += [f"alterparam seed{index}={number(level * corner.vdd)}"
-              for index, level in start_seeds(cell, run.bit, run.held)]
+              for index, level in start_seeds(cell, run.bit, run.waves)]
     lines += ["reset",
               f"tran {number(run.step)} {number(run.stop + OFF_GRID)} 0 {number(run.step)}",
               f"let isupply = {supply_current(cell)}"]
@@ -405,7 +405,7 @@ def state_waves(cell, state):
     """Inputs that write a state: for a flip-flop the clock takes the stored
     bit first, then the clock and D move to their levels."""
     if not cell.flop:
-        return {pin: Wave.static(state[pin]) for pin in cell.inputs}, 0, 0
+        return {pin: Wave.static(state[pin]) for pin in cell.inputs}, 0
     flop = cell.flop
     bit, clock, data = state[cell.stored[0]], state[flop.clock], state[flop.data]
     edge = ramp(SLEWS_NS[0] * 1e-9)
@@ -416,7 +416,7 @@ def state_waves(cell, state):
         clock_wave = Wave((0, 1, 0), (WRITE_TIME, WRITE_TIME + WRITE_HOLD), edge)
         after = WRITE_TIME + 2 * WRITE_HOLD
     data_wave = Wave((bit, data), (after,), edge)
-    return {flop.clock: clock_wave, flop.data: data_wave}, bit, bit
+    return {flop.clock: clock_wave, flop.data: data_wave}, bit
 
 
 def expected_levels(cell, state):
@@ -424,10 +424,7 @@ def expected_levels(cell, state):
     levels = {pin: cell.value(pin, state) for pin in cell.outputs}
     if cell.flop:
         flop = cell.flop
-        bit = state[cell.stored[0]]
-        master = state[flop.data] if not state[flop.clock] else bit
-        levels.update({net: bit if polarity else 1 - bit for net, polarity in flop.slave.items()})
-        levels.update({net: master if polarity else 1 - master for net, polarity in flop.master.items()})
+        levels.update(flop.levels(state[flop.data], state[flop.clock], state[cell.stored[0]]))
     return levels
 
 
@@ -439,11 +436,11 @@ def state_names(cell, index):
 def state_lines(cell, corner, index, state):
     """Write one state by a transient, then hold it as a seeded operating point."""
     measured = state_names(cell, index)
-    waves, bit, held = state_waves(cell, state)
+    waves, bit = state_waves(cell, state)
     lines = [f"echo step leakage {state_name(state) or 'state'}"]
     lines += wave_lines(cell, waves, LEAKAGE_TIME)
     lines += [f"alterparam seed{index}={number(level * corner.vdd)}"
-              for index, level in start_seeds(cell, bit, held)]
+              for index, level in start_seeds(cell, bit, waves)]
     lines += ["reset", f"tran {number(LEAKAGE_STEP)} {number(LEAKAGE_TIME)}"]
 
     for seed, net in enumerate(cell.nets):

@@ -130,19 +130,15 @@ def trial_run(cell, trial):
     if trial.kind == "setup_rising":
         clock = ((0, 1), (-clock_ramp / 2,))
         data = ((1 - bit, bit), (-value - data_ramp / 2,))
-        held = 1 - bit
     elif trial.kind == "hold_rising":
         clock = ((0, 1), (-clock_ramp / 2,))
         data = ((bit, 1 - bit), (value - data_ramp / 2,))
-        held = bit
     elif trial.edge == "rise":
         clock = ((0, 1, 0), (-clock_ramp / 2, value - clock_ramp / 2))
         data = ((bit,), ())
-        held = bit
     else:
         clock = ((1, 0, 1), (-value - clock_ramp / 2, -clock_ramp / 2))
         data = ((bit,), ())
-        held = 1 - bit
 
     earliest = min([*clock[1], *data[1]])
     storing = picoseconds(START_TIME - earliest)
@@ -157,7 +153,7 @@ def trial_run(cell, trial):
     waves = {flop.clock: Wave(clock[0], clock_times, clock_ramp), flop.data: Wave(data[0], data_times, data_ramp)}
     out = cell.stored[0]
     after = picoseconds(storing - clock_ramp / 2) - 1e-12
-    run = Run("trial", trial.describe(), waves, LOAD, stop, bit=1 - bit, held=held)
+    run = Run("trial", trial.describe(), waves, LOAD, stop, bit=1 - bit)
     run.measures = {("delay", "q"): delay(flop.clock, "rise", out, "rise" if bit else "fall", after),
                     ("end", "q"): find(out, stop - 10e-12)}
     return run

@@ -68,24 +68,20 @@ def state_label(state):
 # ------------------------------------------------------------------------------
 
 def storage(cell):
-    """Storage nets of a flip-flop with their polarity, as (master, slave)."""
+    """The flip-flop model of a cell, which names its storage nets."""
     if cell not in FLOPS:
         raise BenchError(f"{cell}: no storage nets are given for this cell")
-    flop = FLOPS[cell]
-    return ({net.lower(): polarity for net, polarity in flop.master.items()},
-            {net.lower(): polarity for net, polarity in flop.slave.items()})
+    return FLOPS[cell]
 
 
 def expected(cell, state):
     """Q and every storage net with the level (0 or 1) that a state puts on it.
     The master follows D while the clock is low and holds the bit while it is
-    high; the slave and Q always hold the bit."""
+    high; the slave and Q always hold the bit; a dynamic net has its level of
+    each state, or none where it holds nothing."""
     data, clock, bit = state
-    master, slave = storage(cell)
-    held = bit if clock else data
     levels = {"q": bit}
-    levels.update({net: bit if polarity else 1 - bit for net, polarity in slave.items()})
-    levels.update({net: held if polarity else 1 - held for net, polarity in master.items()})
+    levels.update({net.lower(): level for net, level in storage(cell).levels(data, clock, bit).items()})
     return levels
 
 
@@ -111,8 +107,9 @@ def preamble(cell, title, header, netlist):
 
 
 def seeds(cell, bit, vdd):
-    """.nodeset of a flip-flop that holds bit in both latches."""
-    levels = expected(cell, (bit, 1, bit))
+    """.nodeset of a flip-flop that holds bit, with D at bit and the clock
+    low, as at the start of every transient of the bench."""
+    levels = expected(cell, (bit, 0, bit))
     return ".nodeset " + " ".join(f"{probe(net)}={number(level * vdd)}" for net, level in levels.items())
 
 
@@ -176,7 +173,7 @@ def state_deck(cell, header, netlist, vdd, state):
     lines = preamble(cell, f"leakage of state {state_label(state)}", header, netlist)
     lines += [f".param c0=0 c1=1 c2={clock} d0={bit} d1={data}",
               ".param " + " ".join(f"seed_{net}={number(level * vdd)}"
-                                   for net, level in expected(cell, (bit, 1, bit)).items()),
+                                   for net, level in expected(cell, (bit, 0, bit)).items()),
               f"vclk clk 0 pwl(0 {{c0*vdd}} {number(first)} {{c0*vdd}} {number(first + RAMP)} {{c1*vdd}} "
               f"{number(second)} {{c1*vdd}} {number(second + RAMP)} {{c2*vdd}})",
               f"vd d 0 pwl(0 {{d0*vdd}} {number(WRITE_DATA)} {{d0*vdd}} {number(WRITE_DATA + RAMP)} {{d1*vdd}})",
