@@ -8,7 +8,7 @@ PYTHON     := $(VENV)/bin/python
 
 FILLS   := tuvex__fill_1 tuvex__fill_2 tuvex__fill_4 tuvex__fill_8
 CELLS   := tuvex__inv_1 tuvex__tap_1 tuvex__tie_1 tuvex__dff_tg_1 tuvex__buf_1 tuvex__clkbuf_1 \
-           tuvex__dff_c2mos_1 $(FILLS)
+           tuvex__dff_c2mos_1 tuvex__dff_tspc_1 $(FILLS)
 LIB_CELLS := $(CELLS)
 CONFIGS := signoff/tuvex.toml signoff/arrays.toml
 ARRAY_LISTS := $(wildcard tests/cases/arrays/*.toml)

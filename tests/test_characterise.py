@@ -165,9 +165,25 @@ def test_dynamic_nets_take_their_level_of_each_state(data, clock, bit, levels):
     assert TSPC.levels(data, clock, bit) == levels
 
 
-def test_phased_net_of_every_state_but_one_is_checked():
-    assert sorted(TSPC.phased["Y"]) == sorted(f"d{d}c{c}q{q}" for d in (0, 1) for c in (0, 1) for q in (0, 1))
-    assert "d0c1q0" not in TSPC.phased["X"] and len(TSPC.phased["X"]) == 7
+def test_floating_net_seeds_but_is_not_checked():
+    flop = cells.FLOPS["tuvex__dff_tspc_1"]
+    assert "X" not in flop.levels(0, 1, 0)
+    assert flop.levels(0, 1, 0, floating=True)["X"] == 1
+    assert flop.levels(1, 1, 0, floating=True)["X"] == 0
+
+
+def test_local_clock_nets_follow_the_clock():
+    flop = cells.Flop("CLK", "D", {}, {"QB": 0}, {}, {"CLKB": 0, "CLKI": 1})
+    assert flop.levels(1, 1, 0) == {"QB": 1, "CLKB": 0, "CLKI": 1}
+    assert flop.levels(0, 0, 1) == {"QB": 0, "CLKB": 1, "CLKI": 0}
+    assert flop.nets == ["QB", "CLKB", "CLKI"]
+
+
+def test_phased_net_leaves_out_the_state_where_nothing_keeps_it():
+    every = {f"d{d}c{c}q{q}" for d in (0, 1) for c in (0, 1) for q in (0, 1)}
+    assert every - set(TSPC.phased["X"]) == {"d0c1q0"}
+    assert set(TSPC.phased["Y"]) == every
+    assert TSPC.levels(0, 0, 0)["Y"] == 0
 
 
 def test_start_seeds_follow_a_clock_that_starts_high():

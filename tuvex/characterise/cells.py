@@ -40,6 +40,7 @@ FUNCTIONS = {
     "tuvex__fill_8":   {},
     "tuvex__dff_tg_1": {"Q": "IQ"},
     "tuvex__dff_c2mos_1": {"Q": "IQ"},
+    "tuvex__dff_tspc_1":  {"Q": "IQ"},
 }
 
 # Levels (0 or 1) that seed the start of every transient. The tie cell has
@@ -60,46 +61,62 @@ class Flop:
     A dynamic net whose level follows neither rule is given state by state in
     phased, keyed by the label d<D>c<CLK>q<bit>; a state that it leaves out
     is one in which the net holds nothing and is neither seeded nor checked.
+    The local clock nets in clocks map to 1 where they follow the clock and
+    0 where they invert it. They are seeded with the rest, because a weak
+    loop can settle at mid-rail from an operating point that starts with
+    them at the wrong rail. A net in floating is given state by state like
+    phased, for the states where it floats, and only seeds a run. Every net
+    that a run seeds must have a level, because ngspice keeps a seed left
+    out at its value from the run before.
     """
     clock:  str
     data:   str
     master: dict
     slave:  dict
-    phased: dict = field(default_factory=dict)
+    phased:   dict = field(default_factory=dict)
+    clocks:   dict = field(default_factory=dict)
+    floating: dict = field(default_factory=dict)
 
     @property
     def nets(self):
-        return [*self.master, *self.slave, *self.phased]
+        return [*self.master, *self.slave, *self.phased, *self.clocks]
 
-    def levels(self, data, clock, bit):
-        """Each storage net with the level (0 or 1) that a state puts on it."""
+    def levels(self, data, clock, bit, floating=False):
+        """Each storage net with the level (0 or 1) that a state puts on it,
+        and with floating, also each net that no device holds at the level
+        where the state leaves it, which seeds a run but is never checked."""
         held = bit if clock else data
         levels = {net: bit if polarity else 1 - bit for net, polarity in self.slave.items()}
         levels.update({net: held if polarity else 1 - held for net, polarity in self.master.items()})
         label = f"d{data}c{clock}q{bit}"
         levels.update({net: table[label] for net, table in self.phased.items() if label in table})
+        levels.update({net: clock if polarity else 1 - clock for net, polarity in self.clocks.items()})
+        if floating:
+            levels.update({net: table[label] for net, table in self.floating.items() if label in table})
         return levels
 
 
 def tspc_table():
     """The TSPC flip-flop's dynamic nets. X follows D inverted while the clock
-    is low; while it is high it is low where D or the bit is 1 and holds
-    nothing where both are 0. Y is precharged while the clock is low and
-    holds the bit while it is high."""
+    is low. While it is high, X is low where D or the bit is 1, and where
+    both are 0 nothing keeps it and it floats high. Y holds the bit while
+    the clock is high. While it is low, Y is precharged where X is low (D
+    high) and otherwise keeps the bit that the last rising edge left on it,
+    a 0 by leakage alone."""
     x, y = {}, {}
     for data, clock, bit in product((0, 1), repeat=3):
         label = f"d{data}c{clock}q{bit}"
-        y[label] = bit if clock else 1
-        if not clock:
-            x[label] = 1 - data
-        elif data or bit:
-            x[label] = 0
+        if not clock or data or bit:
+            x[label] = 0 if clock else 1 - data
+        y[label] = bit if clock or not data else 1
     return {"X": x, "Y": y}
 
 
 FLOPS = {
     "tuvex__dff_tg_1":    Flop("CLK", "D", {"M1": 0, "M2": 1, "MF": 0}, {"S1": 1, "S2": 0, "SF": 1}),
     "tuvex__dff_c2mos_1": Flop("CLK", "D", {"M1": 1, "M2": 0}, {"S1": 0, "S2": 1}),
+    "tuvex__dff_tspc_1":  Flop("CLK", "D", {}, {"QB": 0}, tspc_table(), {"CLKB": 0, "CLKI": 1},
+                               {"X": {"d0c1q0": 1}}),
 }
 
 STATE = "IQ"

@@ -292,7 +292,7 @@ def start_seeds(cell, bit=0, waves=None):
         flop = cell.flop
         clock, data = (waves[pin].levels[0] for pin in (flop.clock, flop.data))
         levels.update({pin.lower(): bit for pin in cell.stored})
-        levels.update({net.lower(): level for net, level in flop.levels(data, clock, bit).items()})
+        levels.update({net.lower(): level for net, level in flop.levels(data, clock, bit, floating=True).items()})
     return [(index, levels[net.lower()]) for index, net in enumerate(cell.nets) if net.lower() in levels]
 
 

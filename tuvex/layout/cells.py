@@ -4,7 +4,7 @@
 
 from tuvex import layers
 from tuvex.layout.devices import diffusion_contacts, npc_band, poly_contact, to_rail, transistor
-from tuvex.layout.flops import RAIL, Chain, Gate, dff_c2mos_1, dff_tg_1, draw_chain, middle_contact, place, route
+from tuvex.layout.flops import RAIL, Chain, Gate, dff_c2mos_1, dff_tg_1, dff_tspc_1, draw_chain, middle_contact, place, route
 from tuvex.layout.template import Drawing
 
 
@@ -233,6 +233,7 @@ CELLS = {
     "tuvex__clkbuf_1": clkbuf_1,
     "tuvex__dff_tg_1": dff_tg_1,
     "tuvex__dff_c2mos_1": dff_c2mos_1,
+    "tuvex__dff_tspc_1": dff_tspc_1,
     "tuvex__fill_1": _fill(1),
     "tuvex__fill_2": _fill(2),
     "tuvex__fill_4": _fill(4),

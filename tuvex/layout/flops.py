@@ -25,10 +25,16 @@ class Gate:
     n_width: int
     p_width: int
     x: int = 0
+    length: int = 0
 
     @property
     def split(self):
         return self.n_net != self.p_net
+
+
+def gate_length(rules, gate):
+    """Drawn L of a gate in nm, the rule minimum unless the gate sets its own."""
+    return gate.length or rules.nm("poly.13")
 
 
 @dataclass
@@ -52,11 +58,21 @@ class Chain:
     """Diffusion shared by gates, with a contact column between each pair.
 
     A node of None is an uncontacted series node: the two gates beside it
-    stand poly.2 apart on unbroken diffusion, and its column is None."""
+    stand poly.2 apart on unbroken diffusion, and its column is None. A node
+    may also be a pair (NMOS side, PMOS side) of different nets, each of
+    which is a strip name, RAIL or None. A side of None then runs its
+    diffusion on through the contact column without a contact."""
 
     nodes: list
     gates: list
     columns: list = field(default_factory=list)
+
+
+def side_node(node, n_side):
+    """The net of a chain node on the NMOS or the PMOS side."""
+    if isinstance(node, tuple):
+        return node[0] if n_side else node[1]
+    return node
 
 
 # ------------------------------------------------------------------------------
@@ -67,9 +83,10 @@ def place(rules, chain, first_column):
     """Column and gate x positions of a chain from its first column.
 
     Returns the right edge of the chain's diffusion."""
-    size, gap, length = rules.nm("licon.1"), rules.nm("licon.11"), rules.nm("poly.13")
+    size, gap = rules.nm("licon.1"), rules.nm("licon.11")
     step_gap = rules.nm("poly.4") + rules.nm("poly.7")
-    if chain.nodes[0] is None or chain.nodes[-1] is None:
+    if any(side_node(node, n_side) is None for node in (chain.nodes[0], chain.nodes[-1])
+           for n_side in (True, False)):
         raise ValueError("a chain must end in contact columns")
     chain.columns = []
     x = first_column
@@ -79,13 +96,14 @@ def place(rules, chain, first_column):
                 raise ValueError(f"{chain.gates[k - 1].name} and {gate.name} share an uncontacted "
                                  "node but differ in width")
             chain.columns.append(None)
-            gate.x = chain.gates[k - 1].x + length + rules.nm("poly.2")
+            gate.x = chain.gates[k - 1].x + gate_length(rules, chain.gates[k - 1]) + rules.nm("poly.2")
         else:
             chain.columns.append(x)
             gate.x = x + size + gap
             if k > 0 and _steps(chain.gates[k - 1], gate) == "right":
-                gate.x = max(gate.x, chain.gates[k - 1].x + length + step_gap)
+                gate.x = max(gate.x, chain.gates[k - 1].x + gate_length(rules, chain.gates[k - 1]) + step_gap)
         following = chain.gates[k + 1] if k + 1 < len(chain.gates) else None
+        length = gate_length(rules, gate)
         x = gate.x + length + gap
         if following is not None and _steps(gate, following) == "left":
             x = gate.x + length + step_gap - gap - size
@@ -109,7 +127,7 @@ def _diffusion(d, chain, k, n_side):
     neighbour's gate, and its own gate then keeps poly.7 from that step."""
     t, rules = d.t, d.rules
     gate = chain.gates[k]
-    length = rules.nm("poly.13")
+    length = gate_length(rules, gate)
     size, end = rules.nm("licon.1"), rules.nm("licon.5c")
 
     def width(other):
@@ -117,14 +135,18 @@ def _diffusion(d, chain, k, n_side):
 
     # an uncontacted node runs the diffusion on to the neighbouring gate
     edges = []
-    if chain.columns[k] is None:
-        left = chain.gates[k - 1].x + length
+    before = gate_length(rules, chain.gates[k - 1]) if k > 0 else 0
+    if chain.columns[k] is None or side_node(chain.nodes[k], n_side) is None:
+        if width(chain.gates[k - 1]) != width(gate):
+            raise ValueError(f"{d.name}: {chain.gates[k - 1].name} and {gate.name} share an "
+                             "uncontacted node but differ in width")
+        left = chain.gates[k - 1].x + before
     else:
         left = chain.columns[k] - end
         if k > 0 and width(chain.gates[k - 1]) < width(gate):
-            left = chain.gates[k - 1].x + length + rules.nm("poly.4")
+            left = chain.gates[k - 1].x + before + rules.nm("poly.4")
         edges.append(gate.x - left)
-    if chain.columns[k + 1] is None:
+    if chain.columns[k + 1] is None or side_node(chain.nodes[k + 1], n_side) is None:
         right = chain.gates[k + 1].x
     else:
         right = chain.columns[k + 1] + size + end
@@ -146,13 +168,14 @@ def draw_chain(d, chain, strips):
     """Devices, gate poly and diffusion contacts of one chain.
 
     Rail columns are strapped to their rails. Every other column is one net
-    on both diffusions, joined by an li1 strip that is left in strips."""
+    on both diffusions, joined by an li1 strip that is left in strips, or a
+    pair of nets with a strip on each diffusion."""
     t, rules = d.t, d.rules
     cap = rules.nm("poly.8")
-    length = rules.nm("poly.13")
     size = rules.nm("licon.1")
 
     for k, gate in enumerate(chain.gates):
+        length = gate_length(rules, gate)
         for n_side in (True, False):
             box = _diffusion(d, chain, k, n_side)
             d.box(layers.DIFF, *box)
@@ -167,6 +190,16 @@ def draw_chain(d, chain, strips):
         beside = chain.gates[max(k - 1, 0):k + 1]
         n_top = t.nmos_bottom + min(gate.n_width for gate in beside)
         p_bottom = t.pmos_top - min(gate.p_width for gate in beside)
+        if isinstance(net, tuple):
+            for n_side, side in zip((True, False), net):
+                if side is None:
+                    continue
+                li = diffusion_contacts(d, x, *((t.nmos_bottom, n_top) if n_side else (p_bottom, t.pmos_top)))
+                if side == RAIL:
+                    to_rail(d, li, 0 if n_side else t.height)
+                else:
+                    strips[side] = Strip(x, li[1], x + size, li[3])
+            continue
         n_li = diffusion_contacts(d, x, t.nmos_bottom, n_top)
         p_li = diffusion_contacts(d, x, p_bottom, t.pmos_top)
         if net == RAIL:
@@ -181,7 +214,7 @@ def draw_chain(d, chain, strips):
 # ------------------------------------------------------------------------------
 
 def gate_centre(d, gate):
-    return gate.x + d.rules.nm("poly.13") // 2
+    return gate.x + gate_length(d.rules, gate) // 2
 
 
 def neck_span(d, gate):
@@ -583,3 +616,144 @@ def _on_centre(t, x, offset):
     return x + (t.site_width // 2 - x - offset) % t.site_width
 
 
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_tspc_1
+# ------------------------------------------------------------------------------
+
+# device widths in nm, (NMOS, PMOS); the gates on each side of an uncontacted
+# node share one
+TSPC_WIDTHS = {
+    "clock_in":  (420, 420),
+    "clock_out": (420, 1260),
+    "first":     (420, 840),
+    "x_keeper":  (420, 420),
+    "y_keeper":  (420, 420),
+    "evaluate":  (840, 840),
+    "third":     (840, 1260),
+    "qb_keeper": (420, 420),
+    "output":    (840, 840),
+}
+
+# gate lengths of the keepers in nm, drawn long to keep them weak
+KEEPER_LENGTHS = {"x_keeper": 2000, "y_keeper": 2000, "qb_keeper": 1000}
+
+# met1 tracks of the internal nets
+TSPC_TRACKS = {
+    "X": 3, "CLKI": 4, "QB_N": 4, "CLKB": 5, "Q": 5, "Y": 6, "QB": 7,
+}
+
+
+def top_contact(d, gate):
+    """Poly contact of a split gate's PMOS half, on the middle row."""
+    t, rules = d.t, d.rules
+    bottom = t.poly_contact_bottom
+    neck(d, gate, bottom - rules.nm("licon.8a"), t.pmos_top - gate.p_width - rules.nm("poly.8"))
+    return contact_pad(d, gate_centre(d, gate), bottom)
+
+
+def poly_bar(d, left, right, y):
+    """A poly bar from the left edge of one gate to the right edge of another."""
+    d.box(layers.POLY, left.x, y, right.x + gate_length(d.rules, right), y + d.rules.nm("poly.1a"))
+
+
+def dff_tspc_1(layout, rules, widths=None, lengths=None):
+    widths = {**TSPC_WIDTHS, **(widths or {})}
+    lengths = {**KEEPER_LENGTHS, **(lengths or {})}
+    t = rules.template
+    size = rules.nm("licon.1")
+    spacing = rules.nm("diff/tap.15a")
+    end = rules.nm("licon.5c")
+    cap = rules.nm("poly.8")
+
+    def gate(name, n_net, p_net, kind, long=False):
+        return Gate(name, n_net, p_net, *widths[kind], length=lengths[kind] if long else 0)
+
+    # local clock: CLK to CLKB to CLKI
+    clock = local_clock(gate)
+
+    # One chain holds the stages and the keepers. Each split gate with
+    # CLKI on its NMOS half sits across a rail column from a CLKI gate and
+    # takes CLKI from it by a poly bar under the NMOS. The third stage
+    # pulls QB up through two PMOS in parallel, about a column whose NMOS
+    # side is an uncontacted series node.
+    stages = Chain([RAIL, None, "X", None, RAIL, None, "Y", None, RAIL,
+                    (None, "QB"), ("QB_N", RAIL), (RAIL, "QB_K")], [
+        gate("first_data", "D", "D", "first"),
+        gate("first_clock", "D", "CLKI", "first"),
+        gate("x_keeper", "Y", "Y", "x_keeper", long=True),
+        gate("x_keeper_clock", "CLKI", "CLKI", "x_keeper"),
+        gate("y_keeper_clock", "CLKI", "QB", "y_keeper"),
+        gate("y_keeper", "QB", "QB", "y_keeper", long=True),
+        gate("evaluate", "X", "X", "evaluate"),
+        gate("evaluate_clock", "CLKI", "CLKI", "evaluate"),
+        gate("third_clock", "CLKI", "Y", "third"),
+        gate("third", "Y", "Y", "third"),
+        gate("qb_keeper", "Q", "Q", "qb_keeper", long=True),
+    ])
+    # output inverter in two fingers about Q
+    output = Chain([RAIL, "Q", RAIL], [
+        gate("output", "QB", "QB", "output"),
+        gate("output_b", "QB", "QB", "output"),
+    ])
+
+    chains = (clock, stages, output)
+    right = place(rules, clock, t.diff_inset + end)
+    right = place(rules, stages, right + spacing + end)
+    right = place(rules, output, right + spacing + end)
+    sites = -(-(right + t.diff_inset) // t.site_width)
+
+    d = Drawing(layout, "tuvex__dff_tspc_1", sites, rules)
+    strips = {}
+    for chain in chains:
+        draw_chain(d, chain, strips)
+    gates = {gate.name: gate for chain in chains for gate in chain.gates}
+
+    # Gate contacts. Split gates take CLKI on their NMOS half by a poly bar
+    # under the NMOS and their other net on the middle row, except the first
+    # stage, whose NMOS half takes D by a bar above the NMOS, and the third,
+    # whose PMOS half takes Y by a block of poly from poly.2 above its NMOS
+    # half up to the PMOS. A bar any thinner leaves a notch under the PMOS.
+    pads = {name: middle_contact(d, gate) for name, gate in gates.items()
+            if not gate.split and name != "output_b"}
+    pads.update({name: top_contact(d, gates[name]) for name in ("first_clock", "y_keeper_clock")})
+    poly_bar(d, gates["output"], gates["output_b"], t.nmos_bottom + widths["output"][0] + cap)
+    poly_bar(d, gates["first_data"], gates["first_clock"], t.nmos_bottom + widths["first"][0] + cap)
+    below = t.nmos_bottom - cap - rules.nm("poly.1a")
+    poly_bar(d, gates["x_keeper_clock"], gates["y_keeper_clock"], below)
+    poly_bar(d, gates["evaluate_clock"], gates["third_clock"], below)
+    third = t.nmos_bottom + widths["third"][0] + cap + rules.nm("poly.2")
+    d.box(layers.POLY, gates["third_clock"].x, third,
+          gates["third"].x + gate_length(rules, gates["third"]), t.pmos_top - widths["third"][1] - cap)
+    npc_band(d)
+
+    # nets; QB's NMOS strip joins the rest on a low track
+    tracks = TSPC_TRACKS
+    route(d, tracks["CLKB"], [strips["CLKB"], pads["clock_out"]])
+    route(d, tracks["CLKI"], [strips["CLKI"], pads["first_clock"], pads["x_keeper_clock"], pads["evaluate_clock"]])
+    route(d, tracks["X"], [strips["X"], pads["evaluate"]])
+    route(d, tracks["Y"], [pads["x_keeper"], strips["Y"], pads["third"]])
+    route(d, tracks["QB"], [pads["y_keeper_clock"], pads["y_keeper"], strips["QB"], strips["QB_K"],
+                            pads["output"]])
+    route(d, tracks["QB_N"], [strips["QB"], strips["QB_N"]])
+    route(d, tracks["Q"], [pads["qb_keeper"], strips["Q"]])
+
+    # each pin with the x range that it may grow into, between its
+    # neighbours' li1 and the cell edge
+    space = rules.nm("li.3")
+    clock_pin = (pads.pop("clock_in"), clock.columns[0] + size + space, pads["clock_out"].x1 - space)
+    data_pin = (pads.pop("first_data"), stages.columns[0] + size + space, pads["first_clock"].x1 - space)
+    q_pin = (strips.pop("Q"), pads["output"].x2 + space, output.columns[-1] - space)
+
+    pins = {"CLK": clock_pin, "D": data_pin, "Q": q_pin}
+    for strip in [*strips.values(), *pads.values()]:
+        d.box(layers.LI1, *strip.box())
+
+    # pins, kept short on the clock to spare its capacitance
+    for name, pin_tracks in (("CLK", (6, 7)), ("D", (6, 7)), ("Q", (4, 7))):
+        strip, low, high = pins[name]
+        strip.take(*d.track_span(*pin_tracks))
+        centre = to_site(d, strip, low, high)
+        d.pin(name, [strip.box()], (centre, t.tracks[pin_tracks[0]]))
+    return d.cell

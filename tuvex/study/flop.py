@@ -168,12 +168,15 @@ def state_deck(cell, header, netlist, vdd, state):
     seeded with .nodeset from the transient's end. A bare .op would be free
     to settle a latch at its metastable point."""
     data, clock, bit = state
-    nets = list(expected(cell, state))
+    levels = expected(cell, state)
+    nets = list(levels)
+
+    # start seeds, or the state's own level for a net that holds nothing at the start
+    start = {**levels, **expected(cell, (bit, 0, bit))}
     first, second = WRITE_CLOCK
     lines = preamble(cell, f"leakage of state {state_label(state)}", header, netlist)
     lines += [f".param c0=0 c1=1 c2={clock} d0={bit} d1={data}",
-              ".param " + " ".join(f"seed_{net}={number(level * vdd)}"
-                                   for net, level in expected(cell, (bit, 0, bit)).items()),
+              ".param " + " ".join(f"seed_{net}={number(start[net] * vdd)}" for net in nets),
               f"vclk clk 0 pwl(0 {{c0*vdd}} {number(first)} {{c0*vdd}} {number(first + RAMP)} {{c1*vdd}} "
               f"{number(second)} {{c1*vdd}} {number(second + RAMP)} {{c2*vdd}})",
               f"vd d 0 pwl(0 {{d0*vdd}} {number(WRITE_DATA)} {{d0*vdd}} {number(WRITE_DATA + RAMP)} {{d1*vdd}})",
