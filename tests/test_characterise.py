@@ -112,6 +112,47 @@ def test_reference_point_runs_at_a_tenth_of_the_step(make, count):
     assert (runs[-1].waves, runs[-1].load) == (runs[0].waves, runs[0].load)
 
 
+def steps(lines):
+    """The control lines of a deck cut at each echo step."""
+    starts = [index for index, line in enumerate(lines) if line.startswith("echo step ")]
+    return [lines[start:end] for start, end in zip(starts, starts[1:] + [len(lines)])]
+
+
+def test_table_deck_resets_only_where_the_seeds_change():
+    cell = flop()
+    runs = deck.points(cell)
+    blocks = steps(control(deck.deck(cell, TT, MODELS, "/x.spice")))[:len(runs)]
+    held = None
+    for run, block in zip(runs, blocks):
+        seeds = deck.start_seeds(cell, run.bit, run.waves)
+        assert block[0] == f"echo step {run.describe()}"
+        assert ("reset" in block) == (seeds != held)
+        if seeds == held:
+            assert not [line for line in block if line.startswith("alterparam")]
+            assert [line.split(" = ")[0] for line in block if line.startswith("alter ")] == \
+                ["alter @vclk[pwl]", "alter @vd[pwl]", "alter @cload_q[capacitance]"]
+            load = next(line for line in block if line.startswith("alter @cload_q"))
+            assert float(load.split(" = ")[1]) == near(run.load)
+        held = seeds
+    assert sum("reset" in block for block in blocks) == 5
+
+
+def test_alter_lines_write_each_point_as_numparam_does():
+    # %.15e and %.15g of 5.650666667e-09 parse to different doubles in ngspice
+    wave = deck.Wave((0, 1, 0), (5.650666667e-09, 8e-09), 8.333333333e-11)
+    assert deck.alter_lines(inverter(), {"A": wave}, 10e-9, 3.3) == [
+        "alter @va[pwl] = [ 0 0.000000000000000e+00 5.650666667000000e-09 0.000000000000000e+00 "
+        "5.734000000330000e-09 3.300000000000000e+00 8.000000000000000e-09 3.300000000000000e+00 "
+        "8.083333333330001e-09 0.000000000000000e+00 ]"]
+
+
+def test_alter_lines_without_a_wave_or_with_too_many_edges_fail():
+    with pytest.raises(DeckError, match="no wave for A"):
+        deck.alter_lines(inverter(), {}, 10e-9, 3.3)
+    with pytest.raises(DeckError, match="does not fit"):
+        deck.alter_lines(inverter(), {"A": deck.Wave((0, 1, 0, 1), (1e-9, 2e-9, 3e-9), 1e-10)}, 10e-9, 3.3)
+
+
 def test_flop_deck_seeds_its_latches_and_forces_nothing():
     text = deck.deck(flop(), TT, MODELS, "/x.spice")
     lines = text.splitlines()

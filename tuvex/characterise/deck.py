@@ -324,7 +324,7 @@ def netlist(cell, corner, models, extracted):
 
     # cell and loads
     lines.append(f"xdut {' '.join(port.lower() for port, _ in cell.ports)} {cell.name}")
-    for pin in sorted({arc.pin for arc in cell.arcs}):
+    for pin in loads(cell):
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {{load}}")
 
     # written state and operating point seeds
@@ -361,6 +361,35 @@ def wave_lines(cell, waves, stop):
     return lines
 
 
+def numparam(value):
+    """A value as ngspice's numparam writes an evaluated expression back into
+    the netlist."""
+    return f"{value:.15e}"
+
+
+def alter_lines(cell, waves, stop, vdd):
+    """The PWL points of every input set by alter, which needs no reset.
+
+    Each point is the number that numparam would write for the source's
+    expression after wave_lines and a reset, so that both ways give the
+    source the same doubles and the same transient.
+    """
+    lines = []
+    scale = float(number(vdd))
+    for pin in cell.inputs:
+        if pin not in waves:
+            raise DeckError(f"{cell.name}: the run gives no wave for {pin}")
+        levels, times, rise = wave_values(waves[pin], cell.edges(pin), stop)
+        rise = float(number(rise))
+        points = ["0", numparam(levels[0] * scale)]
+        for index, time in enumerate(times):
+            time = float(number(time))
+            points += [numparam(time), numparam(levels[index] * scale),
+                       numparam(time + rise), numparam(levels[index + 1] * scale)]
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} ]")
+    return lines
+
+
 def measure_line(name, spec, vdd):
     kind, *args = spec
     middle = number(THRESHOLD * vdd)
@@ -382,14 +411,25 @@ def measure_line(name, spec, vdd):
     raise DeckError(f"measurement {name}: unknown kind {kind}")
 
 
-def run_lines(cell, corner, run):
+def loads(cell):
+    return sorted({arc.pin for arc in cell.arcs})
+
+
+def run_lines(cell, corner, run, reset=True):
+    """The lines of one transient. Without a reset the inputs and the load are
+    set by alter, and the seeds stay those of the run before."""
     lines = [f"echo step {run.describe()}"]
-    lines += wave_lines(cell, run.waves, run.stop)
-    lines.append(f"alterparam load={number(run.load)}")
-    lines += [f"alterparam seed{index}={number(level * corner.vdd)}"
-              for index, level in start_seeds(cell, run.bit, run.waves)]
-    lines += ["reset",
-              f"tran {number(run.step)} {number(run.stop + OFF_GRID)} 0 {number(run.step)}",
+    if reset:
+        lines += wave_lines(cell, run.waves, run.stop)
+        lines.append(f"alterparam load={number(run.load)}")
+        lines += [f"alterparam seed{index}={number(level * corner.vdd)}"
+                  for index, level in start_seeds(cell, run.bit, run.waves)]
+        lines.append("reset")
+    else:
+        lines += alter_lines(cell, run.waves, run.stop, corner.vdd)
+        lines += [f"alter @cload_{pin.lower()}[capacitance] = {numparam(float(number(run.load)))}"
+                  for pin in loads(cell)]
+    lines += [f"tran {number(run.step)} {number(run.stop + OFF_GRID)} 0 {number(run.step)}",
               f"let isupply = {supply_current(cell)}"]
     lines += [f"let i_{pin.lower()} = -i(v{pin.lower()})" for pin in cell.inputs]
     names = run.names()
@@ -473,8 +513,13 @@ def deck(cell, corner, models, extracted):
     check_models(cell, models)
     lines = netlist(cell, corner, models, extracted)
     lines += ["", ".control", "set num_threads=1"]
+
+    # a reset rebuilds the circuit, so it is sent only where the seeds change
+    held = None
     for run in points(cell):
-        lines += run_lines(cell, corner, run)
+        seeds = start_seeds(cell, run.bit, run.waves)
+        lines += run_lines(cell, corner, run, reset=seeds != held)
+        held = seeds
     for index, state in enumerate(cell.states()):
         lines += state_lines(cell, corner, index, state)
     lines += ["echo step done", ".endc", ".end"]
