@@ -159,3 +159,78 @@ def test_an_unexpected_error_is_raised_and_stops_the_rest():
         run_jobs(jobs, 1)
     assert started == []
 
+
+
+# ------------------------------------------------------------------------------
+# Jobs that need others
+# ------------------------------------------------------------------------------
+
+def test_job_starts_after_those_it_needs_and_takes_their_results():
+    ended = []
+
+    def first():
+        ended.append("first")
+        return "delays"
+
+    def second():
+        ended.append("second")
+        return "table"
+
+    def needing(*results):
+        assert ended == ["first", "second"] or ended == ["second", "first"]
+        return results
+
+    jobs = {key("needing"): (needing, ("own",), (key("first"), key("second"))),
+            key("first"): (first, ()), key("second"): (second, ())}
+    done = run_jobs(jobs, 3)
+    assert done[key("needing")][0] == ("own", "delays", "table")
+    assert list(done) == list(jobs)
+
+
+def test_ready_job_starts_while_an_earlier_one_waits():
+    # the slow job ends only once the free job, which comes after the waiting one, has run
+    release = threading.Event()
+    started = []
+
+    def slow():
+        assert release.wait(WAIT)
+        return "delays"
+
+    def waiting(delays):
+        started.append("waiting")
+        return delays
+
+    def free():
+        started.append("free")
+        release.set()
+        return "table"
+
+    jobs = {key("slow"): (slow, ()), key("waiting"): (waiting, (), (key("slow"),)), key("free"): (free, ())}
+    done = run_jobs(jobs, 2)
+    assert started == ["free", "waiting"]
+    assert done[key("waiting")][0] == "delays"
+
+
+def test_job_whose_need_failed_never_starts(capsys):
+    started = []
+
+    def failing():
+        raise SearchError("tuvex__dff_tg_1 at tt_025C_3v30: the flip-flop does not store its bit")
+
+    jobs = {key("failing"): (failing, ()), key("needing"): (lambda delays: started.append(delays), (),
+                                                            (key("failing"),))}
+    assert run_jobs(jobs, 2) is None
+    assert started == []
+    assert lines(capsys.readouterr().err)[-1] == "tuvex.characterise: 1 of 2 jobs not run after the failure"
+
+
+def test_job_that_needs_a_job_outside_the_pool_fails():
+    jobs = {key("alone"): (lambda delays: delays, (), (key("missing"),)), key("other"): (lambda: "table", ())}
+    with pytest.raises(RunError, match="1 of 2 jobs need a job that is not in the pool"):
+        run_jobs(jobs, 2)
+
+
+def test_progress_line_of_the_shared_references():
+    shared = ("tt_025C_3v30", "tuvex__dff_tg_1", "references", "")
+    assert progress(4, 32, shared, 6.04) + trial_count(Searched({}, 6)) == \
+        "[ 4/32] tuvex__dff_tg_1      tt_025C_3v30   references              6.0 s     6 trials"

@@ -190,7 +190,7 @@ class Fake:
         self.edge = edge
         self.calls = []
 
-    def search(self, kind, edge, data, clock, bit, start, width):
+    def search(self, kind, edge, data, clock, bit, start, width, ceiling=None):
         self.calls.append((data, clock, bit, start, width))
         return self.edge(data, clock, bit)
 
@@ -348,10 +348,10 @@ def test_start_with_nothing_found_fails():
 class Bisecting(Fake):
     """A searcher that bisects a plain boundary of the slews and stored bit."""
 
-    def search(self, kind, edge, data, clock, bit, start, width):
+    def search(self, kind, edge, data, clock, bit, start, width, ceiling=None):
         self.calls.append((data, clock, bit, start, width))
         works, _ = boundary(self.edge(data, clock, bit))
-        value, trials = search.bisect(works, start, width)
+        value, trials = search.bisect(works, start, width, ceiling=ceiling)
         assert holds(value, trials)
         return value
 
@@ -387,3 +387,268 @@ def test_table_with_an_entry_that_never_brackets_fails():
     fake = Bisecting(lambda data, clock, bit: 5e-9 if data > 1e-9 and 0.1e-9 < clock < 1e-9 else 0.2013e-9)
     with pytest.raises(SearchError, match="nothing works"):
         search.constraint(flop(), None, "setup_rising", "rise", fake)
+
+
+# ------------------------------------------------------------------------------
+# Second pulse search and its ceiling
+# ------------------------------------------------------------------------------
+
+def test_start_that_works_at_the_ceiling_ends_the_search():
+    works, tried = boundary(0.2e-9)
+    value, trials = search.bisect(works, 0.3e-9, search.WARM_WIDTH, ceiling=0.3e-9)
+    assert value == near(0.3e-9)
+    assert trials == [(near(0.3e-9), True)] and len(tried) == 1
+
+
+def test_start_just_above_the_ceiling_searches_on():
+    works, tried = boundary(0.2e-9)
+    value, trials = search.bisect(works, 0.3e-9, search.WARM_WIDTH, ceiling=0.299e-9)
+    assert 0.2e-9 <= value < 0.2e-9 + search.RESOLUTION
+    assert holds(value, trials) and len(tried) > 1
+
+
+def test_start_that_fails_searches_as_without_a_ceiling():
+    works, _ = boundary(0.4013e-9)
+    plain = search.bisect(works, 0.3e-9, search.WARM_WIDTH)
+    capped = search.bisect(works, 0.3e-9, search.WARM_WIDTH, ceiling=0.3e-9)
+    assert capped == plain
+
+
+FLOOR = deck.ramp(0.4e-9) + 1e-12
+
+
+@pytest.mark.parametrize("found, floors, expected", [
+    ([], [FLOOR], None),
+    ([0.5e-9], [FLOOR], 0.5e-9),
+    ([FLOOR], [FLOOR], FLOOR),
+    ([FLOOR + 1e-12], [FLOOR], None),
+    ([2.7e-9], [], 2.7e-9),
+])
+def test_ceiling_only_where_the_next_start_is_its_floor(found, floors, expected):
+    assert search.ceiling(found, floors) == expected
+
+
+class Counting(Fake):
+    """A searcher that bisects a plain boundary and counts the trials of each call."""
+
+    def __init__(self, edge):
+        super().__init__(edge)
+        self.counts = []
+
+    def search(self, kind, edge, data, clock, bit, start, width, ceiling=None):
+        self.calls.append((data, clock, bit, start, width))
+        works, tried = boundary(self.edge(data, clock, bit))
+        value, _ = search.bisect(works, start, width, ceiling=ceiling)
+        self.counts.append(len(tried))
+        return value
+
+
+@pytest.mark.parametrize("wider", [1, 0])
+def test_pulse_row_is_the_wider_bit_whichever_is_searched_first(wider):
+    # at 0.05 ns both widths lie below the next floor, at 0.4 ns both are the floor
+    fast = search.SLEWS_NS[0] * 1e-9
+
+    def edge(data, clock, bit):
+        if clock > fast:
+            return deck.ramp(clock) + 1e-12
+        return 0.3013e-9 + (0.1e-9 if bit == wider else 0.0)
+
+    fake = Counting(edge)
+    row = search.constraint(flop(), None, "min_pulse_width", "fall", fake)
+    assert 0.4013e-9 <= row[0] < 0.4013e-9 + search.RESOLUTION
+    assert (fake.counts[1] == 1) == (wider == 1)
+
+
+def test_second_pulse_above_the_next_floor_is_searched_in_full():
+    # the first bit needs more than the next clock's floor, so the next start
+    # depends on the second bit's own width
+    def edge(data, clock, bit):
+        if clock > search.SLEWS_NS[0] * 1e-9:
+            return deck.ramp(clock) + 1e-12
+        return 0.7013e-9 if bit == 1 else 0.5013e-9
+
+    fake = Counting(edge)
+    row = search.constraint(flop(), None, "min_pulse_width", "fall", fake)
+    assert fake.counts[1] > 1
+    assert 0.7013e-9 <= row[0] < 0.7013e-9 + search.RESOLUTION
+
+
+# ------------------------------------------------------------------------------
+# Hold tables from the setup table
+# ------------------------------------------------------------------------------
+
+def setup_table():
+    slews = [slew * 1e-9 for slew in search.SLEWS_NS]
+    return [[0.2e-9 + 0.1 * data - 0.05 * clock for clock in slews] for data in slews]
+
+
+def test_hold_entry_starts_from_the_window_of_its_neighbour():
+    setup = [[0.250e-9, 0.195e-9, 0.175e-9], [0.380e-9, 0.320e-9, 0.300e-9], [0.740e-9, 0.680e-9, 0.660e-9]]
+    table = empty()
+    table[0][0] = -0.145e-9
+    assert search.window_start(setup, table, 0, 1) == (near(-0.145e-9 + 0.250e-9 - 0.195e-9), search.SHORT_WIDTH)
+    table[0][2] = -0.035e-9
+    assert search.window_start(setup, table, 1, 2) == (near(-0.035e-9 + 0.175e-9 - 0.300e-9), search.SHORT_WIDTH)
+
+
+def test_hold_table_from_a_constant_window_takes_two_trials_an_entry():
+    setup = setup_table()
+    slews = [slew * 1e-9 for slew in search.SLEWS_NS]
+    index = {slew: k for k, slew in enumerate(slews)}
+
+    # a window of 0.12 ns at every point, on the 5 ps grid of the first entry
+    fake = Counting(lambda data, clock, bit: 0.12e-9 - setup[index[data]][index[clock]] + 1e-12)
+    table = search.constraint(flop(), None, "hold_rising", "rise", fake, setup)
+    for i, data in enumerate(slews):
+        for j, clock in enumerate(slews):
+            edge = fake.edge(data, clock, 0)
+            assert edge <= table[i][j] < edge + search.RESOLUTION
+    assert fake.counts[1:] == [2] * 8
+    assert [call[4] for call in fake.calls[1:]] == [search.SHORT_WIDTH] * 8
+
+
+def test_hold_table_whose_window_moves_still_ends_within_the_resolution():
+    setup = setup_table()
+    fake = Bisecting(lambda data, clock, bit: 0.1013e-9 + 0.4 * data - 0.3 * clock)
+    table = search.constraint(flop(), None, "hold_rising", "fall", fake, setup)
+    slews = [slew * 1e-9 for slew in search.SLEWS_NS]
+    for i, data in enumerate(slews):
+        for j, clock in enumerate(slews):
+            edge = fake.edge(data, clock, 1)
+            assert edge <= table[i][j] < edge + search.RESOLUTION
+
+
+def test_hold_start_without_a_neighbour_or_a_whole_setup_table_fails():
+    setup = setup_table()
+    with pytest.raises(SearchError, match="row 1, column 1"):
+        search.window_start(setup, empty(), 1, 1)
+    table = empty()
+    table[0][0] = -0.1e-9
+    setup[2][2] = None
+    with pytest.raises(SearchError, match="setup table"):
+        search.window_start(setup, table, 0, 1)
+
+
+# ------------------------------------------------------------------------------
+# Trials of a session
+# ------------------------------------------------------------------------------
+
+TT = cells.Corner("tt_025C_3v30", "tt", 3.3, 25)
+REFERENCE = 600e-12
+CLOCK = 0.05e-9
+
+
+class Replies:
+    """A session that answers each send with the next text and keeps the lines."""
+
+    def __init__(self, *texts):
+        self.texts = list(texts)
+        self.sent = []
+
+    def send(self, lines):
+        self.sent.append(list(lines))
+        if not self.texts:
+            raise AssertionError(f"no reply left for {lines}")
+        return self.texts.pop(0)
+
+
+PAUSED = "1 : condition met: stop  when time > 1e-09\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+NEVER = " meas tran trial_delay_q trig v(clk) val=1.65 td=1e-10 rise=1 targ v(q) val=1.65 td=1e-10 rise=1 failed!\n"
+
+
+def delay_text(value):
+    return f"trial_delay_q       =  {value:e} targ=  1e-09 trig=  4e-10\n"
+
+
+def end_text(value):
+    return f"trial_end_q         =  {value:e}\n"
+
+
+def setup_trial(value=0.3e-9, bit=1, data=0.05e-9):
+    return Trial("setup_rising", "rise" if bit else "fall", data, CLOCK, value, bit)
+
+
+def searcher(session):
+    return search.Searcher(flop(), TT, session, {(CLOCK, 1): REFERENCE, (CLOCK, 0): REFERENCE})
+
+
+@pytest.mark.parametrize("delay, resumed", [(659.9e-12, True), (660.1e-12, False)])
+def test_trial_goes_on_only_where_q_crossed_within_the_limit(delay, resumed):
+    session = Replies(PAUSED + delay_text(delay), end_text(3.3))
+    found, correct, _ = searcher(session).measure(setup_trial(), REFERENCE)
+    assert found == near(delay)
+    assert correct == resumed
+    assert ("resume" in session.sent[1]) == resumed
+    assert session.sent[1][-1] == "destroy all" and session.sent[1][0] == "delete all"
+
+
+def test_trial_where_q_never_crossed_ends_at_the_pause():
+    session = Replies(PAUSED + NEVER, "")
+    found, correct, _ = searcher(session).measure(setup_trial(), REFERENCE)
+    assert found is None and not correct
+    assert session.sent[1] == ["delete all", "destroy all"]
+
+
+def test_trial_pauses_two_steps_past_the_limit():
+    session = Replies(PAUSED + delay_text(650e-12), end_text(3.3))
+    searcher(session).measure(setup_trial(), REFERENCE)
+    run = search.trial_run(flop(), setup_trial())
+    edge = run.measures["delay", "q"][5] + 1e-12 + deck.ramp(CLOCK) / 2
+    stop = next(line for line in session.sent[0] if line.startswith("stop when time > "))
+    assert float(stop.split()[-1]) == near(edge + 1.1 * REFERENCE + 4e-12)
+    assert session.sent[0].index(stop) < next(index for index, line in enumerate(session.sent[0])
+                                              if line.startswith("tran "))
+
+
+def test_trial_whose_limit_lies_past_its_stop_runs_whole():
+    session = Replies(delay_text(700e-12) + end_text(0.1))
+    found, correct, _ = searcher(session).measure(setup_trial(), 5e-9)
+    assert found == near(700e-12) and not correct
+    assert len(session.sent) == 1 and not [line for line in session.sent[0] if line.startswith("stop ")]
+
+
+def test_reference_trial_runs_whole():
+    session = Replies(delay_text(REFERENCE) + end_text(3.3))
+    probe = search.Searcher(flop(), TT, session)
+    assert probe.find_reference(CLOCK, 1) == near(REFERENCE)
+    assert probe.references == {(CLOCK, 1): near(REFERENCE)}
+    assert not [line for line in session.sent[0] if line.startswith("stop ")]
+    assert "setup of D rise" in session.sent[0][0] and ": 3 ns" in session.sent[0][0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (delay_text(650e-12), "did not pause"),
+    (PAUSED + "trial_delay_q       =  nan\n", "no single value of trial_delay_q"),
+    (PAUSED + "Error: no such vector q\n" + delay_text(650e-12), "no such vector"),
+])
+def test_garbled_paused_trial_fails(text, message):
+    with pytest.raises(SearchError, match=message):
+        searcher(Replies(text, end_text(3.3))).measure(setup_trial(), REFERENCE)
+
+
+def test_resumed_trial_without_an_end_level_fails():
+    session = Replies(PAUSED + delay_text(650e-12), "")
+    with pytest.raises(SearchError, match="no single value of trial_end_q"):
+        searcher(session).measure(setup_trial(), REFERENCE)
+
+
+def test_trial_without_its_reference_fails():
+    probe = search.Searcher(flop(), TT, Replies(), {(CLOCK, 1): REFERENCE})
+    with pytest.raises(SearchError, match="no reference trial at clock slew 0.05 ns for Q at 0"):
+        probe.works("setup_rising", "fall", 0.05e-9, CLOCK, 0)(0.3e-9)
+
+
+def test_reset_only_where_the_seeds_change():
+    texts = [PAUSED + NEVER, ""] * 3
+    session = Replies(*texts)
+    probe = searcher(session)
+    for trial in (setup_trial(0.3e-9), setup_trial(0.2e-9, data=0.4e-9), setup_trial(0.3e-9, bit=0)):
+        probe.measure(trial, REFERENCE)
+    first, second, third = (session.sent[index] for index in (0, 2, 4))
+    assert "reset" in first and "reset" not in second and "reset" in third
+    assert [line for line in first if line.startswith("alterparam load=")] == ["alterparam load=1.5e-14"]
+    for lines in (first, second, third):
+        assert sum(line.startswith("alter @vclk[pwl]") for line in lines) == 1
+        assert sum(line.startswith("alter @vd[pwl]") for line in lines) == 1
+        assert not [line for line in lines if line.startswith("alterparam clk_") or line.startswith("alterparam d_")]
+    assert probe.trials == 3

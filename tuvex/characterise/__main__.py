@@ -9,7 +9,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -49,9 +49,16 @@ class Searched:
     trials: int
 
 
-def constraint(cell, corner, kind, edge, folder, extracted):
+def references(cell, corner, folder, extracted):
+    """The reference trials that every search of the cell and corner shares."""
+    delays, trials, _ = search.references(cell, corner, models(cell, corner), folder, extracted.resolve())
+    return Searched(delays, trials)
+
+
+def constraint(cell, corner, kind, edge, folder, extracted, delays, setup=None):
     """One search session, as its table and trial count."""
-    table, trials, _ = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve())
+    table, trials, _ = search.run(cell, corner, kind, edge, models(cell, corner), folder, extracted.resolve(),
+                                  delays.table, setup.table if setup else None)
     return Searched(table, trials)
 
 
@@ -64,7 +71,7 @@ FAILURES = (RunError, deck.DeckError, search.SearchError, OSError)
 
 def job_name(key):
     _, _, kind, edge = key
-    return kind if kind == "tables" else f"{kind} {edge}"
+    return f"{kind} {edge}" if edge else kind
 
 
 def progress(count, total, key, seconds):
@@ -98,38 +105,69 @@ def timed(stop, function, *args):
 
 
 def run_jobs(jobs, workers):
-    """Run {key: (function, args)} in a pool and print a line as each job ends.
+    """Run {key: (function, args)} or {key: (function, args, after)} in a pool
+    and print a line as each job ends.
+
+    A job with after, a tuple of keys, starts once those jobs have ended, and
+    takes their results as last arguments. Jobs start in the order given, each
+    as soon as a worker is free and the jobs it needs have ended.
 
     Returns {key: (result, seconds)}, or None once a job has failed.
     """
     stop = threading.Event()
+    waiting = list(jobs)
+    running = {}
     done = {}
     failed = False
-    finished = skipped = 0
+    finished = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(timed, stop, function, *args): key for key, (function, args) in jobs.items()}
-        for future in as_completed(futures):
-            key = futures[future]
-            try:
-                done[key] = future.result()
-            except Skipped:
-                skipped += 1
-                continue
-            except FAILURES as error:
+        while waiting or running:
+
+            # start every job that can
+            for key in list(waiting):
+                if len(running) >= workers or failed:
+                    break
+                function, args, *after = jobs[key]
+                after = after[0] if after else ()
+                if any(need not in done for need in after):
+                    continue
+                args = (*args, *(done[need][0] for need in after))
+                waiting.remove(key)
+                running[pool.submit(timed, stop, function, *args)] = key
+            if not running:
+                break
+
+            # report the jobs that have ended
+            ended, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in ended:
+                key = running.pop(future)
+                try:
+                    done[key] = future.result()
+                except Skipped:
+                    continue
+                except FAILURES as error:
+                    finished += 1
+                    print(progress(finished, len(jobs), key, None), flush=True)
+                    print(f"tuvex.characterise: {error}", file=sys.stderr, flush=True)
+                    failed = True
+                    continue
+                except BaseException:
+                    stop.set()
+                    for other in running:
+                        other.cancel()
+                    raise
                 finished += 1
-                print(progress(finished, len(futures), key, None), flush=True)
-                print(f"tuvex.characterise: {error}", file=sys.stderr, flush=True)
-                failed = True
-                continue
-            finished += 1
-            result, seconds = done[key]
-            print(progress(finished, len(futures), key, seconds) + trial_count(result), flush=True)
+                result, seconds = done[key]
+                print(progress(finished, len(jobs), key, seconds) + trial_count(result), flush=True)
 
     if failed:
+        skipped = len(jobs) - finished
         if skipped:
-            print(f"tuvex.characterise: {skipped} of {len(futures)} jobs not run after the failure",
+            print(f"tuvex.characterise: {skipped} of {len(jobs)} jobs not run after the failure",
                   file=sys.stderr, flush=True)
         return None
+    if waiting:
+        raise RunError(f"{len(waiting)} of {len(jobs)} jobs need a job that is not in the pool")
     return {key: done[key] for key in jobs}
 
 
@@ -160,14 +198,20 @@ def main(argv=None):
             extracted = Path(args.extracted) / f"{cell.name}.spice"
             jobs[corner.name, cell.name, "tables", ""] = (tables, (cell, corner, folder, extracted))
             if cell.flop:
+                shared = (corner.name, cell.name, "references", "")
+                jobs[shared] = (references, (cell, corner, folder / "references", extracted))
                 for kind, edges in search.KINDS.items():
                     for edge in edges:
+                        after = (shared,)
+                        if kind == "hold_rising":
+                            after += ((corner.name, cell.name, "setup_rising", edge),)
                         jobs[corner.name, cell.name, kind, edge] = (
-                            constraint, (cell, corner, kind, edge, folder / f"{kind}_{edge}", extracted))
+                            constraint, (cell, corner, kind, edge, folder / f"{kind}_{edge}", extracted), after)
 
-    # longest first: a flip-flop's table deck, then its searches, then the other cells
+    # longest first: a flip-flop's table deck, then its references and searches, then the other cells
     flops = {cell.name for cell in library if cell.flop}
-    jobs = dict(sorted(jobs.items(), key=lambda item: (item[0][1] not in flops, item[0][2] != "tables")))
+    rank = {"tables": 0, "references": 1}
+    jobs = dict(sorted(jobs.items(), key=lambda item: (item[0][1] not in flops, rank.get(item[0][2], 2))))
 
     print(f"tuvex.characterise: {len(jobs)} jobs, {len(library)} cells at {len(corner_list)} corners, "
           f"{args.jobs} at a time", flush=True)
@@ -185,7 +229,8 @@ def main(argv=None):
             if cell.flop:
                 constraints = {"slews": [slew * 1e-9 for slew in search.SLEWS_NS]}
                 for (kind, edge), (found, _) in parts.items():
-                    constraints.setdefault(kind, {})[edge] = found.table
+                    if kind in search.KINDS:
+                        constraints.setdefault(kind, {})[edge] = found.table
             try:
                 figures = measure.results(cell, corner, text, constraints)
             except measure.MeasureError as error:

@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tuvex.characterise.cells import LOADS_FF
-from tuvex.characterise.deck import (START_TIME, Run, Wave, check_models, delay, find, netlist, number,
-                                     picoseconds, ramp, run_lines)
+from tuvex.characterise.deck import (OFF_GRID, START_TIME, Run, Wave, alter_lines, check_models, delay, find,
+                                     measure_line, netlist, number, picoseconds, ramp, start_seeds)
 from tuvex.spice.spicelog import NUMBER
 
 # ------------------------------------------------------------------------------
@@ -37,6 +37,12 @@ FAR    = 3e-9
 WINDOW = 3e-9
 MARGIN = 1e-9
 
+# A paused transient lands a point on the pause, so its last step before
+# the pause differs from an unpaused run's. The pause lies two steps past
+# Q's push-out limit, so that a crossing within the limit is read from the
+# same points as in an unpaused run.
+PAUSE_MARGIN = 4e-12
+
 KINDS = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"), "min_pulse_width": ("rise", "fall")}
 
 
@@ -48,12 +54,14 @@ class SearchError(Exception):
 # Bisection
 # ------------------------------------------------------------------------------
 
-def bisect(works, start, width, resolution=RESOLUTION, longest=LONGEST):
+def bisect(works, start, width, resolution=RESOLUTION, longest=LONGEST, ceiling=None):
     """The least value at which works() holds, within resolution, and the trials.
 
     works() must fail below some value and hold above it. The search tries
     start, walks away from it by width, doubling the step up to longest,
-    until the result turns, and then halves the bracket.
+    until the result turns, and then halves the bracket. With a ceiling, a
+    start at or below it that works ends the search and is returned, for a
+    caller that needs the value only where it lies above the ceiling.
     """
     trials = []
 
@@ -66,6 +74,8 @@ def bisect(works, start, width, resolution=RESOLUTION, longest=LONGEST):
     # walk until the result turns
     start, step = picoseconds(start), width
     first = trial(start)
+    if first and ceiling is not None and start <= ceiling:
+        return start, trials
     direction = -1 if first else 1
     near, far = start, picoseconds(start + direction * step)
     while trial(far) == first:
@@ -227,6 +237,7 @@ class Session:
 
 
 FAILED = re.compile(r"^\s*meas tran (\S+) .* failed!$", re.M)
+PAUSED = re.compile(r"^\s*tran simulation interrupted\s*$", re.M)
 ERROR  = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
@@ -245,7 +256,7 @@ def trial_figures(text, names, where):
         if len(hits) != 1 or not re.fullmatch(NUMBER, hits[0]):
             raise SearchError(f"{where}: no single value of {name}")
         figures[key] = float(hits[0])
-    if figures.get(("end", "q")) is None:
+    if ("end", "q") in names and figures["end", "q"] is None:
         raise SearchError(f"{where}: no end level of Q")
     return figures
 
@@ -263,32 +274,93 @@ def order():
     return points
 
 
+def reference_trial(clock, bit):
+    """The trial whose CLK to Q delay every trial at this clock slew and bit is held to."""
+    return Trial("setup_rising", "rise" if bit else "fall", SLEWS_NS[0] * 1e-9, clock, FAR, bit)
+
+
 class Searcher:
-    def __init__(self, cell, corner, session):
+    """The trials of one session.
+
+    The inputs of each trial are set by alter. A reset, which rebuilds the
+    circuit and takes about 0.1 s, is sent only where the seeds or the load
+    change.
+    """
+
+    def __init__(self, cell, corner, session, references=None):
         self.cell, self.corner, self.session = cell, corner, session
-        self.references = {}
+        self.references = dict(references or {})
+        self.held = None
         self.trials = 0
 
-    def measure(self, trial):
+    def setup_lines(self, run):
+        held = (run.load, tuple(start_seeds(self.cell, run.bit, run.waves)))
+        lines = []
+        if held != self.held:
+            lines.append(f"alterparam load={number(run.load)}")
+            lines += [f"alterparam seed{index}={number(level * self.corner.vdd)}" for index, level in held[1]]
+            lines.append("reset")
+            self.held = held
+        return lines + alter_lines(self.cell, run.waves, run.stop, self.corner.vdd)
+
+    def measure(self, trial, reference=None):
+        """Q's delay and whether Q ends at the bit.
+
+        Given a reference, the transient pauses just past the push-out limit.
+        If Q has not crossed within the limit, the trial fails whatever
+        follows, so it ends there as (delay or None, False). Otherwise it
+        resumes to its end for Q's level there.
+        """
+        vdd = self.corner.vdd
         run = trial_run(self.cell, trial)
         names = run.names()
-        text = self.session.send(run_lines(self.cell, self.corner, run) + ["destroy all"])
-        self.trials += 1
         where = f"{self.cell.name} at {self.corner.name}, {trial.describe()}"
-        figures = trial_figures(text, names, where)
-        correct = abs(figures["end", "q"] - trial.bit * self.corner.vdd) <= CORRECT * self.corner.vdd
-        return figures["delay", "q"], correct, where
+        delay_line = measure_line(names["delay", "q"], run.measures["delay", "q"], vdd)
+        end_line = measure_line(names["end", "q"], run.measures["end", "q"], vdd)
+        lines = [f"echo step {run.describe()}"] + self.setup_lines(run)
+        tran = f"tran {number(run.step)} {number(run.stop + OFF_GRID)} 0 {number(run.step)}"
+        self.trials += 1
+
+        pause = None
+        if reference is not None:
+            edge = run.measures["delay", "q"][5] + 1e-12 + ramp(trial.clock) / 2
+            pause = edge + (1 + PUSH_OUT) * reference + PAUSE_MARGIN
+            if pause >= run.stop:
+                pause = None
+        if pause is None:
+            text = self.session.send(lines + [tran, delay_line, end_line, "destroy all"])
+            figures = trial_figures(text, names, where)
+            return figures["delay", "q"], self.correct(figures, trial), where
+
+        # ngspice warns that the stop lies before the end of the last run, and still stops there
+        text = self.session.send(lines + [f"stop when time > {number(pause)}", tran, delay_line])
+        if not PAUSED.search(text):
+            raise SearchError(f"{where}: the transient did not pause at {number(pause)} s")
+        found = trial_figures(text, {("delay", "q"): names["delay", "q"]}, where)["delay", "q"]
+        if pushed_out(found, reference):
+            self.session.send(["delete all", "destroy all"])
+            return found, False, where
+        text = self.session.send(["delete all", "resume", end_line, "destroy all"])
+        figures = trial_figures(text, {("end", "q"): names["end", "q"]}, where)
+        return found, self.correct(figures, trial), where
+
+    def correct(self, figures, trial):
+        return abs(figures["end", "q"] - trial.bit * self.corner.vdd) <= CORRECT * self.corner.vdd
+
+    def find_reference(self, clock, bit):
+        found, correct, where = self.measure(reference_trial(clock, bit))
+        if found is None or not correct:
+            raise SearchError(f"{where}: the flip-flop does not store its bit with the data edge "
+                              f"{FAR * 1e9:g} ns ahead of the clock")
+        self.references[clock, bit] = found
+        return found
 
     def reference(self, trial):
-        key = (trial.clock, trial.bit)
-        if key not in self.references:
-            far = Trial("setup_rising", "rise" if trial.bit else "fall", trial.data, trial.clock, FAR, trial.bit)
-            found, correct, where = self.measure(far)
-            if found is None or not correct:
-                raise SearchError(f"{where}: the flip-flop does not store its bit with the data edge "
-                                  f"{FAR * 1e9:g} ns ahead of the clock")
-            self.references[key] = found
-        return self.references[key]
+        try:
+            return self.references[trial.clock, trial.bit]
+        except KeyError:
+            raise SearchError(f"{self.cell.name} at {self.corner.name}: no reference trial at clock slew "
+                              f"{trial.clock * 1e9:g} ns for Q at {trial.bit}") from None
 
     def works(self, kind, edge, data, clock, bit):
         def works(value):
@@ -296,13 +368,13 @@ class Searcher:
             if not full_swing(trial):
                 return False
             reference = self.reference(trial)
-            found, correct, _ = self.measure(trial)
+            found, correct, _ = self.measure(trial, reference)
             return correct and not pushed_out(found, reference)
         return works
 
-    def search(self, kind, edge, data, clock, bit, start, width):
+    def search(self, kind, edge, data, clock, bit, start, width, ceiling=None):
         try:
-            value, _ = bisect(self.works(kind, edge, data, clock, bit), start, width)
+            value, _ = bisect(self.works(kind, edge, data, clock, bit), start, width, ceiling=ceiling)
         except SearchError as error:
             trial = Trial(kind, edge, data, clock, start, bit)
             raise SearchError(f"{self.cell.name} at {self.corner.name}, {trial.describe()}: "
@@ -329,19 +401,58 @@ def warm_start(table, i, j):
     raise SearchError(f"no entry next to row {i}, column {j} has been found")
 
 
-def constraint(cell, corner, kind, edge, searcher):
-    """A 3 by 3 table of D slew by clock slew, or a row by clock slew for a pulse."""
+def window_start(setup, table, i, j):
+    """The start and first step of hold entry (i, j), from the setup table of
+    the same D edge.
+
+    Setup plus hold, the window in which D must hold still, changes little
+    with the D slew. The start is the window of the entry above, or in the
+    first row that of the previous entry, less the entry's own setup. A start
+    that misses costs trials, not accuracy.
+    """
+    before = j - 1 if i % 2 == 0 else j + 1
+    near = (i - 1, j) if i > 0 else (i, before)
+    if not 0 <= near[1] < len(table[i]) or table[near[0]][near[1]] is None:
+        raise SearchError(f"no hold entry next to row {i}, column {j} has been found")
+    if any(value is None for row in setup for value in row) or len(setup) != len(table):
+        raise SearchError("the setup table is not complete")
+    return table[near[0]][near[1]] + setup[near[0]][near[1]] - setup[i][j], SHORT_WIDTH
+
+
+def ceiling(found, floors):
+    """The ceiling of the second bit's pulse search, or None.
+
+    The row takes the wider bit, so the second bit's width counts only above
+    the first's. Its search may end at the first's width where the next clock
+    starts at its own floor in any case (or there is none), which leaves every
+    later start as it was.
+    """
+    if not found:
+        return None
+    if floors and found[0] > floors[0]:
+        return None
+    return found[0]
+
+
+def constraint(cell, corner, kind, edge, searcher, setup=None):
+    """A 3 by 3 table of D slew by clock slew, or a row by clock slew for a pulse.
+
+    A hold table given the setup table of its D edge starts its entries from
+    that table.
+    """
     slews = [slew * 1e-9 for slew in SLEWS_NS]
     start, width = GUESS[kind], FIRST_WIDTH
     if kind == "min_pulse_width":
+        floors = [ramp(clock) + 1e-12 for clock in slews]
         row = []
-        for clock in slews:
+        for index, clock in enumerate(slews):
             found = []
 
             # a pulse narrower than its ramp fails untried, so no search starts below it
-            floor = ramp(clock) + 1e-12
+            floor = floors[index]
             for bit in (1, 0):
-                found.append(searcher.search(kind, edge, slews[0], clock, bit, max(start, floor), width))
+                found.append(searcher.search(kind, edge, slews[0], clock, bit, max(start, floor), width,
+                                             ceiling(found, floors[index + 1:])))
                 start, width = found[-1], WARM_WIDTH
             row.append(max(found))
         return row
@@ -349,20 +460,40 @@ def constraint(cell, corner, kind, edge, searcher):
     table = [[None] * len(slews) for _ in slews]
     for i, j in order():
         if (i, j) != (0, 0):
-            start, width = warm_start(table, i, j)
+            start, width = window_start(setup, table, i, j) if setup else warm_start(table, i, j)
         table[i][j] = searcher.search(kind, edge, slews[i], slews[j], captured(kind, edge), start, width)
     return table
 
 
-def run(cell, corner, kind, edge, models, folder, extracted):
-    """One session for one kind and edge, as (table, trials, seconds)."""
-    begin = time.monotonic()
+def session(cell, corner, models, folder, extracted):
     check_models(cell, models)
     text = "\n".join(netlist(cell, corner, models, extracted) + [".end"]) + "\n"
-    session = Session(folder, text)
+    return Session(folder, text)
+
+
+def references(cell, corner, models, folder, extracted):
+    """The reference delays of every clock slew and bit in one session, as
+    ({(clock, bit): delay}, trials, seconds). Every search of the cell and
+    corner shares them."""
+    begin = time.monotonic()
+    process = session(cell, corner, models, folder, extracted)
     try:
-        searcher = Searcher(cell, corner, session)
-        table = constraint(cell, corner, kind, edge, searcher)
+        searcher = Searcher(cell, corner, process)
+        for clock in [slew * 1e-9 for slew in SLEWS_NS]:
+            for bit in (1, 0):
+                searcher.find_reference(clock, bit)
     finally:
-        session.close()
+        process.close()
+    return searcher.references, searcher.trials, time.monotonic() - begin
+
+
+def run(cell, corner, kind, edge, models, folder, extracted, delays, setup=None):
+    """One session for one kind and edge, as (table, trials, seconds)."""
+    begin = time.monotonic()
+    process = session(cell, corner, models, folder, extracted)
+    try:
+        searcher = Searcher(cell, corner, process, delays)
+        table = constraint(cell, corner, kind, edge, searcher, setup)
+    finally:
+        process.close()
     return table, searcher.trials, time.monotonic() - begin
