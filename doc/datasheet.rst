@@ -529,15 +529,21 @@ as that section gives.
 the locked limits (tt_025C_3v30 and ss_100C_3v00) on the extracted netlist
 that ``signoff`` itself simulates, with the kit's combined model library (see
 section 3). Each cell and corner has one batch ngspice process for its tables
-and leakage states, and the flip-flop has six more for its setup, hold and
-pulse width searches (section 4.2). Every process has one thread and its own
-folder under ``build/characterise/``, and a pool runs one process per core,
-the longest first. Within a process the cell is instantiated once. Every
-input is a PWL source whose levels, edge times and ramp are parameters, and
-they and the load are changed between transients with ``alterparam``. The
-Liberty files are written into ``build/lib/`` and the Verilog models into
-``build/verilog/``. The conditions of every table are given in the following
-table.
+and leakage states, and the flip-flop has seven more, one for the reference
+trials that its searches share and six for its setup, hold and pulse width
+searches (section 4.2). Every process has one thread and its own folder
+under ``build/characterise/``, and a pool runs one process per core, the
+longest first, each once the processes whose results it needs have ended.
+Within a process the cell is instantiated once. Every input is a PWL source
+whose levels, edge times and ramp are parameters. Where the start seeds of a
+transient differ from those of the one before, the parameters, the load and
+the seeds are changed with ``alterparam`` and a ``reset``, which rebuilds the
+circuit and takes about 0.1 s. Otherwise the points of each source and the
+load are set with ``alter``, each written as ngspice's numparam writes an
+evaluated expression (``%.15e``), so that both ways give the same doubles
+and the same transient. The Liberty files are written into ``build/lib/``
+and the Verilog models into ``build/verilog/``. The conditions of every
+table are given in the following table.
 
 ======================  ===================================================
 item                    condition
@@ -623,13 +629,17 @@ CLK slew (index_2)       0.05, 0.4, 1.5 ns
 load on Q                15 fF
 works                    Q ends within 10 % of the supply of the stored
                          level, and CLK to Q is at most 1.10 times that of
-                         a trial with D 3 ns ahead of the clock
+                         a reference trial with D 3 ns ahead of the clock
+                         at D slew 0.05 ns
 resolution               5 ps, the value known to work is given
 first start              0.2 ns for setup, 0 for hold, 0.4 ns for a pulse,
                          first step 0.32 ns
 three-entry start        the previous entry in the row plus the change of
                          the row above between the same two columns, first
                          step 5 ps
+hold start               the setup plus hold of the entry above (in the
+                         first row of the previous entry) less the entry's
+                         own setup, first step 5 ps
 other starts             the entry above for the first of a row, else the
                          previous entry or pulse search, first step 40 ps
 order                    rows by D slew that snake across the table
@@ -647,12 +657,30 @@ accuracy, because the search still ends with a 5 ps bracket whose top works
 and whose bottom fails. Every entry of the runs of section 4.5 equals the
 one that the earlier starts found.
 
+One session per flip-flop and corner runs the six reference trials (three
+clock slews, Q rising and falling), and every search takes their delays. A
+hold search starts after the setup search of the same D edge, from its
+table, because setup plus hold, the window in which D must hold still,
+changes little with the D slew. In the tables of section 4.3 it changes by
+20 ps at most between two D slews at one clock slew.
+
+A trial other than a reference pauses 4 ps after Q's push-out limit
+(``stop when time``). If Q has not crossed by then, the trial fails
+whatever follows and ends there. Otherwise it resumes to its end for Q's
+level. ngspice lands a point on the pause, so the step before it differs
+from that of an unpaused run, and the 4 ps (two steps) keep every crossing
+within the limit on the points of an unpaused run. The decision is
+therefore the same as without the pause.
+
 The pulse width is the larger of the widths for Q rising and Q falling. A
 pulse narrower than its ramp never reaches the rail and counts as failing,
-so each pulse search starts at no less than the ramp plus 1 ps. The high
-pulse at 0.4 ns and both pulses at 1.5 ns are that floor (0.668 ns and
-2.501 ns), as the kit's own Liberty files give the ramp. The low pulse at
-0.4 ns needs more, 0.688 ns at tt and 0.920 ns at ss.
+so each pulse search starts at no less than the ramp plus 1 ps. The search
+for Q falling starts at the width found for Q rising and ends there if that
+width works, because the row takes the larger, as long as the next clock
+slew's search starts at its own floor either way. The high pulse at 0.4 ns
+and both pulses at 1.5 ns are that floor (0.668 ns and 2.501 ns), as the
+kit's own Liberty files give the ramp. The low pulse at 0.4 ns needs more,
+0.688 ns at tt and 0.920 ns at ss.
 
 ngspice-45 stopped one search with a time step too small at the end of a
 trial, where steady 2 ps steps from an edge reached the stop a rounding
@@ -889,6 +917,48 @@ In ``taskset -c 2,3 make lib`` of the whole library in the same tree, the
 characterisation took 899 s with the old ``search.py`` and 834 s with the
 new one, and both runs wrote Liberty files equal to the committed ones byte
 for byte.
+
+A third flip-flop must fit the same budget, so the searches were changed
+again (sections 4.1 and 4.2). They share one session of reference trials,
+the hold searches start from the setup table of their D edge, the search
+for Q falling ends at the width for Q rising where that settles the row,
+and a trial that has failed by Q's push-out limit ends there. Trials and
+table runs are set with ``alter`` and reset only where the start seeds
+change, which takes a flip-flop's table deck from 62 resets to 21 and a
+search from one reset a trial to one a session, or one a change of the
+stored bit in a pulse search. The trials and process seconds of both
+flip-flops before and after are given in the following table, from the
+per-job lines of ``taskset -c 2,3 .venv/bin/python -m tuvex.characterise
+tuvex__dff_tg_1 tuvex__dff_c2mos_1``, run with ``--runs
+build/before/characterise --lib build/before/lib`` in a worktree of commit
+63bf527 and with ``--runs build/characterise --lib build/lib`` in a
+worktree of commit 2eeb52d. Other jobs ran on the other cores of the
+machine, and the table decks, whose transients the change leaves as they
+were, took from 90 to 141 s in the two runs, so the seconds are not clean.
+
+==================================  ======  ======  ===========  ===========
+flip-flop and corner                trials  trials  process (s)  process (s)
+                                    before  after   before       after
+==================================  ======  ======  ===========  ===========
+tuvex__dff_tg_1, tt_025C_3v30       255     205     318.5        192.5
+tuvex__dff_c2mos_1, tt_025C_3v30    253     205     349.8        214.6
+tuvex__dff_tg_1, ss_100C_3v00       282     226     326.2        183.3
+tuvex__dff_c2mos_1, ss_100C_3v00    281     229     332.1        208.0
+all                                 1071    865     1326.6       798.4
+==================================  ======  ======  ===========  ===========
+
+The searches and reference trials took 821 s before and 364 s after, and
+the table decks 505 s and 435 s. The process time of the two flip-flops
+fell by 40 %, and by 37 % to 44 % per flip-flop and corner. A run of the
+working tree before the commit, which differed from it only in comments and
+one error message, took 845 s with the same trial counts. The reference
+trials went from 96 to 24, the hold searches from 370 trials to 266 and the
+pulse searches from 221 to 191, and the setup searches kept their 384. Both
+runs wrote Liberty files equal byte for byte. In the worktree of commit
+2eeb52d, ``taskset -c 2,3 make -o .venv/installed lib verilog`` on all
+eleven cells then took 8 min 37 s, of which the characterisation took
+515 s while other jobs ran on the machine, and wrote Liberty and Verilog
+files equal to the committed ones byte for byte.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working

@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tuvex.characterise.cells import LOADS_FF
-from tuvex.characterise.deck import (OFF_GRID, START_TIME, Run, Wave, alter_lines, check_models, delay, find,
-                                     measure_line, netlist, number, picoseconds, ramp, start_seeds)
+from tuvex.characterise.deck import (OFF_GRID, START_TIME, STEP, Run, Wave, alter_lines, check_models, delay,
+                                     find, measure_line, netlist, number, picoseconds, ramp, start_seeds)
 from tuvex.spice.spicelog import NUMBER
 
 # ------------------------------------------------------------------------------
@@ -41,7 +41,7 @@ MARGIN = 1e-9
 # the pause differs from an unpaused run's. The pause lies two steps past
 # Q's push-out limit, so that a crossing within the limit is read from the
 # same points as in an unpaused run.
-PAUSE_MARGIN = 4e-12
+PAUSE_MARGIN = 2 * STEP
 
 KINDS = {"setup_rising": ("rise", "fall"), "hold_rising": ("rise", "fall"), "min_pulse_width": ("rise", "fall")}
 
