@@ -500,6 +500,153 @@ is longer, because D passes the input inverter and a stack of two devices,
 and its Q slews are longer, because its output has one finger (section
 4.3).
 
+2.8 tuvex__dff_tspc_1
+---------------------
+
+Q takes the value of D at the rising edge of CLK. The cell is 36 sites
+(17.28 um) wide and holds 30 transistors, of which 10 are keepers. Its
+ports are given in the following table.
+
+======  =========  ===================================
+port    direction  description
+======  =========  ===================================
+CLK     input      li1, left edge, met1 tracks 6 and 7
+D       input      li1, met1 tracks 6 and 7
+Q       output     li1, right, met1 tracks 4 to 7
+VPWR    inout      met1 rail
+VGND    inout      met1 rail
+VPB     inout      N-well
+VNB     inout      substrate
+======  =========  ===================================
+
+The core is a positive-edge true single-phase clock flip-flop on one local
+clock, CLKI, made from CLK by two inverters (CLKB, then CLKI), so that CLK
+sees one inverter. While CLKI is low the first stage drives X to the
+inverse of D, through two NMOS on D down and PMOS on D and CLKI up. Y is
+precharged only where X is low, through PMOS on CLKI and X, and is pulled
+low through NMOS on X and CLKI while CLKI is high. The third stage pulls QB
+low through NMOS on Y and CLKI, and up through two PMOS fingers on Y. The
+output drives Q from QB in two fingers. Y therefore holds the bit while
+CLK is high, and X cannot rise then, because its pull-up needs CLKI low.
+With D static Y does not switch, which saves clock energy against a
+precharge on every cycle.
+
+The keepers hold the floating nodes with the clock stopped in either
+phase. X is held low by NMOS on Y (L = 2 um) and CLKI, for a stored 1 while
+CLK is high. Y is held low by NMOS on QB (L = 2 um) and CLKI, and high by
+two PMOS on QB (one of L = 2 um). QB is held by an inverter from Q of
+L = 1 um, because it floats while CLK is low. The PMOS on Y and CLKI
+beside the X keeper pulls X high only where the first stage already does.
+The storage nets and their levels in each state are given to the
+characteriser and the benches as X, Y and QB, with CLKB and CLKI, and X is
+left out of the one state (D = 0, CLK = 1, bit 0) in which nothing keeps it.
+
+The plan counted 11 transistors and keepers and 16 to 20 sites. Every
+column of the drawing holds one NMOS under one PMOS, which doubles the
+first stage's NMOS and the Y keeper's PMOS, and adds the local clock (4),
+the second output finger (2) and the PMOS on Y and CLKI. The long keeper
+gates take 6.99 um of the 17.28 um. The device widths are given in the
+following table. Every other device has L = 0.5 um.
+
+=========================  ===========  ===========  ================================
+stage                      NMOS (um)    PMOS (um)    gates
+=========================  ===========  ===========  ================================
+first clock inverter       0.42         0.42         CLK
+second clock inverter      0.42         1.26         CLKB
+first stage                0.42         0.84         D, D (N); D, CLKI (P)
+X keepers                  0.42         0.42         Y (L 2), CLKI
+second stage               0.84         0.84         CLKI, X
+Y keepers                  0.42         0.42         QB (L 2), CLKI (N); QB, QB (P)
+QB keeper                  0.42         0.42         Q (L 1)
+third stage                0.84         1.26         Y, CLKI (N); Y, Y in parallel (P)
+output, two fingers        0.84         0.84         QB
+=========================  ===========  ===========  ================================
+
+The devices sit on three diffusion strips: the clock inverters at the left
+edge, one strip of the three stages and the keepers, and the output
+fingers. Within the middle strip some columns have a different net on the
+NMOS and the PMOS side, and a contact on one side only, which the drawing
+script handles as a pair of nets per column. Each split gate with CLKI on
+its NMOS half sits across a rail column from a CLKI gate and is joined to
+it by a poly bar under the NMOS, so that no CLKI contact sits under the
+NMOS and CLKI has one met1 run. The first stage's NMOS half takes D by a
+bar above the NMOS, and the third stage's PMOS half takes Y by a block of
+poly from 0.21 um above its NMOS half up to the PMOS. Internal met1 runs on
+tracks 3 to 7 and is an obstruction in the LEF.
+
+The sizes were chosen on extractions of drafts of the layout with the
+bench ``flop_tspc``. Q falling at tt sets the size of every stage. The
+third stage first pulled QB up through two PMOS in series, and Q fell
+1.21 ns after CLK at tt. Two fingers in parallel took that to 0.74 ns, the
+second output finger to 0.69 ns, and the QB keeper at L = 1 um instead of
+2 um cut the load on Q. The Y and X keepers stay at L = 2 um, because the
+Y keeper pulls a precharged Y low with nothing against it until QB falls.
+At schematic level, an earlier form of the circuit with that keeper at
+L = 1 um stored a 0 where D was 1. The second stage's
+PMOS are 0.84 um, because the clock energy at 1.26 um was 5.5 fJ higher.
+NMOS are at most 0.84 um, the height of the NMOS window. A second finger
+of the second clock inverter gave CLK to Q of 0.656 ns at tt but
+266.9 fJ of clock energy.
+
+The figures of the bench ``flop_tspc`` (``python3 -m tuvex.study.flop
+tuvex__dff_tspc_1``), defined as for ``flop_tg`` in section 2.4, are given
+in the following table beside the Liberty figures of the same corner, read
+as in section 2.4 at 0.06 ns and 10 fF. They come from ``signoff run
+signoff/tuvex.toml`` on commit 8c9823c, with the kit's combined model
+library.
+
+=====================================  ========  ========  ========  ========  ==========
+figure                                 tt bench  tt lib    ss bench  ss lib    limit
+=====================================  ========  ========  ========  ========  ==========
+CLK to Q, Q rising (ns)                0.645     0.643     0.917     0.914
+CLK to Q, Q falling (ns)               0.699     0.700     0.982     0.988
+clk_to_q_ns                            0.699     0.700     0.982     0.988     0.65, 1.00
+clk_cap_ff                             2.350     2.35      2.314     2.31      2.5
+clk_energy_fj                          213.2               175.1               220
+clk_energy_active_fj                   616.0               501.9
+leakage_nw                             0.056     0.056     0.707     0.707     1.0
+=====================================  ========  ========  ========  ========  ==========
+
+Four of the five rows of the specification are met at both corners. CLK to
+Q at tt is 0.699 ns against 0.65 ns, 7.5 % over, and that row stays open in
+``signoff/pending``. The two goals at tt are missed, as for the other
+flip-flops. The largest leakage state is !CLK&!D&Q in both the bench and
+the Liberty files. With D toggling, Y, X and the first stage switch every
+cycle, so clk_energy_active_fj is 2.9 times clk_energy_fj, more than for
+the other two flip-flops.
+
+What the keepers cost is given in the following table, as the cell with
+them against the same extracted netlist with the ten keeper devices and
+the wiring on their own series nodes removed, on the same bench at tt. The
+figures come from ``python -m tuvex.study.keepers --corner tt_025C_3v30``
+on the working tree of commit 47d4b08, with the extraction of that tree.
+The script finds the keepers as every device longer than 0.5 um and the
+device in series with each of them through a node that nothing else
+touches, and stops unless it finds exactly ten. The frame is the same for
+both, so the area is given in devices and as the width of the keepers'
+columns.
+
+=====================================  ============  ==============  ==========
+figure                                 with          without         cost
+=====================================  ============  ==============  ==========
+devices                                30            20              10
+width of the keepers' columns (um)     6.99 of 17.28
+CLK to Q, Q rising (ns)                0.645         0.521           0.124
+CLK to Q, Q falling (ns)               0.699         0.515           0.184
+clk_cap_ff                             2.350         2.350           0.000
+clk_energy_fj                          213.1         191.4           21.7
+largest leakage (nW)                   0.056         0.038           0.018
+=====================================  ============  ==============  ==========
+
+The keepers load Y, QB and Q with their long gates, and CLKI with three
+gates, which costs most of the CLK to Q. Without them the cell meets the
+CLK to Q limit, but it loses its bit in four of the eight states at the
+operating point of the leakage bench (D = 0, CLK = 0, bit 1; D = 0,
+CLK = 1, bit 1; D = 1, CLK = 0, bit 0; D = 1, CLK = 1, bit 1), so its
+leakage figure is the largest of the states as the operating point left
+them. The CLK pin sees the first clock inverter alone, whose load does not
+change.
+
 3. Simulation conditions
 ========================
 
@@ -762,6 +909,45 @@ largest leakage, CLK&!D&Q (pW)          82.4         925.9        69.1         7
 smallest leakage (pW)                   47.9         533.7        35.2         406.6
 ======================================  ===========  ===========  ===========  ===========
 
+The figures of tuvex__dff_tspc_1 at the same points are given in the
+following table, from the ``make lib`` of commit 8c9823c.
+
+======================================  ===========  ===========
+figure                                  dff_tspc_1   dff_tspc_1
+                                        tt, 25 C     ss, 100 C
+======================================  ===========  ===========
+CLK to Q, Q rising (ns)                 0.732        1.051
+CLK to Q, Q falling (ns)                0.767        1.089
+slew of Q rising (ns)                   0.251        0.360
+slew of Q falling (ns)                  0.114        0.158
+setup, D rising (ns)                    1.220        1.710
+setup, D falling (ns)                   0.365        0.455
+hold, D rising (ns)                     0.400        0.535
+hold, D falling (ns)                    -0.125       -0.155
+pulse width, CLK high at 0.05 ns (ns)   0.255        0.355
+pulse width, CLK low at 0.05 ns (ns)    1.185        1.700
+CLK capacitance (fF)                    2.35         2.31
+D capacitance (fF)                      3.57         3.51
+CLK energy, rise plus fall (fJ)         200.4        165.3
+D energy, CLK low, rise plus fall (fJ)  199.1        164.4
+Q energy, rise plus fall (fJ)           537.2        427.5
+largest leakage, !CLK&!D&Q (pW)         56.2         707.3
+smallest leakage, !CLK&!D&!Q (pW)       15.8         198.9
+======================================  ===========  ===========
+
+Its setup for D rising is long and its hold for D rising is positive. D
+rising pulls X low through two NMOS of 0.42 um in series, and while CLK is
+low Y must then be precharged through two PMOS in series before the edge,
+which also sets the low pulse width. While CLK is high the first stage's
+NMOS still pull X low, so D rising after the edge stops Y from falling
+until Y has passed the third stage's threshold. The largest hold of a D
+rise in the tables is 0.515 ns at tt and 0.67 ns at ss, and the shortest
+CLK to Q 0.557 ns and 0.789 ns, so two of these cells on one clock hold
+with 0.04 ns to spare at tt before skew, and a path between them needs
+delay in a block. A draft with the first stage's NMOS clocked by CLKB
+freezes X before the edge, but it read 230.4 fJ of clock energy and
+1.017 ns of CLK to Q at ss in the bench, over both limits.
+
 The smallest leakage state of tuvex__dff_tg_1 is !CLK&!D&!Q at tt and
 CLK&!D&!Q at ss, and that of tuvex__dff_c2mos_1 is CLK&D&!Q at both
 corners. The C2MOS figures come from the ``make lib`` of the change that
@@ -960,6 +1146,17 @@ eleven cells then took 8 min 37 s, of which the characterisation took
 515 s while other jobs ran on the machine, and wrote Liberty and Verilog
 files equal to the committed ones byte for byte.
 
+With tuvex__dff_tspc_1 added, ``taskset -c 2,3 make lib verilog`` on all
+twelve cells took 11 min 29 s on two cores in the working tree of commit
+df26297, with the drawing and the extraction already built and other jobs
+on the other cores of the machine. The characterisation took 687 s of
+that. The TSPC flip-flop took 247.1 s of process time at tt and 271.0 s
+at ss in 8 processes each, with 285 and 289 search trials, and the longest
+process took 98.6 s. The Liberty figures of the other eleven cells equal
+the committed ones byte for byte. The time of ``make lib`` in CI, with the
+virtual environment, the drawing and the extraction, is given in the
+closing notes of each change and printed by CI.
+
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
 tree of the change that added it, its two corners ran side by side and took
@@ -993,10 +1190,23 @@ tuvex__dff_tg_1, furthest level (%)       5.5e-6      1.0e-4      10
 tuvex__dff_tg_1, power (nW)               0.082       0.926       1.0
 tuvex__dff_c2mos_1, furthest level (%)    6.8e-6      1.5e-4      10
 tuvex__dff_c2mos_1, power (nW)            0.069       0.741       1.0
+tuvex__dff_tspc_1, furthest level (%)     0.34        0.063       10
+tuvex__dff_tspc_1, power (nW)             0.056       0.707       1.0
 ========================================  ==========  ==========  ==========
 
-Both flip-flops are static, so every net ends at its rail and the power
-after 1 ms is the leakage of the same state. ``tests/test_hold_methods.py``
+The TSPC rows come from ``signoff run signoff/tuvex.toml`` on commit
+8c9823c. The TG and C2MOS flip-flops are static, so every net ends at its
+rail and the power after 1 ms is the leakage of the same state. The TSPC
+flip-flop holds X, Y and QB with its keepers, and its furthest level is Y
+with D = 0, CLK = 0 and bit 0, which no device holds. Y keeps the 0 of the
+last edge there by leakage, 11 mV from ground after 1 ms at tt, and while
+CLK is low its level reaches no stage that the bit passes through. X floats
+high with D = 0, CLK = 1 and bit 0 and is not judged there, because Y is
+then held low by its keeper. In a one-off run of the bench deck at ss
+with X judged in that state too, on the netlist that ``make lib``
+extracted in the working tree of commit 47d4b08, X ended 27 % of the
+supply from its rail after 1 ms, with Q and the other nets at their
+rails. ``tests/test_hold_methods.py``
 runs the deck outside ``signoff`` at ss on the extracted netlists and
 compares it, for each flip-flop, with the seeded operating points of the
 leakage states of ``tuvex.study.flop``. Every state's power must agree
@@ -1007,9 +1217,9 @@ holds the arithmetic of the level and power figures on written data.
 ===========
 
 ``signoff run signoff/tuvex.toml`` passes drc, abutment, lvs, lef, pex,
-original, lock, logic, liberty, arcs, rebuilt and faults on the eleven
+original, lock, logic, liberty, arcs, rebuilt and faults on the twelve
 cells, and the specification rows of the tie cell, the clock buffer, the
-two flip-flops and the bench ``flop_hold`` (section 4.6). Its liberty
+three flip-flops and the bench ``flop_hold`` (section 4.6). Its liberty
 item is what reads the Liberty files with OpenSTA and Yosys, and no test of
 the project repeats that read. The arcs items compare a delay and a slew of
 each edge, the pin capacitances, the leakage states and the internal energy
@@ -1017,23 +1227,25 @@ with fresh ngspice runs, within 5 % or 2 ps and within a factor of 1.35. For
 the flip-flop they also check at one table point of each corner that the
 cell works at its setup, hold and pulse widths and is disturbed 30 % short
 of them. The tap and fill cells have no logic and no arcs, and the
-configuration gives that reason for each. The benches ``flop_tg`` and
-``flop_c2mos`` hold the two flip-flops to the five rows of the specification
-at both corners (sections 2.4 and 2.7). The TSPC flip-flop and its bench
-are listed with their reasons in ``signoff/pending``. A whole run on the working tree
+configuration gives that reason for each. The benches ``flop_tg``,
+``flop_c2mos`` and ``flop_tspc`` hold the three flip-flops to the five rows
+of the specification at both corners (sections 2.4, 2.7 and 2.8). The TSPC
+flip-flop's CLK to Q at tt misses its row, which ``signoff/pending`` lists
+with its reason. A whole run on the working tree
 of the change that added the OpenROAD platform ended SIGNOFF OPEN with only
 the flip-flops' specification rows open, and its routed item passed on the
 test block of ``doc/routed_block.rst``, which uses every row cell. A whole
 run on the working tree of the change that added the bench ended SIGNOFF
-OPEN with only the C2MOS and TSPC flip-flops' rows open.
+OPEN with only the C2MOS and TSPC flip-flops' rows open. A whole run on
+commit 8c9823c passed every item but routed, which the test block had not
+yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt.
 
 The planted exchange of the D and CLK labels in a flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails
-``logic`` against the model, for each of the two flip-flops (18 of 23 steps
-differ at tt for tuvex__dff_tg_1 and 15 of 23 for tuvex__dff_c2mos_1, in
-``signoff run signoff/tuvex.toml --only faults`` on the working tree of the
-change that added the C2MOS cell). The areas are given in the following
-table.
+``logic`` against the model, for each of the three flip-flops (18 of 23
+steps differ at tt for tuvex__dff_tg_1 and 15 of 23 for tuvex__dff_c2mos_1
+and tuvex__dff_tspc_1, in ``signoff run signoff/tuvex.toml`` on commit
+8c9823c). The areas are given in the following table.
 
 ===========================  ==========  ===========
 cell                         sites       area (um2)
@@ -1049,10 +1261,12 @@ tuvex__fill_4                4           7.8144
 tuvex__fill_8                8           15.629
 tuvex__dff_tg_1              27          52.747
 tuvex__dff_c2mos_1           27          52.747
+tuvex__dff_tspc_1            36          70.3296
 ===========================  ==========  ===========
 
 These figures are from ``build/signoff/tuvex/report.json`` of a whole
 ``signoff run signoff/tuvex.toml`` on this machine, after ``make``, on the
 working tree of the change that added the buffers and fill cells. It ended
 SIGNOFF OPEN, with routed and the flip-flops' specification rows open. The
-C2MOS cell's area is from the run of the change that added it.
+C2MOS cell's area is from the run of the change that added it, and the
+TSPC cell's from the run on commit 8c9823c.

@@ -342,3 +342,86 @@ def test_dff_c2mos_pins_hold_two_track_crossings_at_a_site_centre():
             y = T.tracks[track]
             mcon = db.Region(db.Box(x - 85, y - 85, x + 85, y + 85))
             assert (mcon - pins).is_empty(), f"{name} misses track {track} at x {x}"
+
+
+# ------------------------------------------------------------------------------
+# Long gates and split nodes
+# ------------------------------------------------------------------------------
+
+def test_gate_length_is_the_minimum_unless_set():
+    assert flops.gate_length(TABLE, Gate("g", "A", "A", 420, 420)) == 500
+    assert flops.gate_length(TABLE, Gate("g", "A", "A", 420, 420, length=2000)) == 2000
+
+
+def test_long_gate_widens_its_pitch_and_its_poly():
+    d = drawing()
+    short, long = chain((420, 420), (420, 420)), chain((420, 420), (420, 420))
+    long.gates[0].length = 2000
+    flops.place(TABLE, short, 200)
+    flops.place(TABLE, long, 200)
+    assert (long.gates[1].x - long.gates[0].x) - (short.gates[1].x - short.gates[0].x) == 1500
+    flops.draw_chain(d, long, {})
+    widths = sorted(shape.bbox().width() for shape in (region(d, layers.POLY) & region(d, layers.DIFF)).each())
+    assert widths == [500, 500, 2000, 2000]
+
+
+def split(n_width=420):
+    """Two gates about a column contacted on the PMOS side only."""
+    return Chain([RAIL, (None, "QB"), ("QB_N", RAIL)],
+                 [Gate("a", "C", "Y", n_width, 420), Gate("b", "Y", "Y", 420, 420)])
+
+
+def test_split_node_takes_a_strip_on_each_contacted_side():
+    d = drawing()
+    row = split()
+    flops.place(TABLE, row, 200)
+    strips = {}
+    flops.draw_chain(d, row, strips)
+    assert set(strips) == {"QB", "QB_N"}
+    assert strips["QB"].y1 > T.pmos_bottom - 100 and strips["QB_N"].y2 < T.nmos_top + 100
+    assert row.columns[1] is not None
+    # the NMOS diffusion runs unbroken through the column with no contact
+    assert region(d, layers.DIFF).count() == 2
+
+
+def test_split_node_uncontacted_side_between_unequal_widths_stops_the_drawing():
+    d = drawing()
+    row = split(630)
+    flops.place(TABLE, row, 200)
+    with pytest.raises(ValueError, match="uncontacted"):
+        flops.draw_chain(d, row, {})
+
+
+def test_chain_must_end_in_contacts_on_both_sides():
+    row = Chain([RAIL, ("X", None)], [Gate("g", "A", "A", 420, 420)])
+    with pytest.raises(ValueError, match="contact columns"):
+        flops.place(TABLE, row, 200)
+
+
+# ------------------------------------------------------------------------------
+# tuvex__dff_tspc_1
+# ------------------------------------------------------------------------------
+
+def tspc():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, flops.dff_tspc_1(layout, TABLE)
+
+
+def test_dff_tspc_width_devices_and_keepers():
+    layout, cell = tspc()
+    boundary = cell.bbox_per_layer(layout.layer(*layers.BOUNDARY))
+    assert boundary.width() == 36 * 480
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*layers.POLY))) &
+             db.Region(cell.begin_shapes_rec(layout.layer(*layers.DIFF)))).merged()
+    assert gates.count() == 30
+    lengths = sorted(shape.bbox().width() for shape in gates.each() if shape.bbox().width() > 500)
+    assert lengths == [1000, 1000, 2000, 2000, 2000, 2000]
+
+
+def test_dff_tspc_pins_sit_on_site_centres():
+    layout, cell = tspc()
+    labels = {shape.text.string: shape.text.x for shape in cell.shapes(layout.layer(*layers.LI1_LABEL)).each()
+              if shape.is_text()}
+    assert set(labels) == {"CLK", "D", "Q"}
+    assert all((x - 240) % 480 == 0 for x in labels.values())

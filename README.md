@@ -30,9 +30,10 @@ one with specify delays and, for the flip-flops, setup and hold checks.
 | tuvex__fill_1, _2, _4, _8 | fill, rails and wells only | 1, 2, 4, 8 | 0 |
 | tuvex__dff_tg_1 | Q = D at CLK rise, transmission gates | 27 | 26 |
 | tuvex__dff_c2mos_1 | Q = D at CLK rise, clocked inverters | 27 | 28 |
+| tuvex__dff_tspc_1 | Q = D at CLK rise, true single-phase clock with keepers | 36 | 30 |
 
-The rest of the first release (the TSPC flip-flop) is listed in
-`signoff/pending`. The datasheet is in
+What the first release still lacks (the study report and its baseline) is
+listed in `signoff/pending`. The datasheet is in
 `doc/datasheet.rst`. The transmission-gate flip-flop's device widths were chosen with the
 ngspice decks in `benches/sizing/` on its extracted netlist
 (`bash benches/sizing/run.sh`), which are not part of CI.
@@ -41,12 +42,14 @@ decks in `benches/review/`, and it is not part of `make test` because those
 decks are schematic-level records of the plan's review, while the cells' own
 benches on extracted netlists are what `signoff` judges.
 Each flip-flop's CLK to Q, CLK pin capacitance, clock energy and leakage,
-which the specification limits, are measured by the benches `flop_tg` and
-`flop_c2mos` (`python3 -m tuvex.study.flop CELL`), which `signoff` runs at
+which the specification limits, are measured by the benches `flop_tg`,
+`flop_c2mos` and `flop_tspc` (`python3 -m tuvex.study.flop CELL`), which `signoff` runs at
 both corners on the extracted netlist. The bench `flop_hold`
 (`benches/hold/hold.sp`, written by `python -m tuvex.study.hold --deck`)
 stops the clock high and low for 1 ms with each bit stored and holds every
-flip-flop to 10 % of the supply and to the leakage limit.
+flip-flop to 10 % of the supply and to the leakage limit. What the TSPC
+flip-flop's keepers cost is measured by `python -m tuvex.study.keepers`
+(datasheet section 2.8).
 The tie cell's power-up and its recovery from the wrong state are judged by
 the bench `benches/tie/startup.sp`, and the clock buffer's skew by the bench
 `clkbuf` in `benches/clkbuf/`, both of which `signoff` runs at both corners.
