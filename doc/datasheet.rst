@@ -1238,7 +1238,9 @@ test block of ``doc/routed_block.rst``, which uses every row cell. A whole
 run on the working tree of the change that added the bench ended SIGNOFF
 OPEN with only the C2MOS and TSPC flip-flops' rows open. A whole run on
 commit 8c9823c passed every item but routed, which the test block had not
-yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt.
+yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt. With the
+TSPC chain in the block, ``signoff run signoff/tuvex.toml --only routed``
+passed 15 of 15 items (``doc/routed_block.rst``).
 
 The planted exchange of the D and CLK labels in a flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails

@@ -32,9 +32,10 @@ later work that will.
        N-well 0.42 um past VPWR and 0.19 um past the sides.
      - ``test_implants_tile_the_cell`` and ``test_bands_reach_both_side_edges``
        on every cell; ``signoff`` abutment; drc of ``signoff/arrays.toml``,
-       clean, on the arrays isolated_0 to isolated_3 (every ordered pair of
-       cell and mirror meets only at a corner, with nothing in the other two
-       quarters, across VPWR and across VGND, in one of the four), pair (one such pair of inverters across
+       clean, on the arrays isolated_0 to isolated_5 (every ordered pair of
+       cell and mirror but the TSPC flip-flop's meets only at a corner, with
+       nothing in the other two quarters, across VPWR and across VGND, in one
+       of the six), pair (one such pair of inverters across
        each rail) and catecorner (every ordered pair meets at a corner in a
        filled block) (Implant continuity proof, sections 2 to 4).
    * - DR2

@@ -43,11 +43,13 @@ rounds its pitch down to whole tap widths of 1.44 um, so the distance is a
 multiple of it. Every diffusion is then within 14.4 um of a tap contact in
 its own row and within 7.2 um of one in the well band that it shares with
 the next row, inside the 15 um of LU.2 and LU.3. The gaps between taps are
-27 sites in the first and last rows and 57 sites in the others, so the
-widest cells (tuvex__dff_tg_1 and tuvex__dff_c2mos_1, 27 sites) fit between
-taps in every row. A wider cell needs a distance of 15.84 um or more. The
-taps of one row would then be 31.68 um apart, and only the staggered taps of
-the next row would keep the diffusions in between within 15 um.
+27 sites in the first and last rows and 57 sites in the others. The TG and
+C2MOS flip-flops (27 sites) fit between taps in every row. The TSPC
+flip-flop (tuvex__dff_tspc_1, 36 sites) fits only in the rows between the
+first and the last, and detailed placement keeps it there. Fitting it in
+the first and last rows would need a distance of 18.72 um. The taps of the
+other rows would then be 37.44 um apart, and only the staggered taps of the
+next row would keep the diffusions in between within 15 um.
 
 Fill cells close every gap, the widest first. ``setRC.tcl`` takes the wire
 resistance and the capacitance to the substrate at minimum width from the
@@ -66,7 +68,10 @@ flip-flops form a shift register, with a buffer and two inverters between
 each pair. Four C2MOS flip-flops form a second shift register with the same
 stages, and its first stage takes the output ``q`` of the TG register, so
 the block holds paths from a TG to a C2MOS flip-flop and from C2MOS to
-C2MOS. Two more TG flip-flops load the HI and LO outputs of one tie cell.
+C2MOS. Three TSPC flip-flops form a third shift register in the same way,
+and its first stage takes the output ``q_c2mos`` of the C2MOS register, so
+the block holds paths from a C2MOS to a TSPC flip-flop and from TSPC to
+TSPC. Two more TG flip-flops load the HI and LO outputs of one tie cell.
 The clock period is 10 ns. The ports are given in the following table.
 
 =========  =========  ==================================================
@@ -76,6 +81,7 @@ clk        input      clock of every flip-flop
 d          input      data into the TG shift register
 q          output     last TG flip-flop, ``d`` delayed by 8 cycles
 q_c2mos    output     last C2MOS flip-flop, ``d`` delayed by 12 cycles
+q_tspc     output     last TSPC flip-flop, ``d`` delayed by 15 cycles
 q_hi       output     flip-flop loading the tie cell's HI
 q_lo       output     flip-flop loading the tie cell's LO
 =========  =========  ==================================================
@@ -89,8 +95,10 @@ tree, so the flip-flops are made dont_use instead, which keeps the resizer
 from exchanging one for another of the same function, such as a TG flip-flop
 for a C2MOS one (design review RB3). The flow applies DONT_USE_CELLS from
 global placement on, and the same script applies it before the floorplan's
-timing repair. After the flow, ``tuvex.proof.block`` fails when an instance
-of ``tuvex_block.v`` is missing from the final DEF or has another cell.
+timing repair. The script and DONT_USE_CELLS both name the flip-flops by
+the pattern ``tuvex__dff_*``, which takes in the TSPC flip-flop too. After
+the flow, ``tuvex.proof.block`` fails when an instance of ``tuvex_block.v``
+is missing from the final DEF or has another cell.
 
 The block is floorplanned at a core utilization of 55 % with a placement
 density of 0.70, as ``flow/block/config.mk`` sets them.
@@ -98,54 +106,60 @@ density of 0.70, as ``flow/block/config.mk`` sets them.
 3. Results
 ==========
 
-The figures below are from ``make block`` on this machine, on the working
-tree of the change that added the C2MOS register, and the cell counts and
-die size are what ``tuvex.proof.block`` printed from ``6_final.def``. The
-die is 50.225 by 50.225 um, with a core of 41.76 by 40.70 um in 10 rows of
-87 sites (1699.6 um2). The placed cells other than fill take 1252.3 um2, 74
-% of the core, and 1064.7 um2 (63 %) without the taps. The cells of the
-block are counted in the following table.
+The figures below are from ``taskset -c 0,1 make block`` on this machine,
+on the working tree of the change that added the TSPC register, and the
+cell counts and die size are what ``tuvex.proof.block`` printed from
+``6_final.def``. The die is 55.790 by 55.790 um, with a core of 47.04 by
+44.77 um in 11 rows of 98 sites (2106.0 um2). The placed cells other than
+fill take 1594.1 um2, 76 % of the core, and 1353.8 um2 (64 %) without the
+taps. The cells of the block are counted in the following table.
 
 ==================  =====  ==============================================
 cell                count  placed by
 ==================  =====  ==============================================
 tuvex__dff_tg_1     10     the Verilog
 tuvex__dff_c2mos_1  4      the Verilog
-tuvex__buf_1        16     the Verilog (11) and port buffering (5)
-tuvex__inv_1        23     the Verilog (22) and clock tree synthesis (1)
+tuvex__dff_tspc_1   3      the Verilog
+tuvex__buf_1        20     the Verilog (14) and port buffering (6)
+tuvex__inv_1        28     the Verilog
 tuvex__tie_1        1      the Verilog
-tuvex__clkbuf_1     3      clock tree synthesis
-tuvex__tap_1        32     tapcell.tcl (20 end caps, 12 taps)
-tuvex__fill_8       15     filler placement
-tuvex__fill_4       11     filler placement
-tuvex__fill_2       21     filler placement
-tuvex__fill_1       23     filler placement
+tuvex__clkbuf_1     4      clock tree synthesis
+tuvex__tap_1        41     tapcell.tcl (22 end caps, 19 taps)
+tuvex__fill_8       16     filler placement
+tuvex__fill_4       9      filler placement
+tuvex__fill_2       34     filler placement
+tuvex__fill_1       30     filler placement
 ==================  =====  ==============================================
 
-The inverter that clock tree synthesis adds (``clkload0``) is a dummy load
-on one branch of the tree, and it drives nothing.
+Clock tree synthesis builds the tree from three clock buffers and adds a
+fourth (``clkload0``) as a dummy load on one branch, which drives nothing.
+The TSPC flip-flops were placed in rows 1, 2 and 4, counted from 0, and
+none in the first or last row.
 
-The detailed router ended with no violation, with 561 um of wire and 222
-vias. The timing at ss is given in the following table.
+The detailed router ended with no violation, with 712 um of wire and 274
+vias. The timing at ss is given in the following table. The worst slacks
+are the flow's, and the worst path from flip-flop to flip-flop was reported
+by OpenROAD from ``6_final.odb`` with the flow's parasitics, estimated from
+global routing, which give the same worst slacks.
 
 ==========================  ==========  ============  ============
 check                       slack (ns)  start         end
 ==========================  ==========  ============  ============
-setup, worst                5.90        tie_ff_hi     output q_hi
-setup, worst flop to flop   7.97        tg_ff7        c2mos_ff0
-hold, worst                 1.48        input d       tg_ff0
+setup, worst                5.76        tspc_ff2      output q_tspc
+setup, worst flop to flop   6.95        c2mos_ff3     tspc_ff0
+hold, worst                 0.78        tspc_ff0      tspc_ff1
 ==========================  ==========  ============  ============
 
-On the worst setup path the flip-flop's CLK to Q is 0.93 ns at a 0.48 ns
-clock slew.
+On the worst setup path the flip-flop's CLK to Q is 1.02 ns (Q falling) at
+a 0.55 ns clock slew. The Liberty of the TSPC flip-flop at ss gives it a
+setup time of 1.60 ns and a hold time of 0.61 ns on these paths, which set
+the worst flop-to-flop and hold slacks.
 
-The flow took 69 s under ``taskset -c 0,1,2,3`` on four cores and 214 s
-under ``taskset -c 0,1`` on two cores, and both runs wrote the same final
-DEF. Neither time is clean, because the arrays' sign-off ran on cores 4 to 7
-during both, and the characterisation of a CI run in another working tree
-ran ngspice on cores 0 and 1 during the second. The budget is 10 min on two
-cores. In the CI run of commit 53975a0 on a clean clone under ``taskset -c
-0,1``, with no other job on those cores, ``make block`` took 46 s. The
+The flow took 61 s under ``taskset -c 0,1`` on two cores in each of two
+runs, which wrote the same final DEF, while other work ran ngspice on cores
+6 and 7. The budget is 10 min on two cores. In the CI run of commit 53975a0
+on a clean clone under ``taskset -c 0,1``, with no other job on those
+cores, ``make block`` took 46 s for the block with the C2MOS register. The
 block before the C2MOS register took 42 s under ``taskset -c 0,1`` and 45 s
 on eight cores. CI prints the time of ``make block`` on each run.
 
@@ -156,9 +170,9 @@ The block before the C2MOS register (32 structural instances, 10 TG
 flip-flops) was run with the committed platform and only
 ``CORE_UTILIZATION`` and ``PLACE_DENSITY`` changed, each run in a folder of
 its own under ``/tmp`` on one core with seed 1. Those runs are given in the
-following table. They were not repeated for the present block, whose
-floorplan at 55 % has 10 rows of 87 sites. A run routes when the flow ends
-with an empty ``5_route_drc.rpt``.
+following table. They were not repeated for the blocks with the C2MOS and
+TSPC registers. The present block's floorplan at 55 % has 11 rows of 98
+sites. A run routes when the flow ends with an empty ``5_route_drc.rpt``.
 
 ===========  =======  ==========  ===============================================
 utilization  density  rows        result
@@ -188,10 +202,11 @@ not open a longer one.
 4. Sign-off
 ===========
 
-``signoff run signoff/tuvex.toml --only routed`` judged the final odb and
-GDS of the two-core run of section 3 and passed 14 of 14 items. Each of the
-eleven row cells is used as now drawn, Magic's full rules (LU.2 and LU.3
-among them) and the kit's KLayout deck report no violation, and LVS
-matched 496 devices. The runs of section 3.1 were not judged by
-``signoff``, which does not check the block's timing, antennas or density,
-and neither does the project.
+``taskset -c 0,1 signoff run signoff/tuvex.toml --only routed`` judged the
+final odb and GDS of the run of section 3 and passed 15 of 15 items in 9 s.
+Each of the twelve row cells is used as now drawn, the TSPC flip-flop
+among them. Magic's full rules (LU.2 and LU.3 among them) and the kit's
+KLayout deck report no violation, and LVS matched 616 devices. The run
+ended SIGNOFF PARTIAL, because ``--only`` leaves the other checks out. The
+runs of section 3.1 were not judged by ``signoff``, which does not check the
+block's timing, antennas or density, and neither does the project.

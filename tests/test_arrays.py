@@ -263,6 +263,20 @@ def test_tap_over_tap_offsets(widths):
 # ------------------------------------------------------------------------------
 
 ISOLATED = [f"isolated_{part}" for part in range(array_lists.STAIRCASES)]
+RUN = 2 * min(RULES.nm("LU.2"), RULES.nm("LU.3")) / SITE
+
+
+def too_long(widths, left, right, between=0):
+    """Whether two variants, and between sites of fill, outreach two taps."""
+    sites = (widths[left[0]] + widths[right[0]] + widths[arrays.TAP]) // SITE + between
+    return sites >= RUN
+
+
+def apart(widths, between=0):
+    """Ordered pairs of variants that no row with its own taps can abut."""
+    return {(variant_key(a), variant_key(b))
+            for a in array_lists.VARIANTS for b in array_lists.VARIANTS
+            if too_long(widths, a, b, between)}
 
 
 def proof_lists():
@@ -313,18 +327,19 @@ def test_proof_covers_every_pair_and_offset(widths):
         array = arrays.read_list(path, widths, RULES)
         found[path.stem] = arrays.junctions(array, SITE)
     variants = len(array_lists.VARIANTS)
+    lost = len(apart(widths))
     side, corner, _ = found["abutted"]
     for orient in ("N", "FS"):
-        assert len({key for key in side if key[0] == orient}) == variants ** 2
+        assert len({key for key in side if key[0] == orient}) == variants ** 2 - lost
     side, corner, _ = found["catecorner"]
     for rail in ("VPWR", "VGND"):
-        assert len({key for key in corner if key[0] == rail}) == variants ** 2
+        assert len({key for key in corner if key[0] == rail}) == variants ** 2 - lost
     for k in array_lists.OFFSETS:
         _, _, stacked = found[f"tapstub_{k}" if k >= 0 else f"tapstub_minus_{-k}"]
         assert stacked[("VPWR", k)] and stacked[("VGND", k)]
     for rail in ("VPWR", "VGND"):
         pairs = [key for stem in ISOLATED for key in found[stem][1] if key[0] == rail]
-        assert len(pairs) == len(set(pairs)) == variants ** 2
+        assert len(pairs) == len(set(pairs)) == len(array_lists.STAIRCASE_VARIANTS) ** 2
     side, corner, stacked = found["pair"]
     assert corner == {("VPWR", "tuvex__inv_1:N", "tuvex__inv_1:N"): 1,
                       ("VGND", "tuvex__inv_1:FN", "tuvex__inv_1:FN"): 1}
@@ -375,7 +390,7 @@ def test_de_bruijn_of_all_variants():
     count = len(array_lists.VARIANTS)
     order = array_lists.de_bruijn(count)
     cyclic = order + order[:1]
-    assert count == 18
+    assert count == 20
     assert len(set(zip(cyclic, cyclic[1:]))) == count ** 2 == len(order)
 
 
@@ -427,6 +442,8 @@ def test_turned_keeps_width_and_moves_every_tap(widths):
     for mirror in (False, True):
         assert array_lists.turned((array_lists.DFF, mirror)) == (array_lists.DFF_C2MOS, mirror)
         assert array_lists.turned((array_lists.DFF_C2MOS, mirror)) == (array_lists.DFF, mirror)
+        tspc = (array_lists.DFF_TSPC, mirror)
+        assert array_lists.turned(tspc) == tspc
 
 
 @pytest.mark.parametrize("count, expected", [
@@ -459,6 +476,75 @@ def test_a_tap_column_keeps_the_run_before_it(widths):
         assert stretch + sites[arrays.TAP] < run
 
 
+@pytest.mark.parametrize("last, kept", [(30, False), (29, True)])
+def test_a_tap_column_keeps_the_run_before_it_only_if_both_fit(last, kept):
+    # after the taps, 30 sites and last sites stretch 63 or 62 sites between
+    # tap contacts, past and just under the run of 62.5
+    sites = {arrays.TAP: 3, "a": 10, "b": 30, "c": last}
+    columns = [(((name, False),),) for name in ("a", "b", "c")]
+    row = [cell for cell, _ in array_lists.row_of(array_lists.framed(columns, RUN, sites), 0)]
+    tap = arrays.TAP
+    if kept:
+        assert row == [tap, "a", "b", tap, "b", "c", tap]
+    else:
+        assert row == [tap, "a", "b", tap, "c", tap]
+
+
+def test_pairs_apart_are_the_tspc_beside_a_flip_flop(widths):
+    flops = {array_lists.DFF, array_lists.DFF_C2MOS, array_lists.DFF_TSPC}
+    expected = {(variant_key(a), variant_key(b))
+                for a in array_lists.VARIANTS for b in array_lists.VARIANTS
+                if {a[0], b[0]} <= flops and array_lists.DFF_TSPC in (a[0], b[0])}
+    assert apart(widths) == apart(widths, 2) == expected
+    assert len(expected) == 20
+
+
+def test_pairs_apart_are_taps_apart_in_the_long_arrays(widths):
+    for stem in ("abutted", "catecorner"):
+        row = proof_array(widths, stem).rows[0]
+        for left, right in zip(row, row[1:]):
+            assert (left.variant(), right.variant()) not in apart(widths), stem
+
+
+def test_the_tspc_beside_a_tg_flip_flop_outreaches_two_taps(widths, tmp_path):
+    tap, tg, tspc = widths[arrays.TAP], widths[array_lists.DFF], widths[array_lists.DFF_TSPC]
+    row = [f'["{cell}", {x / 1000:.2f}, "N"]' for cell, x in (
+        (arrays.TAP, 0), (array_lists.DFF, tap), (array_lists.DFF_TSPC, tap + tg),
+        (arrays.TAP, tap + tg + tspc))]
+    case = tmp_path / "apart.toml"
+    case.write_text(f"rows = [\n    [{', '.join(row)}],\n]\n")
+    reach = (tap + tg + tspc) / 2
+    with pytest.raises(arrays.ArrayError, match=f"{reach / 1000:.2f} um"):
+        arrays.read_list(case, widths, RULES)
+
+
+def test_staircase_variants_are_those_an_open_row_end_can_hold(widths):
+    limit = min(RULES.nm("LU.2"), RULES.nm("LU.3"))
+    held = [v for v in array_lists.VARIANTS if widths[v[0]] + widths[arrays.TAP] / 2 < limit]
+    assert array_lists.STAIRCASE_VARIANTS == held
+    assert len(held) == 18 and len(held) % array_lists.STAIRCASES == 0
+
+
+def test_the_tspc_at_an_open_row_end_is_refused(widths, tmp_path):
+    tap, tspc = widths[arrays.TAP], widths[array_lists.DFF_TSPC]
+    case = tmp_path / "open.toml"
+    row = f'["tuvex__tap_1", 0.0, "N"], ["tuvex__dff_tspc_1", {tap / 1000:.2f}, "N"]'
+    case.write_text(f'filled = false\nreason = "unit"\nrows = [\n    [{row}],\n]\n')
+    with pytest.raises(arrays.ArrayError, match=f"{(tap / 2 + tspc) / 1000:.2f} um"):
+        arrays.read_list(case, widths, RULES)
+
+
+def test_lists_need_a_rule_table(tmp_path, capsys):
+    assert array_lists.main(["--out", str(tmp_path / "out"), "--rules",
+                             str(tmp_path / "absent.toml")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[rule\n")
+    assert array_lists.main(["--out", str(tmp_path / "out"), "--rules", str(garbled)]) == 1
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def proof_array(widths, stem):
     return arrays.read_list(CASES / f"{stem}.toml", widths, RULES)
 
@@ -466,7 +552,7 @@ def proof_array(widths, stem):
 def test_every_pair_with_fill_1_between(widths):
     array = proof_array(widths, "spaced")
     expected = {(variant_key(a), variant_key(b))
-                for a in array_lists.VARIANTS for b in array_lists.VARIANTS}
+                for a in array_lists.VARIANTS for b in array_lists.VARIANTS} - apart(widths, 2)
     for orient, rows in (("N", array.rows[0::2]), ("FS", array.rows[1::2])):
         found = set()
         for row in rows:
@@ -479,20 +565,29 @@ def test_every_pair_with_fill_1_between(widths):
 def test_every_pair_of_new_cells_with_fill_1_between(widths):
     array = proof_array(widths, "spaced")
     new = [v for v in array_lists.VARIANTS
-           if v[0] in (array_lists.BUF, array_lists.CLKBUF, array_lists.DFF_C2MOS)
+           if v[0] in (array_lists.BUF, array_lists.CLKBUF, array_lists.DFF_C2MOS,
+                       array_lists.DFF_TSPC)
            or v[0] in arrays.FILLS]
     row = [(cell.cell, cell.mirrored) for cell in array.rows[0]]
     triples = set(zip(row, row[1:], row[2:]))
     for a in new:
         for b in new:
-            assert (a, (array_lists.FILL_1, False), b) in triples, (a, b)
+            if not too_long(widths, a, b, 2):
+                assert (a, (array_lists.FILL_1, False), b) in triples, (a, b)
 
 
-@pytest.mark.parametrize("stem", ["abutted", "catecorner", *ISOLATED, "beside", "spaced"])
+@pytest.mark.parametrize("stem", ["abutted", "catecorner", "beside", "spaced"])
 def test_every_variant_is_placed(widths, stem):
     array = proof_array(widths, stem)
     placed = {(cell.cell, cell.mirrored) for row in array.rows for cell in row}
     assert set(array_lists.VARIANTS) <= placed
+
+
+@pytest.mark.parametrize("stem", ISOLATED)
+def test_every_staircase_variant_is_placed(widths, stem):
+    array = proof_array(widths, stem)
+    placed = {(cell.cell, cell.mirrored) for row in array.rows for cell in row}
+    assert placed == set(array_lists.STAIRCASE_VARIANTS)
 
 
 def test_beside_puts_every_cell_between_taps(widths):
@@ -523,7 +618,7 @@ def test_tapstub_arrays_are_filled_rectangles(widths, k):
 # ------------------------------------------------------------------------------
 
 def test_staircases_share_out_every_pair_once():
-    variants = array_lists.VARIANTS
+    variants = array_lists.STAIRCASE_VARIANTS
     parts = [array_lists.staircase_pairs(part) for part in range(array_lists.STAIRCASES)]
     everything = [pair for part in parts for pair in part]
     assert sorted(everything) == sorted((a, b) for a in variants for b in variants)
@@ -552,7 +647,7 @@ def test_every_pair_meets_only_at_a_corner_in_one_staircase(widths):
             lower_left, lower_right, upper_left, upper_right = meetings[0]
             assert lower_right is None and upper_left is None, stem
             found[(arrays.rail_above(lower), lower_left.variant(), upper_right.variant())] += 1
-    variants = [variant_key(v) for v in array_lists.VARIANTS]
+    variants = [variant_key(v) for v in array_lists.STAIRCASE_VARIANTS]
     assert set(found) == {(rail, a, b) for rail in ("VPWR", "VGND")
                           for a in variants for b in variants}
     assert set(found.values()) == {1}

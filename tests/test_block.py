@@ -31,8 +31,8 @@ def write(tmp_path, name, text):
 def test_committed_block_instances():
     found = block.source_instances(ROOT / "flow" / "block" / "tuvex_block.v")
     counts = {cell: list(found.values()).count(cell) for cell in set(found.values())}
-    assert counts == {"tuvex__dff_tg_1": 10, "tuvex__dff_c2mos_1": 4, "tuvex__buf_1": 11,
-                      "tuvex__inv_1": 22, "tuvex__tie_1": 1}
+    assert counts == {"tuvex__dff_tg_1": 10, "tuvex__dff_c2mos_1": 4, "tuvex__dff_tspc_1": 3,
+                      "tuvex__buf_1": 14, "tuvex__inv_1": 28, "tuvex__tie_1": 1}
 
 
 def test_source_skips_comments_and_keywords():

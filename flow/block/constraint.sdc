@@ -5,7 +5,8 @@
 current_design tuvex_block
 
 # 10 ns: a flip-flop's CLK to Q (at most 1.00 ns at ss, the locked limit of
-# the TG and C2MOS flip-flops alike) and three cell stages fit with room to spare
+# the TG, C2MOS and TSPC flip-flops alike) and three cell stages fit with room
+# to spare
 set clk_period 10.0
 set clk_io_pct 0.2
 

@@ -5,16 +5,18 @@
 // A shift register of transmission-gate flip-flops with three stages between
 // each pair (buffer, inverter, inverter, so each stage keeps the bit's sense),
 // a shorter one of C2MOS flip-flops that takes the bit from the TG register
-// through one more such stage, and two flip-flops that load the tie cell's
-// constants. The clock tree is built by CTS from tuvex__clkbuf_1. Every
-// instance here but the flip-flops is dont_touch in the flow (dont_touch.tcl),
-// so that no structural buffer is removed.
+// through one more such stage, a shorter one still of TSPC flip-flops that
+// takes it from the C2MOS register in the same way, and two flip-flops that
+// load the tie cell's constants. The clock tree is built by CTS from
+// tuvex__clkbuf_1. Every instance here but the flip-flops is dont_touch in the
+// flow (dont_touch.tcl), so that no structural buffer is removed.
 
 module tuvex_block (
     input  wire clk,
     input  wire d,
     output wire q,
     output wire q_c2mos,
+    output wire q_tspc,
     output wire q_hi,
     output wire q_lo
 );
@@ -28,6 +30,11 @@ module tuvex_block (
     wire c2mos_q0, c2mos_q1, c2mos_q2;
     wire c2mos_x0, c2mos_x1, c2mos_x2;
     wire c2mos_y0, c2mos_y1, c2mos_y2;
+    wire c2mos_x3, c2mos_y3;
+    wire tspc_d0, tspc_d1, tspc_d2;
+    wire tspc_q0, tspc_q1;
+    wire tspc_x0, tspc_x1;
+    wire tspc_y0, tspc_y1;
     wire hi, lo;
 
     tuvex__dff_tg_1    tg_ff0 (.CLK(clk), .D(d), .Q(tg_q0));
@@ -77,6 +84,20 @@ module tuvex_block (
     tuvex__inv_1       c2mos_inv2a (.A(c2mos_x2), .Y(c2mos_y2));
     tuvex__inv_1       c2mos_inv2b (.A(c2mos_y2), .Y(c2mos_d3));
     tuvex__dff_c2mos_1 c2mos_ff3 (.CLK(clk), .D(c2mos_d3), .Q(q_c2mos));
+
+    // TSPC register after the C2MOS one
+    tuvex__buf_1       c2mos_buf3 (.A(q_c2mos), .X(c2mos_x3));
+    tuvex__inv_1       c2mos_inv3a (.A(c2mos_x3), .Y(c2mos_y3));
+    tuvex__inv_1       c2mos_inv3b (.A(c2mos_y3), .Y(tspc_d0));
+    tuvex__dff_tspc_1  tspc_ff0 (.CLK(clk), .D(tspc_d0), .Q(tspc_q0));
+    tuvex__buf_1       tspc_buf0 (.A(tspc_q0), .X(tspc_x0));
+    tuvex__inv_1       tspc_inv0a (.A(tspc_x0), .Y(tspc_y0));
+    tuvex__inv_1       tspc_inv0b (.A(tspc_y0), .Y(tspc_d1));
+    tuvex__dff_tspc_1  tspc_ff1 (.CLK(clk), .D(tspc_d1), .Q(tspc_q1));
+    tuvex__buf_1       tspc_buf1 (.A(tspc_q1), .X(tspc_x1));
+    tuvex__inv_1       tspc_inv1a (.A(tspc_x1), .Y(tspc_y1));
+    tuvex__inv_1       tspc_inv1b (.A(tspc_y1), .Y(tspc_d2));
+    tuvex__dff_tspc_1  tspc_ff2 (.CLK(clk), .D(tspc_d2), .Q(q_tspc));
 
     // constants from the tie cell
     tuvex__tie_1       tie0 (.HI(hi), .LO(lo));

@@ -10,6 +10,7 @@
 .INCLUDE ../tuvex__clkbuf_1.cdl
 .INCLUDE ../tuvex__dff_c2mos_1.cdl
 .INCLUDE ../tuvex__dff_tg_1.cdl
+.INCLUDE ../tuvex__dff_tspc_1.cdl
 .INCLUDE ../tuvex__fill_1.cdl
 .INCLUDE ../tuvex__fill_2.cdl
 .INCLUDE ../tuvex__fill_4.cdl
@@ -44,12 +45,16 @@ Xr0c21 Xr0c21_CLK Xr0c21_D Xr0c21_Q VGND VGND VPWR VPWR tuvex__dff_c2mos_1
 Xr0c22 VGND VPWR tuvex__tap_1
 Xr0c23 Xr0c23_CLK Xr0c23_D Xr0c23_Q VGND VGND VPWR VPWR tuvex__dff_c2mos_1
 Xr0c24 VGND VPWR tuvex__tap_1
-Xr0c25 VGND VGND VPWR VPWR tuvex__fill_1
+Xr0c25 Xr0c25_CLK Xr0c25_D Xr0c25_Q VGND VGND VPWR VPWR tuvex__dff_tspc_1
 Xr0c26 VGND VPWR tuvex__tap_1
-Xr0c27 VGND VGND VPWR VPWR tuvex__fill_2
+Xr0c27 Xr0c27_CLK Xr0c27_D Xr0c27_Q VGND VGND VPWR VPWR tuvex__dff_tspc_1
 Xr0c28 VGND VPWR tuvex__tap_1
-Xr0c29 VGND VGND VPWR VPWR tuvex__fill_4
+Xr0c29 VGND VGND VPWR VPWR tuvex__fill_1
 Xr0c30 VGND VPWR tuvex__tap_1
-Xr0c31 VGND VGND VPWR VPWR tuvex__fill_8
+Xr0c31 VGND VGND VPWR VPWR tuvex__fill_2
 Xr0c32 VGND VPWR tuvex__tap_1
+Xr0c33 VGND VGND VPWR VPWR tuvex__fill_4
+Xr0c34 VGND VPWR tuvex__tap_1
+Xr0c35 VGND VGND VPWR VPWR tuvex__fill_8
+Xr0c36 VGND VPWR tuvex__tap_1
 .ENDS tuvex_array_beside
