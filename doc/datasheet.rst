@@ -1034,6 +1034,17 @@ this cell, because that deck reads the transmission-gate flip-flop's net
 MF, so the C2MOS cell's CLK capacitance has no second method yet. These
 runs are not part of CI.
 
+They were run once more for tuvex__dff_tspc_1 the same way, on commit
+7aa8bfe. The hand figure of the clock energy is 194.7 fJ against the
+bench's 213.1 fJ (1.095 times), the worst leakage state (D = 0, CLK = 0,
+Q = 1) reads 0.7073 nW after the 20 us transient against 0.7073 nW, and CLK
+to Q reads 0.645 ns and 0.699 ns against the Liberty table's 0.643 ns and
+0.700 ns. The AC admittance stopped with no value of the net DB, which the
+TSPC cell does not have, so its CLK capacitance has no second method
+either. The keepers' cost (section 2.8) is the difference of two runs of
+the same bench, whose figures these comparisons cover, and has no second
+method of its own.
+
 4.5 Run time
 ------------
 

@@ -30,7 +30,7 @@ def test_every_cell_is_written(tmp_path):
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in out.iterdir()) == [
         "tuvex__buf_1.gds", "tuvex__clkbuf_1.gds", "tuvex__dff_c2mos_1.gds", "tuvex__dff_tg_1.gds",
-        "tuvex__fill_1.gds", "tuvex__fill_2.gds", "tuvex__fill_4.gds", "tuvex__fill_8.gds",
+        "tuvex__dff_tspc_1.gds", "tuvex__fill_1.gds", "tuvex__fill_2.gds", "tuvex__fill_4.gds", "tuvex__fill_8.gds",
         "tuvex__inv_1.gds", "tuvex__tap_1.gds", "tuvex__tie_1.gds"]
 
 
