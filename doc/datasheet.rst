@@ -504,7 +504,7 @@ and its Q slews are longer, because its output has one finger (section
 ---------------------
 
 Q takes the value of D at the rising edge of CLK. The cell is 36 sites
-(17.28 um) wide and holds 30 transistors, of which 10 are keepers. Its
+(17.28 um) wide and holds 28 transistors, of which 8 are keepers. Its
 ports are given in the following table.
 
 ======  =========  ===================================
@@ -535,17 +535,18 @@ The keepers hold the floating nodes with the clock stopped in either
 phase. X is held low by NMOS on Y (L = 2 um) and CLKI, for a stored 1 while
 CLK is high. Y is held low by NMOS on QB (L = 2 um) and CLKI, and high by
 two PMOS on QB (one of L = 2 um). QB is held by an inverter from Q of
-L = 1 um, because it floats while CLK is low. The PMOS on Y and CLKI
-beside the X keeper pulls X high only where the first stage already does.
-The storage nets and their levels in each state are given to the
+L = 1.3 um, because it floats while CLK is low. Nothing holds X high while
+CLK is high, because Y is then low and held there by its own keeper. The
+storage nets and their levels in each state are given to the
 characteriser and the benches as X, Y and QB, with CLKB and CLKI, and X is
 left out of the one state (D = 0, CLK = 1, bit 0) in which nothing keeps it.
 
 The plan counted 11 transistors and keepers and 16 to 20 sites. Every
 column of the drawing holds one NMOS under one PMOS, which doubles the
-first stage's NMOS and the Y keeper's PMOS, and adds the local clock (4),
-the second output finger (2) and the PMOS on Y and CLKI. The long keeper
-gates take 6.99 um of the 17.28 um. The device widths are given in the
+first stage's NMOS and the Y keeper's PMOS, and adds the local clock (4)
+and the second output finger (2). The columns of the X keeper hold an
+NMOS only. The long keeper gates and their series devices take 7.29 um of
+the 17.28 um. The device widths are given in the
 following table. Every other device has L = 0.5 um.
 
 =========================  ===========  ===========  ================================
@@ -554,10 +555,10 @@ stage                      NMOS (um)    PMOS (um)    gates
 first clock inverter       0.42         0.42         CLK
 second clock inverter      0.42         1.26         CLKB
 first stage                0.42         0.84         D, D (N); D, CLKI (P)
-X keepers                  0.42         0.42         Y (L 2), CLKI
+X keeper                   0.42         none         Y (L 2), CLKI
 second stage               0.84         0.84         CLKI, X
 Y keepers                  0.42         0.42         QB (L 2), CLKI (N); QB, QB (P)
-QB keeper                  0.42         0.42         Q (L 1)
+QB keeper                  0.42         0.42         Q (L 1.3)
 third stage                0.84         1.26         Y, CLKI (N); Y, Y in parallel (P)
 output, two fingers        0.84         0.84         QB
 =========================  ===========  ===========  ================================
@@ -577,75 +578,77 @@ tracks 3 to 7 and is an obstruction in the LEF.
 The sizes were chosen on extractions of drafts of the layout with the
 bench ``flop_tspc``. Q falling at tt sets the size of every stage. The
 third stage first pulled QB up through two PMOS in series, and Q fell
-1.21 ns after CLK at tt. Two fingers in parallel took that to 0.74 ns, the
-second output finger to 0.69 ns, and the QB keeper at L = 1 um instead of
-2 um cut the load on Q. The Y and X keepers stay at L = 2 um, because the
-Y keeper pulls a precharged Y low with nothing against it until QB falls.
-At schematic level, an earlier form of the circuit with that keeper at
-L = 1 um stored a 0 where D was 1. The second stage's
-PMOS are 0.84 um, because the clock energy at 1.26 um was 5.5 fJ higher.
-NMOS are at most 0.84 um, the height of the NMOS window. A second finger
-of the second clock inverter gave CLK to Q of 0.656 ns at tt but
-266.9 fJ of clock energy.
+1.21 ns after CLK at tt. Two fingers in parallel took that to 0.74 ns and
+the second output finger to 0.69 ns. The design review (section 7, T2)
+then showed that a PMOS keeper on X, which the drawing had carried beside
+the X keeper, held nothing and slowed the cell, and without it Q fell at
+0.652 ns. The QB keeper at L = 1.3 um instead of 1 um fights the third
+stage less and fits the same 36 sites, which took Q falling to 0.647 ns.
+The Y and X keepers stay at L = 2 um, because the Y keeper pulls a
+precharged Y low with nothing against it until QB falls. At schematic
+level, an earlier form of the circuit with that keeper at L = 1 um stored
+a 0 where D was 1. The second stage's PMOS are 0.84 um, because the clock
+energy at 1.26 um was 5.5 fJ higher. NMOS are at most 0.84 um, the height
+of the NMOS window. A second finger of the second clock inverter gave CLK
+to Q of 0.656 ns at tt but 266.9 fJ of clock energy.
 
 The figures of the bench ``flop_tspc`` (``python3 -m tuvex.study.flop
 tuvex__dff_tspc_1``), defined as for ``flop_tg`` in section 2.4, are given
 in the following table beside the Liberty figures of the same corner, read
 as in section 2.4 at 0.06 ns and 10 fF. They come from ``signoff run
-signoff/tuvex.toml`` on commit 8c9823c, with the kit's combined model
-library.
+signoff/tuvex.toml`` on the working tree of the change that removed the X
+high keeper, with the kit's combined model library.
 
 =====================================  ========  ========  ========  ========  ==========
 figure                                 tt bench  tt lib    ss bench  ss lib    limit
 =====================================  ========  ========  ========  ========  ==========
-CLK to Q, Q rising (ns)                0.645     0.643     0.917     0.914
-CLK to Q, Q falling (ns)               0.699     0.700     0.982     0.988
-clk_to_q_ns                            0.699     0.700     0.982     0.988     0.65, 1.00
+CLK to Q, Q rising (ns)                0.633     0.631     0.899     0.896
+CLK to Q, Q falling (ns)               0.647     0.647     0.909     0.913
+clk_to_q_ns                            0.647     0.647     0.909     0.913     0.65, 1.00
 clk_cap_ff                             2.350     2.35      2.314     2.31      2.5
-clk_energy_fj                          213.2               175.1               220
-clk_energy_active_fj                   616.0               501.9
+clk_energy_fj                          203.7               167.5               220
+clk_energy_active_fj                   583.4               476.0
 leakage_nw                             0.056     0.056     0.707     0.707     1.0
 =====================================  ========  ========  ========  ========  ==========
 
-Four of the five rows of the specification are met at both corners. CLK to
-Q at tt is 0.699 ns against 0.65 ns, 7.5 % over, and that row stays open in
-``signoff/pending``. The two goals at tt are missed, as for the other
-flip-flops. The largest leakage state is !CLK&!D&Q in both the bench and
-the Liberty files. With D toggling, Y, X and the first stage switch every
-cycle, so clk_energy_active_fj is 2.9 times clk_energy_fj, more than for
-the other two flip-flops.
+All five rows of the specification are met at both corners, and the two
+goals at tt are missed, as for the other flip-flops. CLK to Q at tt is
+0.5 % under its limit, the tightest margin of the cell, and the clock
+energy is 7.4 % under. The largest leakage state is !CLK&!D&Q in both the
+bench and the Liberty files. With D toggling, Y, X and the first stage
+switch every cycle, so clk_energy_active_fj is 2.9 times clk_energy_fj,
+more than for the other two flip-flops.
 
 What the keepers cost is given in the following table, as the cell with
-them against the same extracted netlist with the ten keeper devices and
+them against the same extracted netlist with the eight keeper devices and
 the wiring on their own series nodes removed, on the same bench at tt. The
 figures come from ``python -m tuvex.study.keepers --corner tt_025C_3v30``
-on the working tree of commit 47d4b08, with the extraction of that tree.
-The script finds the keepers as every device longer than 0.5 um and the
-device in series with each of them through a node that nothing else
-touches, and stops unless it finds exactly ten. The frame is the same for
-both, so the area is given in devices and as the width of the keepers'
-columns.
+on the working tree of the change that removed the X high keeper, with the
+extraction of that tree. The script finds the keepers as every device
+longer than 0.5 um and the device in series with each of them through a
+node that nothing else touches, and stops unless it finds exactly eight.
+The frame is the same for both, so the area is given in devices and as the
+width of the keepers' columns.
 
 =====================================  ============  ==============  ==========
 figure                                 with          without         cost
 =====================================  ============  ==============  ==========
-devices                                30            20              10
-width of the keepers' columns (um)     6.99 of 17.28
-CLK to Q, Q rising (ns)                0.645         0.521           0.124
-CLK to Q, Q falling (ns)               0.699         0.515           0.184
+devices                                28            20              8
+width of the keepers' columns (um)     7.29 of 17.28
+CLK to Q, Q rising (ns)                0.633         0.518           0.115
+CLK to Q, Q falling (ns)               0.647         0.504           0.143
 clk_cap_ff                             2.350         2.350           0.000
-clk_energy_fj                          213.1         191.4           21.7
+clk_energy_fj                          203.7         188.5           15.3
 largest leakage (nW)                   0.056         0.038           0.018
 =====================================  ============  ==============  ==========
 
-The keepers load Y, QB and Q with their long gates, and CLKI with three
-gates, which costs most of the CLK to Q. Without them the cell meets the
-CLK to Q limit, but it loses its bit in four of the eight states at the
-operating point of the leakage bench (D = 0, CLK = 0, bit 1; D = 0,
-CLK = 1, bit 1; D = 1, CLK = 0, bit 0; D = 1, CLK = 1, bit 1), so its
-leakage figure is the largest of the states as the operating point left
-them. The CLK pin sees the first clock inverter alone, whose load does not
-change.
+The keepers load Y, QB and Q with their long gates, and CLKI with two
+gates, which costs most of the CLK to Q. Without them the cell loses its
+bit in four of the eight states at the operating point of the leakage
+bench (D = 0, CLK = 0, bit 1; D = 0, CLK = 1, bit 1; D = 1, CLK = 0,
+bit 0; D = 1, CLK = 1, bit 1), so its leakage figure is the largest of the
+states as the operating point left them. The CLK pin sees the first clock
+inverter alone, whose load does not change.
 
 3. Simulation conditions
 ========================
@@ -910,29 +913,30 @@ smallest leakage (pW)                   47.9         533.7        35.2         4
 ======================================  ===========  ===========  ===========  ===========
 
 The figures of tuvex__dff_tspc_1 at the same points are given in the
-following table, from the ``make lib`` of commit 8c9823c.
+following table, from the ``make lib`` of the change that removed its X
+high keeper.
 
 ======================================  ===========  ===========
 figure                                  dff_tspc_1   dff_tspc_1
                                         tt, 25 C     ss, 100 C
 ======================================  ===========  ===========
-CLK to Q, Q rising (ns)                 0.732        1.051
-CLK to Q, Q falling (ns)                0.767        1.089
-slew of Q rising (ns)                   0.251        0.360
-slew of Q falling (ns)                  0.114        0.158
-setup, D rising (ns)                    1.220        1.710
-setup, D falling (ns)                   0.365        0.455
-hold, D rising (ns)                     0.400        0.535
-hold, D falling (ns)                    -0.125       -0.155
-pulse width, CLK high at 0.05 ns (ns)   0.255        0.355
-pulse width, CLK low at 0.05 ns (ns)    1.185        1.700
+CLK to Q, Q rising (ns)                 0.719        1.033
+CLK to Q, Q falling (ns)                0.713        1.014
+slew of Q rising (ns)                   0.257        0.368
+slew of Q falling (ns)                  0.113        0.157
+setup, D rising (ns)                    1.040        1.445
+setup, D falling (ns)                   0.325        0.415
+hold, D rising (ns)                     0.355        0.475
+hold, D falling (ns)                    -0.110       -0.140
+pulse width, CLK high at 0.05 ns (ns)   0.240        0.340
+pulse width, CLK low at 0.05 ns (ns)    1.125        1.605
 CLK capacitance (fF)                    2.35         2.31
-D capacitance (fF)                      3.57         3.51
-CLK energy, rise plus fall (fJ)         200.4        165.3
-D energy, CLK low, rise plus fall (fJ)  199.1        164.4
-Q energy, rise plus fall (fJ)           537.2        427.5
-largest leakage, !CLK&!D&Q (pW)         56.2         707.3
-smallest leakage, !CLK&!D&!Q (pW)       15.8         198.9
+D capacitance (fF)                      3.58         3.52
+CLK energy, rise plus fall (fJ)         191.3        157.8
+D energy, CLK low, rise plus fall (fJ)  162.1        134.7
+Q energy, rise plus fall (fJ)           505.0        403.0
+largest leakage, !CLK&!D&Q (pW)         56.2         707.0
+smallest leakage, !CLK&!D&!Q (pW)       15.6         195.8
 ======================================  ===========  ===========
 
 Its setup for D rising is long and its hold for D rising is positive. D
@@ -941,12 +945,12 @@ low Y must then be precharged through two PMOS in series before the edge,
 which also sets the low pulse width. While CLK is high the first stage's
 NMOS still pull X low, so D rising after the edge stops Y from falling
 until Y has passed the third stage's threshold. The largest hold of a D
-rise in the tables is 0.515 ns at tt and 0.67 ns at ss, and the shortest
-CLK to Q 0.557 ns and 0.789 ns, so two of these cells on one clock hold
-with 0.04 ns to spare at tt before skew, and a path between them needs
-delay in a block. A draft with the first stage's NMOS clocked by CLKB
-freezes X before the edge, but it read 230.4 fJ of clock energy and
-1.017 ns of CLK to Q at ss in the bench, over both limits.
+rise in the tables is 0.435 ns at tt and 0.61 ns at ss, and the shortest
+CLK to Q 0.547 ns and 0.774 ns, so two of these cells on one clock hold
+with 0.11 ns to spare at tt and 0.16 ns at ss before skew. A draft with
+the first stage's NMOS clocked by CLKB freezes X before the edge, but it
+read 230.4 fJ of clock energy and 1.017 ns of CLK to Q at ss in the bench,
+over both limits.
 
 The smallest leakage state of tuvex__dff_tg_1 is !CLK&!D&!Q at tt and
 CLK&!D&!Q at ss, and that of tuvex__dff_c2mos_1 is CLK&D&!Q at both
@@ -1034,16 +1038,17 @@ this cell, because that deck reads the transmission-gate flip-flop's net
 MF, so the C2MOS cell's CLK capacitance has no second method yet. These
 runs are not part of CI.
 
-They were run once more for tuvex__dff_tspc_1 the same way, on commit
-7aa8bfe. The hand figure of the clock energy is 194.7 fJ against the
-bench's 213.1 fJ (1.095 times), the worst leakage state (D = 0, CLK = 0,
-Q = 1) reads 0.7073 nW after the 20 us transient against 0.7073 nW, and CLK
-to Q reads 0.645 ns and 0.699 ns against the Liberty table's 0.643 ns and
-0.700 ns. The AC admittance stopped with no value of the net DB, which the
-TSPC cell does not have, so its CLK capacitance has no second method
-either. The keepers' cost (section 2.8) is the difference of two runs of
-the same bench, whose figures these comparisons cover, and has no second
-method of its own.
+They were run once more for tuvex__dff_tspc_1 the same way, on the
+working tree of the change that removed its X high keeper. The hand figure
+of the clock energy is 185.0 fJ against the bench's 203.7 fJ (1.101
+times), the worst leakage state (D = 0, CLK = 0, Q = 1) reads 0.7070 nW
+after the 20 us transient against 0.7070 nW, and CLK to Q reads 0.633 ns
+and 0.647 ns against the Liberty table's 0.631 ns and 0.647 ns. The AC
+admittance stopped with no value of the net DB, which the TSPC cell does
+not have, so its CLK capacitance has no second method either. The
+keepers' cost (section 2.8) is the difference of two runs of the same
+bench, whose figures these comparisons cover, and has no second method of
+its own.
 
 4.5 Run time
 ------------
@@ -1201,16 +1206,16 @@ tuvex__dff_tg_1, furthest level (%)       5.5e-6      1.0e-4      10
 tuvex__dff_tg_1, power (nW)               0.082       0.926       1.0
 tuvex__dff_c2mos_1, furthest level (%)    6.8e-6      1.5e-4      10
 tuvex__dff_c2mos_1, power (nW)            0.069       0.741       1.0
-tuvex__dff_tspc_1, furthest level (%)     0.34        0.063       10
+tuvex__dff_tspc_1, furthest level (%)     0.25        0.063       10
 tuvex__dff_tspc_1, power (nW)             0.056       0.707       1.0
 ========================================  ==========  ==========  ==========
 
-The TSPC rows come from ``signoff run signoff/tuvex.toml`` on commit
-8c9823c. The TG and C2MOS flip-flops are static, so every net ends at its
+The TSPC rows come from ``signoff run signoff/tuvex.toml`` on the working
+tree of the change that removed its X high keeper. The TG and C2MOS flip-flops are static, so every net ends at its
 rail and the power after 1 ms is the leakage of the same state. The TSPC
 flip-flop holds X, Y and QB with its keepers, and its furthest level is Y
 with D = 0, CLK = 0 and bit 0, which no device holds. Y keeps the 0 of the
-last edge there by leakage, 11 mV from ground after 1 ms at tt, and while
+last edge there by leakage, 8 mV from ground after 1 ms at tt, and while
 CLK is low its level reaches no stage that the bit passes through. X floats
 high with D = 0, CLK = 1 and bit 0 and is not judged there, because Y is
 then held low by its keeper. In a one-off run of the bench deck at ss
@@ -1241,17 +1246,18 @@ of them. The tap and fill cells have no logic and no arcs, and the
 configuration gives that reason for each. The benches ``flop_tg``,
 ``flop_c2mos`` and ``flop_tspc`` hold the three flip-flops to the five rows
 of the specification at both corners (sections 2.4, 2.7 and 2.8). The TSPC
-flip-flop's CLK to Q at tt misses its row, which ``signoff/pending`` lists
-with its reason. A whole run on the working tree
+flip-flop meets its five rows with 0.5 % to spare on CLK to Q at tt. A
+whole run on the working tree
 of the change that added the OpenROAD platform ended SIGNOFF OPEN with only
 the flip-flops' specification rows open, and its routed item passed on the
 test block of ``doc/routed_block.rst``, which uses every row cell. A whole
 run on the working tree of the change that added the bench ended SIGNOFF
 OPEN with only the C2MOS and TSPC flip-flops' rows open. A whole run on
 commit 8c9823c passed every item but routed, which the test block had not
-yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt. With the
-TSPC chain in the block, ``signoff run signoff/tuvex.toml --only routed``
-passed 15 of 15 items (``doc/routed_block.rst``).
+yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt. A whole
+run on the working tree of the change that removed the TSPC's X high
+keeper, with the TSPC chain in the block, passed every item and every row
+(``doc/routed_block.rst``).
 
 The planted exchange of the D and CLK labels in a flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails

@@ -569,3 +569,191 @@ The reviewer's decks and runs were kept in the build folder and are not
 part of the project. The bench ``flop_hold`` repeats case 3 on the extracted
 netlist under ``signoff run``, and the characteriser's setup and hold
 searches repeat case 1 at their table points.
+
+7. Review of the TSPC flip-flop
+===============================
+
+The circuit of tuvex__dff_tspc_1 (``netlists/tuvex__dff_tspc_1.cdl``) and
+its sizing were reviewed by a reviewer who had only the requirements, the
+plan and the circuit. The review started on a draft with the third stage's
+PMOS in series and the QB keeper at L 2, which read 1.026 ns of CLK to Q at
+tt (``draft/bench_tt_025C_3v30``). The circuit was changed and committed
+with its layout while the review ran, and the figures below are from the
+committed circuit of 30 transistors. The reviewer had no extracted
+netlist. It built its own from the CDL with junctions of W x 0.285 um
+(perimeter 2 x 0.285 um + W), 1.5 fF of wiring on each internal net
+including the stack nodes, 2 fF on CLKB and 0.7, 0.6 and 0.4 fF on CLK, D
+and Q. The cases were run with the kit's combined model library, 10 fF on
+Q, a gmin of 1e-15 S and a 2 ps step, at tt, 25 C, 3.3 V and at ss, 100 C,
+3.0 V. The holds of 1 ms and longer used gear integration. Severity S is
+serious, M is minor and L is a note that needs no change to the circuit.
+The failing cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 4 27 30
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - T1
+     - CLK to Q reads 0.620 ns at tt against 0.65 ns in the project's
+       bench (``bench_tt_025C_3v30``) and 0.872 ns at ss. With 30 % more
+       wiring on all nets it reads 0.649 ns at tt
+       (``bench_wire130_tt_025C_3v30``), and with 40 % more 0.659 ns
+       (``bench_wire140_tt_025C_3v30``). The keepers take 0.18 ns of it,
+       because without them the core reads 0.440 ns rising and 0.431 ns
+       falling (``var_bare_tt``). The same margin bounds the keepers. At
+       the capture of a 0 after a 1, MNK0 pulls the floating X from
+       3.30 V to 2.26 V while Y is still high (``seq_r0p1_tt``), and with
+       MNK0 at L 1 (1.58 times its current) CLK to Q reads 0.654 ns
+       (``keep_kx0_l1p0_tt``). MNK4 at L 0.5 (1.69 times) reads the same
+       (``keep_kqn_l0p5_tt``).
+     - M
+     - proposed: Remove MPK0 and MPK1 (T2). CLK to Q then reads 0.585 ns
+       at tt and 0.822 ns at ss (``bench_var_nokx1_tt_025C_3v30``,
+       ``bench_var_nokx1_ss_100C_3v00``), and 0.623 ns at tt with 40 %
+       more wiring (``bench_var_nokx1_wire140_tt_025C_3v30``). MNK0 stays
+       at L 2 and MNK4 at L 1 or longer, and the release takes CLK to Q
+       from the extracted netlist.
+     - MPK0 and MPK1 were removed (T2), MNK0 stays at L 2, and MNK4 and
+       MPK4 went from L 1 to L 1.3, which fits the same 36 sites. On the
+       extracted netlist the bench ``flop_tspc`` under ``signoff run``
+       reads 0.647 ns at tt and 0.909 ns at ss (datasheet section 2.8),
+       and the rows tspc_clk_to_q_tt and tspc_clk_to_q_ss hold it.
+   * - T2
+     - MPK0 and MPK1 conduct only while CLKI and Y are both low. X is then
+       driven high by MP2 and MP3 when D is low, and pulled low by MN2 and
+       MN3 when D is high, which these two fight until Y is precharged.
+       They hold nothing and cost the setup of a D rise 0.155 ns at tt and
+       0.235 ns at ss (0.855 ns against 0.700 ns in ``setup1_m855ps_tt``
+       and ``setup1_m700ps_var_nokx1_tt``, 1.240 ns against 1.005 ns in
+       ``setup1_m1240ps_ss`` and ``setup1_m1005ps_var_nokx1_ss``). Without
+       them CLK to Q is 0.035 ns shorter at tt and the clock energy 6.3 fJ
+       lower (185.1 fJ against 191.4 fJ), as Y and CLKI each lose a gate.
+       At 9.6 times their current at tt and 7.8 times at ss they stop the
+       write of a 1 (``keep_kx1_w1p68_tt``, ``keep_kx1_w1p26_ss``).
+     - M
+     - proposed: Remove MPK0 and MPK1. Without them each state held its
+       bit for 1 ms at both corners with the same supply power
+       (``retain_nokx1_tt``, ``retain_nokx1_ss``), and the write sequence
+       passed at both corners (``var_nokx1_tt``, ``var_nokx1_ss``).
+     - Removed from the CDL and the drawing, whose X keeper columns now
+       hold an NMOS only. The rows hold_tspc_level and hold_tspc_power of
+       the bench ``flop_hold`` and the state checks of ``flop_tspc`` hold
+       every state at both corners, and the characteriser's setup tables
+       give the setup of a D rise (datasheet section 4.3).
+   * - T3
+     - With CLK stopped high, D low and the bit 0, nothing holds X high.
+       It falls from 3.00 V to 2.27 V in 1 ms at ss (``retain_ss``), 24 %
+       of the supply from its level, and to 0.01 V in 10 ms. At tt it is at
+       2.95 V after 10 ms and 0.004 V after 100 ms (``retain_1s_tt``,
+       ``retain_1s_ss``). Q, Y and QB stay at their rails for 1 s at both
+       corners, and the supply power stays within 1 %. When the clock
+       resumes after 10 ms at ss, Y rises to 0.42 V and QB falls by 26 mV
+       before X is pulled up again (``resume_ss``).
+     - L
+     - proposed: No change to the circuit. The flip-flop model already
+       leaves X out of this state, and the datasheet should say that X
+       holds nothing there, so that a hold waveform is not read as a lost
+       bit.
+     - The datasheet says so (sections 2.8 and 4.6), and
+       ``test_phased_net_leaves_out_the_state_where_nothing_keeps_it``
+       holds the flip-flop model to it.
+
+Each keeper was made stronger in steps, first by shortening its long
+device to 1.5, 1, 0.75 and 0.5 um (0.75 and 0.5 um for the QB keepers),
+then by widening both of its devices at L 0.5 to 0.84, 1.26, 1.68, 2.52,
+3.36 and 5.04 um. At each step a write sequence of twelve edges was run
+with a 0.1 ns clock ramp (``keep_<keeper>_<step>_<corner>``, where the
+keepers of the table below are kx0, kx1, ky0, ky1, kqn and kqp in turn). It writes a 1 after a 0 and a 0 after
+a 1 with D moving while CLK is low, moves D to the opposite level and
+pulses it while CLK is high with each bit, pulses D while CLK is low, and
+holds D static. The current of a step is that of the keeper's stack with
+its gates on and the held node at half the supply, as a multiple of the
+drawn keeper's (``strength_tt``, ``strength_ss``). The following table
+gives the first step at which CLK to Q passes its limit and the first at
+which a write fails. The X low keeper fails the capture of a 0, the Y low
+and QB high keepers the capture of a 1, and the others the write that they
+fight.
+
+=======  ==============  ================  =================  =============  ==============
+keeper   devices         current, tt / ss  CLK to Q over      write fails,   write fails,
+                         (uA)              its limit          tt             ss
+=======  ==============  ================  =================  =============  ==============
+X low    MNK0 L 2, MNK1  38.2 / 21.1       L 1, 1.58 x, tt    L 0.5, 2.34 x  L 0.5, 2.49 x
+X high   MPK0 L 2, MPK1  12.3 / 7.5        not before a fail  W 1.68, 9.6 x  W 1.26, 7.8 x
+Y low    MNK2 L 2, MNK3  38.2 / 21.1       not before a fail  W 0.84, 4.5 x  W 0.84, 5.0 x
+Y high   MPK2 L 2, MPK3  12.3 / 7.5        W 0.84, 4.8 x, tt  W 1.68, 9.6 x  W 1.68, 10.4 x
+QB low   MNK4 L 1        84.5 / 47.4       L 0.5, 1.69 x, tt  W 1.68, 6.4 x  W 1.68, 7.8 x
+QB high  MPK4 L 1        30.8 / 19.1       W 0.84, 3.7 x, tt  W 1.26, 5.5 x  W 1.26, 5.9 x
+=======  ==============  ================  =================  =============  ==============
+
+The reviewer's runs also showed these parts to hold.
+
+1. Every write worked with the drawn keepers. The write sequence gave each
+   edge correctly at both corners with a 0.1 ns and a 2.5 ns clock ramp
+   (1.5 ns from 20 to 80 %, ``seq_r2p5_ss``), and Q moved by at most
+   33 mV while it held. With the 2.5 ns ramp CLK to Q from CLK at 50 % was
+   0.666 ns at tt and 1.023 ns at ss. The local clock turns that ramp into
+   CLKI edges of 0.27 ns to 0.39 ns from 10 to 90 %, so the clocked stages
+   overlap only briefly. The sequence also passed at sf and fs,
+   100 C, 3.0 V (``seq_r0p1_sf``, ``seq_r0p1_fs``).
+2. Charge sharing left no upset. D toggled every 0.5 ns in either clock
+   phase with each bit, ending at either level, and all edges were correct
+   at both corners and both ramps (``burst_r0p1_tt`` and the others), with
+   Q moving by at most 37 mV. X rising at the falling edge with the bit 1
+   pulls Y down to 2.83 V at ss through EN, and D rising while CLK is high
+   with the bit 0 lifts Y by at most 57 mV through EP. With the bit 0, a D
+   pulse while CLK is low precharges Y, and if D is low again at the edge,
+   Y and QB discharge together. QB then falls to 2.50 V at tt and 2.34 V at
+   ss, and Q moves by 24 mV even with 1 fF on Q (``race_r0p083_q1f_tt``).
+   D moved in 0.1 ns steps from 1 ns before to 1 ns after the falling edge
+   moved Q by at most 3 mV at both ramps (``fall1_p400ps_tt`` and the
+   others).
+3. With a 0.05 ns clock slew the last D rise captured came 0.855 ns before
+   the edge at tt and 1.240 ns at ss, and the last D fall 0.295 ns and
+   0.410 ns before it (``setup0_m295ps_tt``, ``setup0_m410ps_ss``). A D
+   rise leaves a 0 in place from 0.360 ns after the edge at tt and
+   0.500 ns at ss (``hold0_p360ps_tt``, ``hold0_p500ps_ss``), and with the
+   1.5 ns slew from 0.410 ns and 0.655 ns (``hold0_p410ps_slow_tt``,
+   ``hold0_p655ps_slow_ss``). A D fall as early as 0.200 ns before the edge
+   at tt and 0.285 ns at ss still leaves the 1 captured
+   (``hold1_m200ps_tt``, ``hold1_m285ps_ss``). At the hold limit of a D
+   rise CLK to Q stretches to 1.033 ns at tt and 1.708 ns at ss. The
+   searches were refined to 5 ps, and in each the side that works was in one
+   piece. Three flip-flops in a shift chain shifted a pattern of 18 bits
+   correctly at both slews and corners (``chain_r0p083_tt`` and the
+   others). An inner Q rises 0.512 ns after CLK at tt and 0.728 ns at ss,
+   which leaves 0.15 ns and 0.23 ns over the hold of a D rise before clock
+   skew, at either slew.
+4. With the clock stopped high and low, each bit, and D equal and opposite
+   to it, Q, Y and QB ended at their rails after 1 ms and after 1 s
+   (``retain_tt``, ``retain_ss``, ``retain_1s_tt``, ``retain_1s_ss``), and
+   X did in all states but the one of T3. The largest supply power at the
+   end was 0.713 nW at ss (D low, CLK low, bit 1) and 0.056 nW at tt,
+   against 1.0 nW.
+5. The shortest CLK pulse that writes, in 50 ps steps with a 0.05 ns slew,
+   is 0.20 ns high at tt and 0.30 ns at ss. Low it is 0.65 ns and 0.90 ns
+   for a 0 and 0.90 ns and 1.25 ns for a 1 with D set while CLK is high
+   (``pulse_low1_1250ps_ss``), because Y must be precharged while CLK is
+   low.
+6. The CLK pin reads 2.15 fF at tt and 2.12 fF at ss, the clock energy
+   191.4 fJ and 156.5 fJ, and the leakage 0.056 nW and 0.713 nW, against
+   2.5 fF, 220 fJ and 1.0 nW. With 30 % more wiring the pin reads 2.36 fF
+   and the energy 205.6 fJ at tt, and with 40 % more 2.43 fF and 210.3 fJ.
+
+Not run were the extracted netlist, any fast or cold corner, mismatch and
+loads on Q other than 10 fF (and 1 fF in the one case above). The keeper
+steps were run with the 0.1 ns ramp only, the pulse widths with the
+0.05 ns slew only, and sf and fs with the write sequence only. The
+reviewer's decks and runs were kept in the build folder and are not part
+of the project.
+
+After the review the X high keeper was removed and the QB keeper drawn at
+L 1.3 um, as the fixes of T1 and T2 give. The other cases were not run again on that
+circuit outside the project's own benches and the characteriser, whose
+setup, hold and pulse searches repeat cases 3 and 5 at their table points
+and whose bench ``flop_hold`` repeats case 4 on the extracted netlist.

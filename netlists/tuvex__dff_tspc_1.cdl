@@ -17,11 +17,9 @@ MN3 X D MN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 MP2 MP D VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 MP3 X CLKI MP VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 
-* X keepers: low while Y and CLKI are high, high while both are low
+* X keeper: low while Y and CLKI are high
 MNK0 X Y XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
 MNK1 XN CLKI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-MPK0 X Y XP VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2
-MPK1 XP CLKI VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 
 * second stage: Y precharged only where X is low, evaluated while CLKI is high
 MN4 EN CLKI VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
@@ -36,8 +34,8 @@ MPK2 Y QB YP VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2
 MPK3 YP QB VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 
 * QB keeper, a weak inverter from Q
-MNK4 QB Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
-MPK4 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+MNK4 QB Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3
+MPK4 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.3
 
 * third stage, QB = !Y, pulled low only while CLKI is high, up by two fingers
 MN6 QB Y SN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5

@@ -392,6 +392,20 @@ def test_split_node_uncontacted_side_between_unequal_widths_stops_the_drawing():
         flops.draw_chain(d, row, {})
 
 
+def test_gate_with_no_pmos_draws_no_pmos_and_no_step():
+    d = drawing()
+    row = Chain([RAIL, "X", None, RAIL], [Gate("a", "A", "A", 420, 840), Gate("b", "B", "B", 420, 0),
+                                          Gate("c", "C", "C", 420, 0)])
+    flops.place(TABLE, row, 200)
+    strips = {}
+    flops.draw_chain(d, row, strips)
+    channels = (region(d, layers.POLY) & region(d, layers.DIFF)).merged()
+    assert channels.count() == 4
+    pmos = region(d, layers.DIFF) & db.Region(db.Box(0, T.pmos_bottom, 20000, T.pmos_top))
+    assert pmos.count() == 1 and pmos.bbox().right == row.columns[1] + 170 + 60
+    assert strips["X"].y2 > T.pmos_bottom
+
+
 def test_chain_must_end_in_contacts_on_both_sides():
     row = Chain([RAIL, ("X", None)], [Gate("g", "A", "A", 420, 420)])
     with pytest.raises(ValueError, match="contact columns"):
@@ -414,9 +428,9 @@ def test_dff_tspc_width_devices_and_keepers():
     assert boundary.width() == 36 * 480
     gates = (db.Region(cell.begin_shapes_rec(layout.layer(*layers.POLY))) &
              db.Region(cell.begin_shapes_rec(layout.layer(*layers.DIFF)))).merged()
-    assert gates.count() == 30
+    assert gates.count() == 28
     lengths = sorted(shape.bbox().width() for shape in gates.each() if shape.bbox().width() > 500)
-    assert lengths == [1000, 1000, 2000, 2000, 2000, 2000]
+    assert lengths == [1300, 1300, 2000, 2000, 2000]
 
 
 def test_dff_tspc_pins_sit_on_site_centres():

@@ -13,7 +13,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # A made-up extraction with the TSPC keepers' topology: long devices on X, Y
-# and QB, series devices through xn, xp, yn and yp, and a stage on X and Y.
+# and QB, series devices through xn, yn and yp, and a stage on X and Y.
 STAGE = [
     f"X0 y x en VNB {NFET} w=0.84 l=0.5",
     f"X1 en clki VGND VNB {NFET} w=0.84 l=0.5",
@@ -22,7 +22,6 @@ STAGE = [
 ]
 LONG = [
     f"X4 xn y x VNB {NFET} w=0.42 l=2",
-    f"X5 xp y x VPB {PFET} w=0.42 l=2",
     f"X6 yn qb y VNB {NFET} w=0.42 l=2",
     f"X7 yp qb y VPB {PFET} w=0.42 l=2",
     f"X8 qb Q VGND VNB {NFET} w=0.42 l=1",
@@ -30,7 +29,6 @@ LONG = [
 ]
 SERIES = [
     f"X10 VGND clki xn VNB {NFET} w=0.42 l=0.5",
-    f"X11 VPWR clki xp VPB {PFET} w=0.42 l=0.5",
     f"X12 VGND clki yn VNB {NFET} w=0.42 l=0.5",
     f"X13 VPWR qb yp VPB {PFET} w=0.42 l=0.5",
 ]
@@ -48,7 +46,7 @@ def netlist(path, devices):
 # Removal rule
 # ------------------------------------------------------------------------------
 
-def test_ten_removed(tmp_path):
+def test_eight_removed(tmp_path):
     source = netlist(tmp_path / "cell.spice", STAGE + LONG + SERIES)
     removed, left = keepers.bare_netlist(source, tmp_path / "bare.spice")
     assert sorted(device.name for device in removed) == sorted(line.split()[0] for line in LONG + SERIES)
@@ -68,11 +66,11 @@ def test_continuation_lines(tmp_path):
     assert (len(removed), left) == (keepers.KEEPERS, len(STAGE))
 
 
-@pytest.mark.parametrize("missing", [LONG[0], LONG[4], SERIES[3]])
+@pytest.mark.parametrize("missing", [LONG[0], LONG[3], SERIES[2]])
 def test_keeper_missing_fails(tmp_path, missing):
     devices = [line for line in STAGE + LONG + SERIES if line != missing]
     source = netlist(tmp_path / "cell.spice", devices)
-    with pytest.raises(keepers.KeeperError, match="not 10"):
+    with pytest.raises(keepers.KeeperError, match="not 8"):
         keepers.bare_netlist(source, tmp_path / "bare.spice")
     assert not (tmp_path / "bare.spice").exists()
 
@@ -80,15 +78,15 @@ def test_keeper_missing_fails(tmp_path, missing):
 def test_extra_long_device_fails(tmp_path):
     extra = f"X14 Q x VGND VNB {NFET} w=0.42 l=2"
     source = netlist(tmp_path / "cell.spice", STAGE + LONG + SERIES + [extra])
-    with pytest.raises(keepers.KeeperError, match="11 keeper devices"):
+    with pytest.raises(keepers.KeeperError, match="9 keeper devices"):
         keepers.bare_netlist(source, tmp_path / "bare.spice")
 
 
 def test_shared_series_node_is_not_a_keeper(tmp_path):
-    # a third device on xn takes X10 out of the rule, leaving nine
+    # a third device on xn takes X10 out of the rule, leaving seven
     third = f"X14 xn D VGND VNB {NFET} w=0.42 l=0.5"
     source = netlist(tmp_path / "cell.spice", STAGE + LONG + SERIES + [third])
-    with pytest.raises(keepers.KeeperError, match="9 keeper devices"):
+    with pytest.raises(keepers.KeeperError, match="7 keeper devices"):
         keepers.bare_netlist(source, tmp_path / "bare.spice")
 
 
@@ -137,7 +135,7 @@ def test_keeper_columns(tmp_path):
     chains = [(400, 5000), (5600, 12400)]
     path = drawing(tmp_path / "cell.gds", gates, contacts, chains)
 
-    stretches, width, height = keepers.keeper_columns(path)
+    stretches, width, height = keepers.keeper_columns(path, expected=10)
     assert stretches == [pytest.approx((2.0, 5.0)), pytest.approx((5.6, 11.0))]
     assert (width, height) == (20.0, 4.07)
 

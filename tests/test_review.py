@@ -27,7 +27,8 @@ def reviewed_sections():
     start = text.index("1. Review of the plan")
     middle = text.index("2. Findings while building")
     end = text.index("3. Second review of the plan")
-    return text[start:middle] + text[end:]
+    after = text.index("4. Review of the sequential characterisation")
+    return text[start:middle] + text[end:after]
 
 
 class Recorder(review.Reader):

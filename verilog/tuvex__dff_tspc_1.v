@@ -19,13 +19,13 @@ module tuvex__dff_tspc_1 (
 
     specify
         // CLK slew 0.4 ns and load 15 fF, the middle of the delay tables
-        (posedge CLK => (Q +: D)) = (732, 767);
+        (posedge CLK => (Q +: D)) = (719, 713);
 
         // D slew 0.4 ns and CLK slew 0.4 ns, the middle of the constraint tables
-        $setup(posedge D, posedge CLK, 1220);
-        $hold(posedge CLK, posedge D, 400);
+        $setup(posedge D, posedge CLK, 1040);
+        $hold(posedge CLK, posedge D, 355);
         // negative hold of D falling, which only $setuphold takes
-        $setuphold(posedge CLK, negedge D, 365, -125);
+        $setuphold(posedge CLK, negedge D, 325, -110);
     endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,8 @@ RAIL = "rail"
 
 @dataclass
 class Gate:
-    """One poly column: an NMOS under a PMOS, on one net or split in two."""
+    """One poly column: an NMOS under a PMOS, on one net or split in two. A
+    width of 0 leaves that device out."""
 
     name: str
     n_net: str
@@ -112,9 +113,10 @@ def place(rules, chain, first_column):
 
 
 def _steps(left, right):
-    """Which side of a shared column is wider, or None for equal widths."""
-    n = (right.n_width > left.n_width) - (right.n_width < left.n_width)
-    p = (right.p_width > left.p_width) - (right.p_width < left.p_width)
+    """Which side of a shared column is wider, or None for equal widths. A
+    side where either device is left out ends at the column and steps not."""
+    n = (right.n_width > left.n_width) - (right.n_width < left.n_width) if left.n_width and right.n_width else 0
+    p = (right.p_width > left.p_width) - (right.p_width < left.p_width) if left.p_width and right.p_width else 0
     if n and p and n != p:
         raise ValueError(f"{left.name} and {right.name} step their widths in opposite ways")
     return {1: "right", -1: "left", 0: None}[n or p]
@@ -133,6 +135,9 @@ def _diffusion(d, chain, k, n_side):
     def width(other):
         return other.n_width if n_side else other.p_width
 
+    if not width(gate):
+        return None
+
     # an uncontacted node runs the diffusion on to the neighbouring gate
     edges = []
     before = gate_length(rules, chain.gates[k - 1]) if k > 0 else 0
@@ -143,14 +148,14 @@ def _diffusion(d, chain, k, n_side):
         left = chain.gates[k - 1].x + before
     else:
         left = chain.columns[k] - end
-        if k > 0 and width(chain.gates[k - 1]) < width(gate):
+        if k > 0 and 0 < width(chain.gates[k - 1]) < width(gate):
             left = chain.gates[k - 1].x + before + rules.nm("poly.4")
         edges.append(gate.x - left)
     if chain.columns[k + 1] is None or side_node(chain.nodes[k + 1], n_side) is None:
         right = chain.gates[k + 1].x
     else:
         right = chain.columns[k + 1] + size + end
-        if k + 1 < len(chain.gates) and width(chain.gates[k + 1]) < width(gate):
+        if k + 1 < len(chain.gates) and 0 < width(chain.gates[k + 1]) < width(gate):
             right = chain.gates[k + 1].x - rules.nm("poly.4")
         edges.append(right - gate.x - length)
 
@@ -178,18 +183,28 @@ def draw_chain(d, chain, strips):
         length = gate_length(rules, gate)
         for n_side in (True, False):
             box = _diffusion(d, chain, k, n_side)
+            if box is None:
+                continue
             d.box(layers.DIFF, *box)
             d.box(layers.POLY, gate.x, box[1] - cap, gate.x + length, box[3] + cap)
         if not gate.split:
-            neck(d, gate, t.nmos_bottom + gate.n_width + cap, t.pmos_top - gate.p_width - cap)
+            # a gate with no PMOS ends its neck over the middle contact
+            top = t.pmos_top - gate.p_width - cap if gate.p_width else t.poly_contact_top + rules.nm("licon.8a")
+            neck(d, gate, t.nmos_bottom + gate.n_width + cap, top)
 
     # contacts only where both neighbours have diffusion
     for k, (x, net) in enumerate(zip(chain.columns, chain.nodes)):
         if net is None:
             continue
         beside = chain.gates[max(k - 1, 0):k + 1]
-        n_top = t.nmos_bottom + min(gate.n_width for gate in beside)
-        p_bottom = t.pmos_top - min(gate.p_width for gate in beside)
+        n_widths = [gate.n_width for gate in beside if gate.n_width]
+        p_widths = [gate.p_width for gate in beside if gate.p_width]
+        if not (n_widths and p_widths):
+            # a side with no device beside the column takes no contact
+            pair = net if isinstance(net, tuple) else (net, net)
+            net = (pair[0] if n_widths else None, pair[1] if p_widths else None)
+        n_top = t.nmos_bottom + min(n_widths, default=0)
+        p_bottom = t.pmos_top - min(p_widths, default=0)
         if isinstance(net, tuple):
             for n_side, side in zip((True, False), net):
                 if side is None:
@@ -628,7 +643,7 @@ TSPC_WIDTHS = {
     "clock_in":  (420, 420),
     "clock_out": (420, 1260),
     "first":     (420, 840),
-    "x_keeper":  (420, 420),
+    "x_keeper":  (420, 0),
     "y_keeper":  (420, 420),
     "evaluate":  (840, 840),
     "third":     (840, 1260),
@@ -637,7 +652,7 @@ TSPC_WIDTHS = {
 }
 
 # gate lengths of the keepers in nm, drawn long to keep them weak
-KEEPER_LENGTHS = {"x_keeper": 2000, "y_keeper": 2000, "qb_keeper": 1000}
+KEEPER_LENGTHS = {"x_keeper": 2000, "y_keeper": 2000, "qb_keeper": 1300}
 
 # met1 tracks of the internal nets
 TSPC_TRACKS = {

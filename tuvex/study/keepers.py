@@ -25,7 +25,7 @@ CORNER    = "tt_025C_3v30"
 # keeper gates are drawn longer than the 0.5 um of every other gate
 MIN_LENGTH = 0.5
 LENGTH_TOLERANCE = 1e-3
-KEEPERS = 10
+KEEPERS = 8
 
 VARIANTS = ("keepers", "bare")
 
@@ -151,7 +151,7 @@ def merged(ranges):
     return out
 
 
-def keeper_columns(gds_path, cell=CELL):
+def keeper_columns(gds_path, cell=CELL, expected=KEEPERS):
     """Stretches of each diffusion chain taken by keeper gates, in um.
 
     A gate column is a keeper where its L is the keeper length, or where it
@@ -209,8 +209,8 @@ def keeper_columns(gds_path, cell=CELL):
         if run:
             stretches.append(run)
 
-    if devices != KEEPERS:
-        raise KeeperError(f"{gds_path}: {devices} keeper gates drawn, not {KEEPERS}")
+    if devices != expected:
+        raise KeeperError(f"{gds_path}: {devices} keeper gates drawn, not {expected}")
     return [(left * dbu, right * dbu) for left, right in stretches], boundary.width() * dbu, boundary.height() * dbu
 
 

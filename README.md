@@ -30,7 +30,7 @@ one with specify delays and, for the flip-flops, setup and hold checks.
 | tuvex__fill_1, _2, _4, _8 | fill, rails and wells only | 1, 2, 4, 8 | 0 |
 | tuvex__dff_tg_1 | Q = D at CLK rise, transmission gates | 27 | 26 |
 | tuvex__dff_c2mos_1 | Q = D at CLK rise, clocked inverters | 27 | 28 |
-| tuvex__dff_tspc_1 | Q = D at CLK rise, true single-phase clock with keepers | 36 | 30 |
+| tuvex__dff_tspc_1 | Q = D at CLK rise, true single-phase clock with keepers | 36 | 28 |
 
 What the first release still lacks (the study report and its baseline) is
 listed in `signoff/pending`. The datasheet is in
