@@ -596,8 +596,8 @@ The figures of the bench ``flop_tspc`` (``python3 -m tuvex.study.flop
 tuvex__dff_tspc_1``), defined as for ``flop_tg`` in section 2.4, are given
 in the following table beside the Liberty figures of the same corner, read
 as in section 2.4 at 0.06 ns and 10 fF. They come from ``signoff run
-signoff/tuvex.toml`` on the working tree of the change that removed the X
-high keeper, with the kit's combined model library.
+signoff/tuvex.toml`` on the working tree of commit a4fa377, with the
+kit's combined model library.
 
 =====================================  ========  ========  ========  ========  ==========
 figure                                 tt bench  tt lib    ss bench  ss lib    limit
@@ -623,7 +623,7 @@ What the keepers cost is given in the following table, as the cell with
 them against the same extracted netlist with the eight keeper devices and
 the wiring on their own series nodes removed, on the same bench at tt. The
 figures come from ``python -m tuvex.study.keepers --corner tt_025C_3v30``
-on the working tree of the change that removed the X high keeper, with the
+on the working tree of commit a4fa377, with the
 extraction of that tree. The script finds the keepers as every device
 longer than 0.5 um and the device in series with each of them through a
 node that nothing else touches, and stops unless it finds exactly eight.
@@ -913,8 +913,7 @@ smallest leakage (pW)                   47.9         533.7        35.2         4
 ======================================  ===========  ===========  ===========  ===========
 
 The figures of tuvex__dff_tspc_1 at the same points are given in the
-following table, from the ``make lib`` of the change that removed its X
-high keeper.
+following table, from the ``make lib`` of the working tree of commit a4fa377.
 
 ======================================  ===========  ===========
 figure                                  dff_tspc_1   dff_tspc_1
@@ -1039,7 +1038,7 @@ MF, so the C2MOS cell's CLK capacitance has no second method yet. These
 runs are not part of CI.
 
 They were run once more for tuvex__dff_tspc_1 the same way, on the
-working tree of the change that removed its X high keeper. The hand figure
+working tree of commit a4fa377. The hand figure
 of the clock energy is 185.0 fJ against the bench's 203.7 fJ (1.101
 times), the worst leakage state (D = 0, CLK = 0, Q = 1) reads 0.7070 nW
 after the 20 us transient against 0.7070 nW, and CLK to Q reads 0.633 ns
@@ -1211,8 +1210,8 @@ tuvex__dff_tspc_1, power (nW)             0.056       0.707       1.0
 ========================================  ==========  ==========  ==========
 
 The TSPC rows come from ``signoff run signoff/tuvex.toml`` on the working
-tree of the change that removed its X high keeper. The TG and C2MOS flip-flops are static, so every net ends at its
-rail and the power after 1 ms is the leakage of the same state. The TSPC
+tree of commit a4fa377. The TG and C2MOS flip-flops are static, so every
+net ends at its rail and the power after 1 ms is the leakage of the same state. The TSPC
 flip-flop holds X, Y and QB with its keepers, and its furthest level is Y
 with D = 0, CLK = 0 and bit 0, which no device holds. Y keeps the 0 of the
 last edge there by leakage, 8 mV from ground after 1 ms at tt, and while
@@ -1255,9 +1254,10 @@ run on the working tree of the change that added the bench ended SIGNOFF
 OPEN with only the C2MOS and TSPC flip-flops' rows open. A whole run on
 commit 8c9823c passed every item but routed, which the test block had not
 yet taken the TSPC cell for, and the TSPC's CLK to Q row at tt. A whole
-run on the working tree of the change that removed the TSPC's X high
-keeper, with the TSPC chain in the block, passed every item and every row
-(``doc/routed_block.rst``).
+run on the working tree of commit a4fa377, with the TSPC chain in the
+block (``doc/routed_block.rst``), passed every item but spec, which failed
+only because ``signoff/pending`` still listed the TSPC's CLK to Q row that
+the run met. With that row removed, ``--only spec`` passed 25 of 25.
 
 The planted exchange of the D and CLK labels in a flip-flop's drawing
 script fails ``lvs``, and the exchange in both layout and CDL fails

@@ -155,6 +155,15 @@ a 0.55 ns clock slew. The Liberty of the TSPC flip-flop at ss gives it a
 setup time of 1.60 ns and a hold time of 0.61 ns on these paths, which set
 the worst flop-to-flop and hold slacks.
 
+These figures are from the TSPC cell as it was drawn then, with a PMOS
+keeper on X that the design review (section 7, T2) later had removed. The
+cell drawn since has the same frame and pins, and ``taskset -c 2,3,4,5
+make block`` with it on the working tree of commit a4fa377 kept all 60
+structural instances, with a worst setup slack of 5.83 ns and a worst hold
+slack of 0.84 ns (tspc_ff0 to tspc_ff1) at ss, and no hold violation.
+``signoff run signoff/tuvex.toml`` passed routed, 15 of 15 items, on that
+block.
+
 The flow took 61 s under ``taskset -c 0,1`` on two cores in each of two
 runs, which wrote the same final DEF, while other work ran ngspice on cores
 6 and 7. The budget is 10 min on two cores. In the CI run of commit 53975a0
