@@ -604,13 +604,18 @@ def dff_c2mos_1(layout, rules, widths=None):
     for strip in [*strips.values(), *pads.values(), *crossed]:
         d.box(layers.LI1, *strip.box())
 
-    # pins, kept short on the clock to spare its capacitance
+    draw_pins(d, pins)
+    return d.cell
+
+
+def draw_pins(d, pins):
+    """The flip-flop's pins, each a strip with the x range that it may grow
+    into, kept short on the clock to spare its capacitance."""
     for name, pin_tracks in (("CLK", (6, 7)), ("D", (6, 7)), ("Q", (4, 7))):
         strip, low, high = pins[name]
         strip.take(*d.track_span(*pin_tracks))
         centre = to_site(d, strip, low, high)
-        d.pin(name, [strip.box()], (centre, t.tracks[pin_tracks[0]]))
-    return d.cell
+        d.pin(name, [strip.box()], (centre, d.t.tracks[pin_tracks[0]]))
 
 
 def to_site(d, strip, low, high):
@@ -765,10 +770,5 @@ def dff_tspc_1(layout, rules, widths=None, lengths=None):
     for strip in [*strips.values(), *pads.values()]:
         d.box(layers.LI1, *strip.box())
 
-    # pins, kept short on the clock to spare its capacitance
-    for name, pin_tracks in (("CLK", (6, 7)), ("D", (6, 7)), ("Q", (4, 7))):
-        strip, low, high = pins[name]
-        strip.take(*d.track_span(*pin_tracks))
-        centre = to_site(d, strip, low, high)
-        d.pin(name, [strip.box()], (centre, t.tracks[pin_tracks[0]]))
+    draw_pins(d, pins)
     return d.cell

@@ -269,8 +269,12 @@ def leakage_energy(powers, states):
 
 def figures(cell, logs, vdd):
     """Every printed figure, in the units of its name, from the logs of one corner."""
-    powers = leakage(cell, logs, vdd)
+    return held_figures(logs, leakage(cell, logs, vdd), vdd)
 
+
+def held_figures(logs, powers, vdd):
+    """Every printed figure from the logs of one corner and the power of
+    each state, which the caller has read and checked or chosen not to."""
     capacitance, energy = {}, {}
     for data in (0, 1):
         capacitance[data], energy[data] = static_figures(logs[f"static_d{data}"], data, vdd, f"static_d{data}")

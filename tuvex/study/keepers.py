@@ -245,31 +245,10 @@ def held_states(logs, vdd):
 
 def figures(logs, powers, vdd):
     """The bench's figures from its own readers, with the state powers given
-    rather than checked, so that a cell which loses a state is still measured."""
-    capacitance, energy = {}, {}
-    for data in (0, 1):
-        capacitance[data], energy[data] = flop.static_figures(logs[f"static_d{data}"], data, vdd, f"static_d{data}")
-        energy[data] -= flop.leakage_energy(powers, [((data, 1, data), (data, 0, data))])
-    delays, active = flop.toggle_figures(logs["toggle"], vdd, "toggle")
-    active -= flop.leakage_energy(powers, [((1, 1, 1), (0, 0, 1)), ((0, 1, 0), (1, 0, 0))])
-
-    worst_state = flop.largest(powers)
-    worst_edge = flop.largest(delays)
-    worst_data = flop.largest(capacitance)
-    found = {
-        "clk_to_q_ns":           delays[worst_edge] * 1e9,
-        "clk_to_q_rise_ns":      delays["rise"] * 1e9,
-        "clk_to_q_fall_ns":      delays["fall"] * 1e9,
-        "clk_cap_ff":            capacitance[worst_data] * 1e15,
-        "clk_cap_d0_ff":         capacitance[0] * 1e15,
-        "clk_cap_d1_ff":         capacitance[1] * 1e15,
-        "clk_energy_fj":         (energy[0] + energy[1]) / 2 * 1e15,
-        "clk_energy_d0_fj":      energy[0] * 1e15,
-        "clk_energy_d1_fj":      energy[1] * 1e15,
-        "clk_energy_active_fj":  active * 1e15,
-        "leakage_nw":            powers[worst_state] * 1e9,
-        **{f"leakage_{flop.state_label(state)}_nw": power * 1e9 for state, power in powers.items()},
-    }
+    rather than checked, so that a cell which loses a state is still
+    measured, and the run that each comes from."""
+    found = flop.held_figures(logs, powers, vdd)
+    worst_data = flop.largest({data: found[f"clk_cap_d{data}_ff"] for data in (0, 1)})
     runs = {
         "clk_to_q_ns":           "toggle",
         "clk_to_q_rise_ns":      "toggle",
@@ -281,7 +260,7 @@ def figures(logs, powers, vdd):
         "clk_energy_d0_fj":      "static_d0 d0c0q0 d0c1q0",
         "clk_energy_d1_fj":      "static_d1 d1c0q1 d1c1q1",
         "clk_energy_active_fj":  "toggle d1c1q1 d0c0q1 d0c1q0 d1c0q0",
-        "leakage_nw":            flop.state_label(worst_state),
+        "leakage_nw":            flop.state_label(flop.largest(powers)),
         **{f"leakage_{flop.state_label(state)}_nw": flop.state_label(state) for state in powers},
     }
     return found, runs
