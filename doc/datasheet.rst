@@ -1172,6 +1172,13 @@ the committed ones byte for byte. The time of ``make lib`` in CI, with the
 virtual environment, the drawing and the extraction, is given in the
 closing notes of each change and printed by CI.
 
+In the CI runs on clean clones under ``taskset -c 0,1`` or ``-c 2,3``,
+with other CI runs on the other cores, ``make lib`` on all twelve cells
+took 866 s for commit a4fa377 and 783 s for commit f373e60, the virtual
+environment, the drawing and the extraction included, and 957 s for
+commit 62440c4, while three CI runs shared the machine. The whole of
+``.ci/run`` took 57 min 34 s for commit a4fa377.
+
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
 tree of the change that added it, its two corners ran side by side and took
