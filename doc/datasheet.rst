@@ -1177,7 +1177,8 @@ with other CI runs on the other cores, ``make lib`` on all twelve cells
 took 866 s for commit a4fa377 and 783 s for commit f373e60, the virtual
 environment, the drawing and the extraction included, and 957 s for
 commit 62440c4, while three CI runs shared the machine. The whole of
-``.ci/run`` took 57 min 34 s for commit a4fa377.
+``.ci/run`` took 57 min 34 s for commit a4fa377 and 58 min 33 s for
+commit f373e60.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working
