@@ -832,6 +832,23 @@ and both pulses at 1.5 ns are that floor (0.668 ns and 2.501 ns), as the
 kit's own Liberty files give the ramp. The low pulse at 0.4 ns needs more,
 0.688 ns at tt and 0.920 ns at ss.
 
+The benches ``clocked_hold_tg``, ``clocked_hold_c2mos`` and
+``clocked_hold_tspc`` (``python -m tuvex.study.clocked_hold CELL``), which
+``signoff`` runs at both corners on the extracted netlist, simulate the
+middle hold entry of each D edge again as a clocked flip-flop sees it, with
+none of the characteriser's trial code. A first clock pulse (50 % points at
+1 ns and 3 ns) stores the other bit, D moves to the bit that the edge at
+8 ns must store 4 ns ahead of that edge, and it moves away again at the
+hold offset. A second copy of the cell on the same clock, whose D edge lies
+4 ns ahead at 0.05 ns with nothing after the edge, gives the reference CLK
+to Q in the same transient. Both copies carry 15 fF on Q, and the clock and
+D have the entry's slews. The offset starts at the Liberty value and steps
+by 5 ps until the result turns, and a trial works as defined above. The
+bench prints the distance from the Liberty value to the least offset that
+works, in % of 5 % of the entry plus 5 ps, and the rows
+``clocked_hold_tg_rise``, ``clocked_hold_tg_fall`` and the like hold it to
+100 %. A result that does not turn within 20 steps fails the bench.
+
 ngspice-45 stopped one search with a time step too small at the end of a
 trial, where steady 2 ps steps from an edge reached the stop a rounding
 error short of it. Every transient therefore stops half a picosecond after a

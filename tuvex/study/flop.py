@@ -363,8 +363,8 @@ def local_header(corner, folder):
     return path, entry.vdd
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tuvex.study.flop")
+def bench_arguments(parser):
+    """The arguments of a bench command, which signoff gives as SIGNOFF_ variables."""
     parser.add_argument("cell", help="the flip-flop, as the bench's cell")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models, temperature and supply of the corner (signoff's SIGNOFF_HEADER)")
@@ -372,9 +372,14 @@ def main(argv=None):
                         help="the extracted cell (signoff's SIGNOFF_NETLIST)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tuvex.study.flop")
+    bench_arguments(parser)
     parser.add_argument("--corner", help="a corner of the locked limits, for a run outside signoff; "
                                              "writes the header and sets the supply")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     if args.corner and args.dir is None:
         parser.error("--corner needs --dir")

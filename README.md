@@ -47,7 +47,11 @@ which the specification limits, are measured by the benches `flop_tg`,
 both corners on the extracted netlist. The bench `flop_hold`
 (`benches/hold/hold.sp`, written by `python -m tuvex.study.hold --deck`)
 stops the clock high and low for 1 ms with each bit stored and holds every
-flip-flop to 10 % of the supply and to the leakage limit. What the TSPC
+flip-flop to 10 % of the supply and to the leakage limit. The benches
+`clocked_hold_tg`, `clocked_hold_c2mos` and `clocked_hold_tspc`
+(`python -m tuvex.study.clocked_hold CELL`) simulate the middle hold entry
+of each D edge again after a clocked history and compare it with the
+Liberty file (datasheet section 4.2). What the TSPC
 flip-flop's keepers cost is measured by `python -m tuvex.study.keepers`
 (datasheet section 2.8).
 The tie cell's power-up and its recovery from the wrong state are judged by
