@@ -795,16 +795,31 @@ other starts             the entry above for the first of a row, else the
 order                    rows by D slew that snake across the table
 =======================  ==================================================
 
+Every trial runs as its reference trial does up to the storing edge. The
+transient starts from seeds with the other bit stored, D at the other bit
+and CLK low. A first clock pulse at the trial's clock slew, 0.5 ns at the
+rail, stores the other bit again, and its fall ends 0.1 ns before the
+reference's D edge, which takes D to the bit 3 ns ahead of the storing edge
+at 0.05 ns. A setup trial moves that D edge to the setup under trial at the
+entry's D slew. A hold trial keeps it and takes D away again at the hold
+under trial at the entry's D slew. A high pulse trial adds the fall after
+the storing edge, and a low pulse trial starts its low pulse with the first
+pulse's fall, whose rise moves earlier where the pulse is too wide for it.
+The dynamic nodes of the C2MOS and TSPC cells (the nodes between the series
+devices of each clocked inverter, and X and Y) therefore hold the charge
+that a clocked cell leaves on them in every trial, and the reference's CLK
+to Q is that of the same history.
+
 Each search tries its start, walks away from it in the direction that the
 result points, doubling the step, until the result turns, and then halves
 that bracket until it is 5 ps wide with a working top and a failing bottom.
 A search whose step has reached 1.28 ns without the result turning stops the
 run. The start from three entries is taken for the last two entries of the
 second and third rows, and it assumes that the effects of the D and clock
-slews add. In the tables of section 4.3 it equals 34 of those 64 entries
-and is within 15 ps of every one. A start that misses costs trials, not
-accuracy, because the search still ends with a 5 ps bracket whose top works
-and whose bottom fails. Every entry of the runs of section 4.5 equals the
+slews add. In the setup and hold tables of section 4.3 it equals 54 of
+those 96 entries and is within 15 ps of every one. A start that misses
+costs trials, not accuracy, because the search still ends with a 5 ps
+bracket whose top works and whose bottom fails. Every entry of the runs of section 4.5 equals the
 one that the earlier starts found.
 
 One session per flip-flop and corner runs the six reference trials (three
@@ -812,7 +827,9 @@ clock slews, Q rising and falling), and every search takes their delays. A
 hold search starts after the setup search of the same D edge, from its
 table, because setup plus hold, the window in which D must hold still,
 changes little with the D slew. In the tables of section 4.3 it changes by
-20 ps at most between two D slews at one clock slew.
+20 ps at most between two D slews at one clock slew for tuvex__dff_tg_1
+and 5 ps for tuvex__dff_c2mos_1. For the D rise of tuvex__dff_tspc_1 it
+changes by up to 305 ps, so those hold searches take more trials.
 
 A trial other than a reference pauses 4 ps after Q's push-out limit
 (``stop when time``). If Q has not crossed by then, the trial fails
@@ -830,7 +847,7 @@ width works, because the row takes the larger, as long as the next clock
 slew's search starts at its own floor either way. The high pulse at 0.4 ns
 and both pulses at 1.5 ns are that floor (0.668 ns and 2.501 ns), as the
 kit's own Liberty files give the ramp. The low pulse at 0.4 ns needs more,
-0.688 ns at tt and 0.920 ns at ss.
+for tuvex__dff_tg_1 0.688 ns at tt and 0.920 ns at ss.
 
 The benches ``clocked_hold_tg``, ``clocked_hold_c2mos`` and
 ``clocked_hold_tspc`` (``python -m tuvex.study.clocked_hold CELL``), which
@@ -914,12 +931,12 @@ CLK to Q, Q rising (ns)                 0.696        0.981        0.715        1
 CLK to Q, Q falling (ns)                0.705        0.997        0.681        0.964
 slew of Q rising (ns)                   0.127        0.177        0.231        0.320
 slew of Q falling (ns)                  0.113        0.160        0.209        0.298
-setup, D rising (ns)                    0.160        0.230        0.395        0.640
-setup, D falling (ns)                   0.320        0.425        0.415        0.565
-hold, D rising (ns)                     -0.135       -0.195       -0.155       -0.260
-hold, D falling (ns)                    -0.205       -0.245       -0.380       -0.495
-pulse width, CLK high at 0.05 ns (ns)   0.295        0.425        0.320        0.465
-pulse width, CLK low at 0.05 ns (ns)    0.570        0.855        0.855        1.285
+setup, D rising (ns)                    0.160        0.230        0.410        0.660
+setup, D falling (ns)                   0.320        0.425        0.415        0.570
+hold, D rising (ns)                     -0.135       -0.195       -0.140       -0.235
+hold, D falling (ns)                    -0.205       -0.245       -0.375       -0.480
+pulse width, CLK high at 0.05 ns (ns)   0.295        0.425        0.330        0.480
+pulse width, CLK low at 0.05 ns (ns)    0.570        0.855        0.850        1.280
 CLK capacitance (fF)                    2.35         2.31         2.36         2.32
 D capacitance (fF)                      2.16         2.12         2.50         2.47
 CLK energy, rise plus fall (fJ)         177.8        146.3        196.7        162.1
@@ -930,7 +947,9 @@ smallest leakage (pW)                   47.9         533.7        35.2         4
 ======================================  ===========  ===========  ===========  ===========
 
 The figures of tuvex__dff_tspc_1 at the same points are given in the
-following table, from the ``make lib`` of the working tree of commit a4fa377.
+following table, from the ``make lib`` of the working tree of commit a4fa377
+and, for setup, hold and pulse width, from that of the change that gave
+every trial its reference's clocked history (section 4.2).
 
 ======================================  ===========  ===========
 figure                                  dff_tspc_1   dff_tspc_1
@@ -940,12 +959,12 @@ CLK to Q, Q rising (ns)                 0.719        1.033
 CLK to Q, Q falling (ns)                0.713        1.014
 slew of Q rising (ns)                   0.257        0.368
 slew of Q falling (ns)                  0.113        0.157
-setup, D rising (ns)                    1.040        1.445
-setup, D falling (ns)                   0.325        0.415
-hold, D rising (ns)                     0.355        0.475
-hold, D falling (ns)                    -0.110       -0.140
-pulse width, CLK high at 0.05 ns (ns)   0.240        0.340
-pulse width, CLK low at 0.05 ns (ns)    1.125        1.605
+setup, D rising (ns)                    1.075        1.500
+setup, D falling (ns)                   0.315        0.400
+hold, D rising (ns)                     0.365        0.495
+hold, D falling (ns)                    -0.100       -0.120
+pulse width, CLK high at 0.05 ns (ns)   0.240        0.345
+pulse width, CLK low at 0.05 ns (ns)    1.120        1.600
 CLK capacitance (fF)                    2.35         2.31
 D capacitance (fF)                      3.58         3.52
 CLK energy, rise plus fall (fJ)         191.3        157.8
@@ -961,9 +980,9 @@ low Y must then be precharged through two PMOS in series before the edge,
 which also sets the low pulse width. While CLK is high the first stage's
 NMOS still pull X low, so D rising after the edge stops Y from falling
 until Y has passed the third stage's threshold. The largest hold of a D
-rise in the tables is 0.435 ns at tt and 0.61 ns at ss, and the shortest
+rise in the tables is 0.46 ns at tt and 0.625 ns at ss, and the shortest
 CLK to Q 0.547 ns and 0.774 ns, so two of these cells on one clock hold
-with 0.11 ns to spare at tt and 0.16 ns at ss before skew. A draft with
+with 0.087 ns to spare at tt and 0.149 ns at ss before skew. A draft with
 the first stage's NMOS clocked by CLKB freezes X before the edge, but it
 read 230.4 fJ of clock energy and 1.017 ns of CLK to Q at ss in the bench,
 over both limits.
@@ -971,7 +990,9 @@ over both limits.
 The smallest leakage state of tuvex__dff_tg_1 is !CLK&!D&!Q at tt and
 CLK&!D&!Q at ss, and that of tuvex__dff_c2mos_1 is CLK&D&!Q at both
 corners. The C2MOS figures come from the ``make lib`` of the change that
-added the cell, and the others are unchanged by it.
+added the cell, and its setup, hold and pulse width figures from that of
+the change that gave every trial its reference's clocked history, which
+left the figures of tuvex__dff_tg_1 in the table as they were.
 
 Hold is negative at every table point of both flip-flops. The largest
 leakage state has the stored bit opposite to D, which a table over D and CLK
@@ -1196,6 +1217,32 @@ environment, the drawing and the extraction included, and 957 s for
 commit 62440c4, while three CI runs shared the machine. The whole of
 ``.ci/run`` took 57 min 34 s for commit a4fa377 and 58 min 33 s for
 commit f373e60.
+
+The clocked history of every trial (section 4.2) makes each trial about
+twice as long. The process seconds of two runs of ``taskset -c 0,1
+.venv/bin/python -m tuvex.characterise`` on all twelve cells, one in a
+worktree of commit fe87347 and one in the working tree of the change that
+added the history, are given in the following table. Both read the same
+extracted netlists, ran on the same day one after the other, and shared
+the machine with other jobs on its other cores.
+
+==================================  ======  ======  ===========  ===========
+process                             trials  trials  process (s)  process (s)
+                                    before  after   before       after
+==================================  ======  ======  ===========  ===========
+table decks of the flip-flops       0       0       997.5        991.4
+reference trials                    36      36      50.0         67.5
+setup searches                      580     576     391.0        809.1
+hold searches                       512     516     286.6        688.0
+pulse width searches                291     291     184.8        342.1
+other cells                         0       0       71.2         77.9
+==================================  ======  ======  ===========  ===========
+
+The characterisation took 993.5 s before and 1492.0 s after, against the
+budget of 900 s on two cores, which ``signoff/pending`` lists as missed.
+The same code as before took 687 s in the run of commit df26297 above,
+so figures of different days are not comparable here, only the two runs
+of this table.
 
 The bench ``flop_tg`` runs inside ``signoff run``. Under
 ``taskset -c 0,1 signoff run signoff/tuvex.toml --only spec`` on the working

@@ -230,6 +230,13 @@ structure.
      - ``LIBRARY=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice bash
        benches/sizing/run.sh`` against ``bash benches/sizing/run.sh``, not
        in CI; ``test_default_library_is_the_combined_one``.
+   * - DR23
+     - Hold trials began with D at the bit, their reference after a D edge
+       3 ns ahead, so dynamic nodes differed and three entries read 15 to
+       25 ps early.
+     - S
+     - Trials share their reference's clocked history.
+     - Rows ``clocked_hold_*``.
 
 3. Second review of the plan
 ============================

@@ -249,6 +249,34 @@ def test_overlapping_edges_are_refused(times):
         deck.wave_values(deck.Wave((0, 1, 0), times, 0.1e-9), 2, 5e-9)
 
 
+def test_edges_with_ramps_of_their_own():
+    wave = deck.Wave((1, 0, 1), (1e-9, 1.2e-9), (0.1e-9, 2.5e-9))
+    levels, times, rises = deck.wave_values(wave, 3, 5e-9)
+    assert levels == [1, 0, 1, 1] and times[:2] == [1e-9, 1.2e-9]
+    assert rises == [0.1e-9, 2.5e-9, 2.5e-9]
+    points = deck.alter_lines(inverter(), {"A": deck.Wave((1, 0, 1), (1e-9, 1.2e-9), (0.1e-9, 2.5e-9))},
+                              5e-9, 3.3)[0].split()
+    assert points[8:10] == ["1.100000000000000e-09", "0.000000000000000e+00"]
+    assert points[12:14] == ["3.700000000000000e-09", "3.300000000000000e+00"]
+
+
+@pytest.mark.parametrize("ramps, message", [((0.1e-9, 0.2e-9), "takes one ramp for every edge"),
+                                            ((0.1e-9,), "1 ramps for 2 edges")])
+def test_ramps_of_their_own_only_by_alter_and_one_each(ramps, message):
+    with pytest.raises(DeckError, match=message):
+        deck.wave_lines(inverter(), {"A": deck.Wave((0, 1, 0), (1e-9, 2e-9), ramps)}, 5e-9)
+
+
+@pytest.mark.parametrize("ramps", [(0.1e-9, 0.2e-9), (0.25e-9, 0.1e-9)])
+def test_overlap_is_judged_by_the_earlier_edge_ramp(ramps):
+    wave = deck.Wave((0, 1, 0), (1e-9, 1.2e-9), ramps)
+    if ramps[0] >= 0.2e-9:
+        with pytest.raises(DeckError, match="overlap"):
+            deck.wave_values(wave, 2, 5e-9)
+    else:
+        assert deck.wave_values(wave, 2, 5e-9)[2] == list(ramps)
+
+
 def test_wave_beyond_its_source_is_refused():
     with pytest.raises(DeckError, match="does not fit"):
         deck.wave_values(deck.Wave((0, 1, 0, 1), (1e-9, 2e-9, 3e-9), 0.1e-9), 2, 5e-9)

@@ -97,37 +97,98 @@ def test_push_out_limit(found, pushed):
 
 def crossing(wave, index=0):
     """The 50 % point of an edge."""
-    return wave.times[index] + wave.ramp / 2
+    return wave.times[index] + wave.ramps()[index] / 2
+
+
+def ends(wave, index):
+    """The end of an edge's ramp."""
+    return wave.times[index] + wave.ramps()[index]
+
+
+def first_pulse(run):
+    """The rise and fall of the first clock pulse, from the storing edge's 50 % point."""
+    clock = run.waves["CLK"]
+    storing = crossing(clock, 2)
+    return clock.times[0] - storing, clock.times[1] - storing
 
 
 @pytest.mark.parametrize("value", [0.3e-9, -0.15e-9])
 def test_setup_trial_moves_d_value_ahead_of_the_clock(value):
     run = search.trial_run(flop(), Trial("setup_rising", "rise", 0.4e-9, 0.05e-9, value, 1))
     clock, data = run.waves["CLK"], run.waves["D"]
-    assert data.levels == (0, 1) and clock.levels == (0, 1)
-    assert crossing(clock) - crossing(data) == pytest.approx(value, abs=1.1e-12)
+    assert data.levels == (0, 1) and clock.levels == (0, 1, 0, 1)
+    assert crossing(clock, 2) - crossing(data) == pytest.approx(value, abs=1.1e-12)
     assert min(clock.times[0], data.times[0]) >= deck.START_TIME - 1e-15
     assert run.bit == 0
 
 
-@pytest.mark.parametrize("value", [0.2e-9, -0.1e-9])
-def test_hold_trial_moves_d_value_after_the_clock(value):
-    run = search.trial_run(flop(), Trial("hold_rising", "rise", 0.05e-9, 0.4e-9, value, 0))
-    clock, data = run.waves["CLK"], run.waves["D"]
-    assert data.levels == (0, 1)
-    assert crossing(data) - crossing(clock) == pytest.approx(value, abs=1.1e-12)
-    assert run.stop >= data.times[0] + data.ramp + search.MARGIN - 1e-12
+@pytest.mark.parametrize("data, value", [(0.05e-9, 0.2e-9), (0.05e-9, -0.1e-9), (1.5e-9, -0.7e-9)])
+def test_hold_trial_moves_d_to_the_bit_as_its_reference_and_away_value_after_the_clock(data, value):
+    run = search.trial_run(flop(), Trial("hold_rising", "rise", data, 0.4e-9, value, 0))
+    clock, moved = run.waves["CLK"], run.waves["D"]
+    assert moved.levels == (1, 0, 1) and clock.levels == (0, 1, 0, 1)
+    assert moved.ramps() == (near(deck.ramp(0.05e-9)), near(deck.ramp(data)))
+    assert crossing(clock, 2) - crossing(moved, 0) == pytest.approx(search.FAR, abs=1.1e-12)
+    assert crossing(moved, 1) - crossing(clock, 2) == pytest.approx(value, abs=1.1e-12)
+    assert run.stop >= moved.times[1] + deck.ramp(data) + search.MARGIN - 1e-12
     assert run.bit == 1
 
 
 def test_low_pulse_ends_with_the_storing_edge():
     run = search.trial_run(flop(), Trial("min_pulse_width", "fall", 0.05e-9, 0.05e-9, 0.5e-9, 1))
     clock = run.waves["CLK"]
-    assert clock.levels == (1, 0, 1)
-    assert crossing(clock, 1) - crossing(clock, 0) == pytest.approx(0.5e-9, abs=1e-12)
+    assert clock.levels == (0, 1, 0, 1)
+    assert crossing(clock, 2) - crossing(clock, 1) == pytest.approx(0.5e-9, abs=1e-12)
     delay = run.measures["delay", "q"]
-    assert clock.times[0] < delay[5] < clock.times[1]
-    assert run.bit == 0 and run.waves["D"].levels == (1,)
+    assert clock.times[1] < delay[5] < clock.times[2]
+    assert run.bit == 0 and run.waves["D"].levels == (0, 1)
+
+
+def test_high_pulse_follows_the_first_pulse():
+    run = search.trial_run(flop(), Trial("min_pulse_width", "rise", 0.05e-9, 0.4e-9, 0.7e-9, 0))
+    clock = run.waves["CLK"]
+    assert clock.levels == (0, 1, 0, 1, 0)
+    assert crossing(clock, 3) - crossing(clock, 2) == pytest.approx(0.7e-9, abs=1e-12)
+    assert run.bit == 1 and run.waves["D"].levels == (1, 0)
+
+
+@pytest.mark.parametrize("data", [0.05e-9, 1.5e-9])
+@pytest.mark.parametrize("clock", [0.05e-9, 0.4e-9, 1.5e-9])
+@pytest.mark.parametrize("kind, edge, value", [("setup_rising", "rise", 0.3e-9), ("hold_rising", "rise", -0.1e-9),
+                                               ("hold_rising", "fall", 0.4e-9), ("min_pulse_width", "rise", 2.6e-9)])
+def test_every_trial_has_the_first_pulse_of_its_reference(data, clock, kind, edge, value):
+    bit = search.captured(kind, edge) if kind != "min_pulse_width" else 1
+    reference = search.trial_run(flop(), search.reference_trial(clock, bit))
+    run = search.trial_run(flop(), Trial(kind, edge, data, clock, value, bit))
+    assert first_pulse(run) == (near(first_pulse(reference)[0]), near(first_pulse(reference)[1]))
+    assert run.bit == reference.bit == 1 - bit
+    assert run.waves["D"].levels[:2] == reference.waves["D"].levels == (1 - bit, bit)
+
+
+@pytest.mark.parametrize("data", [0.05e-9, 1.5e-9])
+def test_first_pulse_ends_before_the_reference_moves_d(data):
+    for kind, edge, bit in (("setup_rising", "fall", 0), ("hold_rising", "rise", 0)):
+        run = search.trial_run(flop(), Trial(kind, edge, data, 1.5e-9, 0.2e-9, bit))
+        clock, moved = run.waves["CLK"], run.waves["D"]
+        far = crossing(clock, 2) - search.FAR - deck.ramp(0.05e-9) / 2
+        assert ends(clock, 1) == pytest.approx(far - search.HISTORY_GAP, abs=1.1e-12)
+        assert clock.times[1] - ends(clock, 0) == pytest.approx(search.HISTORY_FLAT, abs=1.1e-12)
+        assert moved.times[0] >= ends(clock, 1) + search.HISTORY_GAP - 1.1e-12
+
+
+@pytest.mark.parametrize("value", [3.5e-9, -1.0e-9])
+def test_first_pulse_ends_before_an_early_or_a_late_setup_edge(value):
+    run = search.trial_run(flop(), Trial("setup_rising", "rise", 0.4e-9, 0.4e-9, value, 1))
+    clock, data = run.waves["CLK"], run.waves["D"]
+    assert ends(clock, 1) <= min(data.times[0], clock.times[2]) - search.HISTORY_GAP + 1.1e-12
+    assert crossing(clock, 2) - crossing(data) == pytest.approx(value, abs=1.1e-12)
+
+
+def test_wide_low_pulse_starts_its_first_pulse_earlier():
+    run = search.trial_run(flop(), Trial("min_pulse_width", "fall", 0.05e-9, 0.4e-9, 4.0e-9, 1))
+    clock = run.waves["CLK"]
+    assert clock.times[1] - ends(clock, 0) == pytest.approx(search.HISTORY_FLAT, abs=1.1e-12)
+    assert crossing(clock, 2) - crossing(clock, 1) == pytest.approx(4.0e-9, abs=1e-12)
 
 
 def test_pulse_narrower_than_its_ramp_fails_untried():

@@ -23,9 +23,9 @@ module tuvex__dff_c2mos_1 (
 
         // D slew 0.4 ns and CLK slew 0.4 ns, the middle of the constraint tables
         // negative hold of D rising, which only $setuphold takes
-        $setuphold(posedge CLK, posedge D, 395, -155);
+        $setuphold(posedge CLK, posedge D, 410, -140);
         // negative hold of D falling, which only $setuphold takes
-        $setuphold(posedge CLK, negedge D, 415, -380);
+        $setuphold(posedge CLK, negedge D, 415, -375);
     endspecify
 endmodule
 `endcelldefine

@@ -22,10 +22,10 @@ module tuvex__dff_tspc_1 (
         (posedge CLK => (Q +: D)) = (719, 713);
 
         // D slew 0.4 ns and CLK slew 0.4 ns, the middle of the constraint tables
-        $setup(posedge D, posedge CLK, 1040);
-        $hold(posedge CLK, posedge D, 355);
+        $setup(posedge D, posedge CLK, 1075);
+        $hold(posedge CLK, posedge D, 365);
         // negative hold of D falling, which only $setuphold takes
-        $setuphold(posedge CLK, negedge D, 325, -110);
+        $setuphold(posedge CLK, negedge D, 315, -100);
     endspecify
 endmodule
 `endcelldefine

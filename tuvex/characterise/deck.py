@@ -78,7 +78,8 @@ def other(edge):
 
 @dataclass(frozen=True)
 class Wave:
-    """An input's levels (0 or 1) before its first edge and after each edge."""
+    """An input's levels (0 or 1) before its first edge and after each edge,
+    and one ramp for every edge or a tuple with the ramp of each."""
     levels: tuple
     times:  tuple = ()
     ramp:   float = 0.0
@@ -86,6 +87,13 @@ class Wave:
     @classmethod
     def static(cls, level):
         return cls((level,))
+
+    def ramps(self):
+        if not isinstance(self.ramp, tuple):
+            return (self.ramp,) * len(self.times)
+        if len(self.ramp) != len(self.times):
+            raise DeckError(f"wave {self}: {len(self.ramp)} ramps for {len(self.times)} edges")
+        return self.ramp
 
 
 @dataclass
@@ -264,18 +272,21 @@ def source(pin, count):
 
 
 def wave_values(wave, count, stop):
-    """Parameter values of a wave, with edges that do nothing after the stop."""
+    """Levels, edge times and the ramp of each edge of a wave, with edges
+    that do nothing after the stop."""
     if len(wave.levels) != len(wave.times) + 1 or len(wave.times) > count:
         raise DeckError(f"wave {wave} does not fit a source of {count} edges")
     levels = list(wave.levels) + [wave.levels[-1]] * (count - len(wave.times))
     times = list(wave.times)
-    rise = wave.ramp or 1e-12
+    rises = [rise or 1e-12 for rise in wave.ramps()]
+    spare = rises[-1] if rises else 1e-12
     while len(times) < count:
-        times.append(max(times[-1] if times else 0.0, stop) + rise + 1e-9)
-    for earlier, later in zip(times, times[1:]):
+        times.append(max(times[-1] if times else 0.0, stop) + spare + 1e-9)
+        rises.append(spare)
+    for earlier, later, rise in zip(times, times[1:], rises):
         if later <= earlier + rise:
             raise DeckError(f"wave {wave}: edges at {earlier:g} and {later:g} s overlap")
-    return levels, times, rise
+    return levels, times, rises
 
 
 def start_seeds(cell, bit=0, waves=None):
@@ -353,7 +364,10 @@ def wave_lines(cell, waves, stop):
         count = cell.edges(pin)
         if pin not in waves:
             raise DeckError(f"{cell.name}: the run gives no wave for {pin}")
-        levels, times, rise = wave_values(waves[pin], count, stop)
+        levels, times, rises = wave_values(waves[pin], count, stop)
+        if len(set(rises)) > 1:
+            raise DeckError(f"{cell.name}: the source of {pin} takes one ramp for every edge, not {rises}")
+        rise = rises[0] if rises else 1e-12
         level_names, time_names, rise_name = wave_params(pin, count)
         lines += [f"alterparam {name}={value}" for name, value in zip(level_names, levels)]
         lines += [f"alterparam {name}={number(value)}" for name, value in zip(time_names, times)]
@@ -379,11 +393,10 @@ def alter_lines(cell, waves, stop, vdd):
     for pin in cell.inputs:
         if pin not in waves:
             raise DeckError(f"{cell.name}: the run gives no wave for {pin}")
-        levels, times, rise = wave_values(waves[pin], cell.edges(pin), stop)
-        rise = float(number(rise))
+        levels, times, rises = wave_values(waves[pin], cell.edges(pin), stop)
         points = ["0", numparam(levels[0] * scale)]
-        for index, time in enumerate(times):
-            time = float(number(time))
+        for index, (time, rise) in enumerate(zip(times, rises)):
+            time, rise = float(number(time)), float(number(rise))
             points += [numparam(time), numparam(levels[index] * scale),
                        numparam(time + rise), numparam(levels[index + 1] * scale)]
         lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(points)} ]")

@@ -37,6 +37,14 @@ FAR    = 3e-9
 WINDOW = 3e-9
 MARGIN = 1e-9
 
+# Every trial starts with the clocked history of its reference. A first clock
+# pulse stores the other bit, and its fall ends HISTORY_GAP before the
+# reference's D edge to the bit starts. Dynamic nodes then hold the charge of
+# a clocked cell, which an operating point with D already at the bit does
+# not give them.
+HISTORY_FLAT = 0.5e-9
+HISTORY_GAP  = 0.1e-9
+
 # A paused transient lands a point on the pause, so its last step before
 # the pause differs from an unpaused run's. The pause lies two steps past
 # Q's push-out limit, so that a crossing within the limit is read from the
@@ -131,42 +139,60 @@ def captured(kind, edge):
 
 def trial_run(cell, trial):
     """The run of one trial, with the clock edge that stores placed late enough
-    for every earlier edge to start after the start time."""
+    for every earlier edge to start after the start time.
+
+    Up to the storing edge a trial is its reference trial: the first clock
+    pulse, then D to the bit FAR ahead at the reference's D slew. A setup
+    trial moves that D edge to the setup under trial at its own slew, and a
+    hold trial adds the edge that takes D away again.
+    """
     flop = cell.flop
     data_ramp, clock_ramp = ramp(trial.data), ramp(trial.clock)
+    far_ramp = ramp(SLEWS_NS[0] * 1e-9)
     bit, value = trial.bit, trial.value
 
-    # edges as offsets from the 50 % point of the storing clock edge
+    # edges as offsets from the 50 % point of the storing clock edge, each at the start of its ramp
+    storing = -clock_ramp / 2
+    far = -FAR - far_ramp / 2
     if trial.kind == "setup_rising":
-        clock = ((0, 1), (-clock_ramp / 2,))
-        data = ((1 - bit, bit), (-value - data_ramp / 2,))
+        data = ((1 - bit, bit), (-value - data_ramp / 2,), (data_ramp,))
     elif trial.kind == "hold_rising":
-        clock = ((0, 1), (-clock_ramp / 2,))
-        data = ((bit, 1 - bit), (value - data_ramp / 2,))
-    elif trial.edge == "rise":
-        clock = ((0, 1, 0), (-clock_ramp / 2, value - clock_ramp / 2))
-        data = ((bit,), ())
+        data = ((1 - bit, bit, 1 - bit), (far, value - data_ramp / 2), (far_ramp, data_ramp))
     else:
-        clock = ((1, 0, 1), (-value - clock_ramp / 2, -clock_ramp / 2))
-        data = ((bit,), ())
+        data = ((1 - bit, bit), (far,), (far_ramp,))
+    rise, fall = history(clock_ramp, min(far, data[1][0], storing))
+    if trial.kind == "min_pulse_width" and trial.edge == "rise":
+        clock = ((0, 1, 0, 1, 0), (rise, fall, storing, value - clock_ramp / 2))
+    elif trial.kind == "min_pulse_width":
+        low = -value - clock_ramp / 2
+        clock = ((0, 1, 0, 1), (min(rise, low - HISTORY_FLAT - clock_ramp), low, storing))
+    else:
+        clock = ((0, 1, 0, 1), (rise, fall, storing))
 
     earliest = min([*clock[1], *data[1]])
-    storing = picoseconds(START_TIME - earliest)
-    latest = max(clock_ramp / 2 + WINDOW, *(offset + data_ramp + MARGIN for offset in data[1]),
+    edge = picoseconds(START_TIME - earliest)
+    latest = max(clock_ramp / 2 + WINDOW, *(offset + width + MARGIN for offset, width in zip(data[1], data[2])),
                  *(offset + clock_ramp + MARGIN for offset in clock[1]))
-    stop = picoseconds(storing + latest)
+    stop = picoseconds(edge + latest)
 
     # edges on whole picoseconds, D's kept clear of the clock's corners
-    clock_times = tuple(picoseconds(storing + offset) for offset in clock[1])
-    data_times = tuple(apart(clock_times, clock_ramp, picoseconds(storing + offset), data_ramp, trial.kind)
-                       for offset in data[1])
-    waves = {flop.clock: Wave(clock[0], clock_times, clock_ramp), flop.data: Wave(data[0], data_times, data_ramp)}
+    clock_times = tuple(picoseconds(edge + offset) for offset in clock[1])
+    data_times = tuple(apart(clock_times, clock_ramp, picoseconds(edge + offset), width, trial.kind)
+                       for offset, width in zip(data[1], data[2]))
+    waves = {flop.clock: Wave(clock[0], clock_times, clock_ramp), flop.data: Wave(data[0], data_times, data[2])}
     out = cell.stored[0]
-    after = picoseconds(storing - clock_ramp / 2) - 1e-12
+    after = picoseconds(edge - clock_ramp / 2) - 1e-12
     run = Run("trial", trial.describe(), waves, LOAD, stop, bit=1 - bit)
     run.measures = {("delay", "q"): delay(flop.clock, "rise", out, "rise" if bit else "fall", after),
                     ("end", "q"): find(out, stop - 10e-12)}
     return run
+
+
+def history(clock_ramp, before):
+    """Start offsets of the rise and fall of the first clock pulse, whose fall
+    ends HISTORY_GAP before the offset before."""
+    fall = before - HISTORY_GAP - clock_ramp
+    return fall - HISTORY_FLAT - clock_ramp, fall
 
 
 def apart(clock, clock_ramp, offset, data_ramp, kind):
