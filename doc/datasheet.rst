@@ -117,9 +117,9 @@ both devices are off. Only leakage leaves it. The off NMOS discharges LO,
 which opens the PMOS, and the pair snaps over once HI rises. The bench
 ``benches/tie/startup.sp`` runs on the extracted netlist at both corners.
 It ramps the supply from 0 V in 1 us with every node at 0 V, and starts a
-second copy in the wrong state with the supply steady. Its figures from
-``signoff sim signoff/tuvex.toml tie_startup`` are given in the following
-table.
+second copy in the wrong state with the supply steady. Its figures with HI
+and LO unloaded, from ``signoff sim signoff/tuvex.toml tie_startup``, are
+given in the following table.
 
 =========================================  ===========  ===========  ========
 figure                                     tt, 25 C     ss, 100 C    limit
@@ -133,8 +133,10 @@ The power-up limit is the end of the ramp, so the outputs stand at their
 levels when the supply does. The recovery limit assumes that a block holds
 its reset for at least 1 ms after the supply is up, so that reset is
 released with the tie levels right even after the cell came up in the
-wrong state. The bench stops at 2 ms, and a cell still in the wrong state
-then reads 2000 us, which fails the row.
+wrong state. Every load on LO lengthens the recovery, so the 1 ms reset is
+shown for an unloaded cell at the two corners only. The bench stops at
+2 ms, and a cell still in the wrong state then reads 2000 us, which fails
+the row.
 
 The hand figure is computed by ``tuvex/study/tie_recovery.py`` from leakages
 and capacitances that the same deck reads with the cell forced into the wrong
