@@ -1242,6 +1242,9 @@ other cells                         0       0       71.2         77.9
 
 The characterisation took 993.5 s before and 1492.0 s after, against the
 budget of 900 s on two cores, which ``signoff/pending`` lists as missed.
+In the CI run of commit 92ee219 on a clean clone under ``taskset -c 0,1``,
+while another CI run used the other six cores for its first 50 min,
+``make lib`` took 1513 s and the whole of ``.ci/run`` 71 min 34 s.
 The same code as before took 687 s in the run of commit df26297 above,
 so figures of different days are not comparable here, only the two runs
 of this table.
