@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tuvex.characterise.deck import GMIN, OFF_GRID, STEP
+from tuvex.characterise.deck import GMIN, OFF_GRID, STEP, ramp
+from tuvex.characterise.search import FAILED
 from tuvex.spice import corners
 from tuvex.spice.spicelog import NUMBER
 from tuvex.study.flop import BenchError, bench_arguments, check_log, expected, local_header, number, simulate
@@ -33,8 +34,8 @@ LOAD       = 15e-15
 # tested edge at this slew, with nothing after it.
 REFERENCE_SLEW = 0.05e-9
 
-# The datasheet's definition of a hold that works, and the bound on the table
-SLEW_SHARE = 0.6
+# The datasheet's definition of a hold that works, and the bound on the table.
+# They are kept apart from the characteriser's, so that a change there shows here.
 PUSH_OUT   = 0.10
 CORRECT    = 0.10
 SHARE      = 0.05
@@ -44,13 +45,6 @@ STEPS      = 20
 PORTS = "clk {d} {q} vgnd vnb vpb vpwr"
 EDGES = {"rise": ("rise_constraint", 0), "fall": ("fall_constraint", 1)}
 DONE  = "echo bench done"
-
-FAILED = re.compile(r"^\s*meas tran (\S+) .* failed!$", re.M)
-
-
-def ramp(slew):
-    """0 to 100 % of a straight ramp whose 20 to 80 % time is slew."""
-    return slew / SLEW_SHARE
 
 
 # ------------------------------------------------------------------------------
